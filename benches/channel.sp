@@ -1,0 +1,62 @@
+* olotail channel function
+.include circuits/olotail_channel.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vmid vmid 0 {vmid}
+
+* detector: 20 pF wire, 470 pF blocking capacitor, 1 Mohm bias
+cwire wire 0 20p
+cblock wire in 470p
+rbias wire 0 1meg
+idet wire 0 pwl(0 0 1000n 0 1000.1n 2000n 1001n 2000n 1001.1n 0 2000n 0 2000.1n 8000n 2001n 8000n 2001.1n 0 3000n 0 3000.1n 0.0001 3001n 0.0001 3001.1n 0 4000n 0 4000.1n 2500n 4001n 2500n 4001.1n 0 5000n 0 5000.1n 0.0003 5001n 0.0003 5001.1n 0 6000n 0 6000.1n 20000n 6001n 20000n 6001.1n 0)
+* static pins through 1 kohm, threshold code 14 for 5 fC
+ven enable 0 {vdd}
+ren enable en 1k
+vtp tpin 0 0
+rtp tpin tp 1k
+rinj inj_en 0 1k
+rthr4 thr4 0 1k
+rthr3 thr3 vdd 1k
+rthr2 thr2 vdd 1k
+rthr1 thr1 vdd 1k
+rthr0 thr0 0 1k
+
+xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
+
+* pad, bond wire and receiver on each output, next gate on hit
+cload_p outp 0 3p
+cload_n outn 0 3p
+cload_hit hit 0 50f
+
+
+.control
+save v(outp) v(outn) v(hit) v(vdd)
+tran 0.5n 7u 0 0.5n
+let half_supply = mean(v(vdd)) / 2
+let hit_high = v(hit) gt half_supply
+let points = length(hit_high)
+let last = points - 1
+let before = last - 1
+let now_high = hit_high[1,$&last]
+let was_high = hit_high[0,$&before]
+let rising = (now_high gt was_high)
+let edge_time = time[1,$&last]
+let errors = floor(mean(rising * (edge_time lt 1000n)) * last + 0.5)
+let hits_1000 = floor(mean(rising * (edge_time ge 1000n) * (edge_time lt 2000n)) * last + 0.5)
+let errors = errors + abs(hits_1000 - 0)
+let hits_2000 = floor(mean(rising * (edge_time ge 2000n) * (edge_time lt 3000n)) * last + 0.5)
+let errors = errors + abs(hits_2000 - 1)
+let hits_3000 = floor(mean(rising * (edge_time ge 3000n) * (edge_time lt 4000n)) * last + 0.5)
+let errors = errors + abs(hits_3000 - 1)
+let hits_4000 = floor(mean(rising * (edge_time ge 4000n) * (edge_time lt 5000n)) * last + 0.5)
+let errors = errors + abs(hits_4000 - 0)
+let hits_5000 = floor(mean(rising * (edge_time ge 5000n) * (edge_time lt 6000n)) * last + 0.5)
+let errors = errors + abs(hits_5000 - 1)
+let hits_6000 = floor(mean(rising * (edge_time ge 6000n) * (edge_time lt 7000n)) * last + 0.5)
+let errors = errors + abs(hits_6000 - 1)
+print errors
+
+.endc
+.end

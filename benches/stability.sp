@@ -1,0 +1,76 @@
+* olotail preamplifier loop stability
+.option num_threads=1
+
+* supplies
+vdd vdd 0 {vdd}
+vmid vmid 0 {vmid}
+ven enable 0 {vdd}
+ren enable en 1k
+
+* detector on side A, dummy load on side B
+cwire wire 0 20p
+cblock wire in_a 470p
+rbias wire 0 1meg
+
+* front end as in the channel, with each feedback loop opened by a probe
+xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
+xhold vdd 0 en rdy in_a in_b pre_a pre_b olotail_hold
+xinject vdd 0 0 0 in_a olotail_inject
+xpre vdd 0 ib_pre en in_a in_b fb_a fb_b pre_a pre_b olotail_dualpre
+xdummy in_b 0 olotail_cdummy
+xshaper vdd 0 ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
+xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver
+xlimiter vdd 0 ib_lim shp_p shp_n lim_p lim_n olotail_limiter
+cload_p outp 0 3p
+cload_n outn 0 3p
+rdac ib_dac 0 50k
+rdisc ib_disc 0 50k
+clim_p lim_p 0 300f
+clim_n lim_n 0 300f
+
+* loop probes, voltage and current injection
+vprobe_a fb_a in_a dc 0 ac 0
+iprobe_a 0 fb_a dc 0 ac 0
+vprobe_b fb_b in_b dc 0 ac 0
+iprobe_b 0 fb_b dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* side A, the detector side
+alter vprobe_a ac = 1
+ac dec 20 1k 10g
+alter vprobe_a ac = 0
+alter iprobe_a ac = 1
+ac dec 20 1k 10g
+alter iprobe_a ac = 0
+let loop_a = -1/(1-1/(2*(ac1.i(vprobe_a)*ac2.v(fb_a)-ac1.v(fb_a)*ac2.i(vprobe_a))+ac1.v(fb_a)+ac2.i(vprobe_a)))
+let mag_a = db(loop_a)
+let phase_a = 180/pi*cph(loop_a)
+meas ac crossover_a when mag_a=0 fall=1
+meas ac phase_cross_a find phase_a at=crossover_a
+meas ac loop_dc_a_db find mag_a at=1k
+
+* side B, the dummy side
+alter vprobe_b ac = 1
+ac dec 20 1k 10g
+alter vprobe_b ac = 0
+alter iprobe_b ac = 1
+ac dec 20 1k 10g
+let loop_b = -1/(1-1/(2*(ac3.i(vprobe_b)*ac4.v(fb_b)-ac3.v(fb_b)*ac4.i(vprobe_b))+ac3.v(fb_b)+ac4.i(vprobe_b)))
+let mag_b = db(loop_b)
+let phase_b = 180/pi*cph(loop_b)
+meas ac crossover_b when mag_b=0 fall=1
+meas ac phase_cross_b find phase_b at=crossover_b
+meas ac loop_dc_b_db find mag_b at=1k
+
+let pm_a = 180 + ac2.phase_cross_a
+let pm_b = 180 + phase_cross_b
+let pm_deg = min(pm_a, pm_b)
+let crossover_a_mhz = ac2.crossover_a / 1e6
+let crossover_b_mhz = crossover_b / 1e6
+let open_loop_gain = 10^(min(ac2.loop_dc_a_db, loop_dc_b_db)/20)
+print pm_deg pm_a pm_b crossover_a_mhz crossover_b_mhz open_loop_gain
+.endc
+.end

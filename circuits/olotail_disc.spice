@@ -1,0 +1,95 @@
+* olotail discriminator
+.subckt olotail_disc vdd vss ib en inp inn ithr hit
+
+* bias master and pmos reference
+* 2u by 2u fingers, 10 uA
+XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMB2 pb ib vss vss sg13_lv_nmos w=4u l=2u ng=2
+XPB pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+
+* input bias node
+* A pmos replica sets the comparator inputs, so the preamplifier tail keeps 0.25 V at every corner.
+* 50 kohm, 0.25 V at 5 uA
+XRV vdd x vss rppd w=0.5u l=96u
+* pair current density, 1 uA per square
+XPV vb vb x x sg13_lv_pmos w=2.5u l=0.5u
+* 5 uA sink
+XNV vb ib vss vss sg13_lv_nmos w=2u l=2u
+
+* coupling
+* 0.4 pF, small enough for the limiter's 2 kohm outputs
+XC1 inp cp cap_cmim w=16.3u l=16.3u
+XC2 inn ithr cap_cmim w=16.3u l=16.3u
+* 73 kohm for 30 ns with 0.4 pF
+XR1 cp vb vss rppd w=0.5u l=144u
+XR2 ithr vb vss rppd w=0.5u l=144u
+Xw1 inp vss cparasitic c=5f
+Xw2 inn vss cparasitic c=5f
+Xw3 cp vss cparasitic c=5f
+Xw4 ithr vss cparasitic c=5f
+
+* preamplifier
+* 80 uA tail
+XPT0 t0 pb vdd vdd sg13_lv_pmos w=64u l=2u ng=32
+* 10 um2 for 1 mV pair offset, W/L 40 for weak inversion
+XM1 pa cp t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
+XM2 pn ithr t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
+* 8 kohm for a gain of 3.4 at a 0.3 V output level
+XRL1 pa vss vss rppd w=1u l=30u
+XRL2 pn vss vss rppd w=1u l=30u
+
+* hysteresis stage with crossed-mirror load
+* 40 uA tail
+XPT tail pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16
+* W/L 53 in weak inversion for a sharp trip
+XM11 a pn tail tail sg13_lv_pmos w=16u l=0.3u ng=2
+XM12 b pa tail tail sg13_lv_pmos w=16u l=0.3u ng=2
+* small loads for a fast latch, the preamplifier divides their offset by 3.4
+XM3 a a vss vss sg13_lv_nmos w=1u l=0.5u
+XM4 b b vss vss sg13_lv_nmos w=1u l=0.5u
+* 1.2 times the diodes, 0.7 mV of hysteresis at the input (0.13 fC)
+XM5 a b vss vss sg13_lv_nmos w=1.2u l=0.5u
+XM6 b a vss vss sg13_lv_nmos w=1.2u l=0.5u
+
+* second stage
+* 1:1 copies of the diodes
+XM7 c a vss vss sg13_lv_nmos w=1u l=0.5u
+XM8 fireb b vss vss sg13_lv_nmos w=1u l=0.5u
+XM9 c c vdd vdd sg13_lv_pmos w=2u l=1u
+XM10 fireb c vdd vdd sg13_lv_pmos w=2u l=1u
+* hold the stage output high while powered down so no gate input floats
+XPU fireb enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* enable buffer
+XI1P enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI1N enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI2P enb2 enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2N enb2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* release timer
+* The hit output stays low until t crosses the first inverter, about 1.1 us after en rises
+* (0.85 us fast and hot, 1.43 us slow and cold), after the bias and coupling nodes have settled.
+* 620 kohm and 3.75 pF, 2.3 us
+XRT enb2 t vss rppd w=0.5u l=1190u
+XCT t vss cap_cmim w=50u l=50u
+* clear the timer as soon as en falls
+XNR t enb vss vss sg13_lv_nmos w=1u l=0.13u
+* long channels limit the crowbar current while t ramps slowly
+XT1P r1 t vdd vdd sg13_lv_pmos w=0.5u l=2u
+XT1N r1 t vss vss sg13_lv_nmos w=0.5u l=2u
+XT2P r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XT2N r2 r1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XT3P relb r2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XT3N relb r2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* output gate
+XO1P f1 fireb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XO1N f1 fireb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XO2P f2 f1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XO2N f2 f1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* nor of the comparator and the timer, sized for 50 fF
+XNRP1 nr f2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XNRP2 hit relb nr vdd sg13_lv_pmos w=4u l=0.13u
+XNRN1 hit f2 vss vss sg13_lv_nmos w=1u l=0.13u
+XNRN2 hit relb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
