@@ -5,8 +5,8 @@
 * bias master
 * 10 uA from the bias block lands here
 XMn0 ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 5x copy feeds the PMOS master, so the 1:20 main mirror sees a quiet 50 uA
-XMn1 pm ib vss vss sg13_lv_nmos w=20u l=1u ng=5
+* 6x copy feeds the PMOS master, so the 1:20 main mirror sees a quiet 60 uA and sets 1.2 mA
+XMn1 pm ib vss vss sg13_lv_nmos w=24u l=1u ng=6
 XMp0 pm pm ps0 vdd sg13_lv_pmos w=40u l=0.5u ng=4
 * 1 kohm matches the main sources' 50 ohm at 1/20 of the current
 XRp0 vdd ps0 vss rppd w=2u l=7.7u
@@ -19,7 +19,7 @@ XMcl vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMcm pm en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * cascode amplifier loads
-* 100 uA copies of the main source at 1/10
+* 120 uA copies of the main source at 1/10
 XMla vcna vbp pla vdd sg13_lv_pmos w=80u l=0.5u ng=8
 XRla vdd pla vss rppd w=4u l=7.7u
 XMlb vcnb vbp plb vdd sg13_lv_pmos w=80u l=0.5u ng=8
@@ -32,14 +32,14 @@ XMp3 vcp vcp pcr vdd sg13_lv_pmos w=6u l=0.4u ng=1
 XRcp vdd pcr vss rppd w=0.5u l=42u
 
 * side A, detector
-* 500 um in 50 fingers at 1 mA: gm about 20 mS in moderate inversion
+* 500 um in 50 fingers at 1.2 mA: gm about 23 mS in moderate inversion
 XM1a da in_a vss vss sg13_lv_nmos w=500u l=0.13u ng=50
 * cascode, Vdsat about 0.13 V at 1 mA
 XM2a pre_a vcna da vss sg13_lv_nmos w=300u l=0.13u ng=30
 * regulated cascode: the input device's gm ro is only about 12, so an amplifier holds its drain
 * near 0.25 V (weak inversion at 1 uA/um) and lifts the open-loop gain above 1000.
 * 100 uA keeps its noise, which reaches the output through the input device's ro, near a tenth of the input's
-XMxa vcna da vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+XMxa vcna da vss vss sg13_lv_nmos w=200u l=1u ng=20
 * 50 ohm degeneration cuts the PMOS noise current and raises its output resistance
 XRsa vdd psa vss rppd w=40u l=7.7u
 XM3a ca vbp psa vdd sg13_lv_pmos w=800u l=0.5u ng=80
@@ -51,7 +51,7 @@ XCfa pre_a fb_a cap_cmim w=25.8u l=25.8u
 * side B, dummy
 XM1b db in_b vss vss sg13_lv_nmos w=500u l=0.13u ng=50
 XM2b pre_b vcnb db vss sg13_lv_nmos w=300u l=0.13u ng=30
-XMxb vcnb db vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+XMxb vcnb db vss vss sg13_lv_nmos w=200u l=1u ng=20
 XRsb vdd psb vss rppd w=40u l=7.7u
 XM3b cb vbp psb vdd sg13_lv_pmos w=800u l=0.5u ng=80
 XM4b pre_b vcp cb vdd sg13_lv_pmos w=600u l=0.4u ng=60

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation. The first
+table keeps each finding with its fix and the run that covers it. The second table keeps
+the cases found by a second reading of the plan. "signoff run" is ``signoff run
+signoff/olotail.toml`` on the schematics of this revision, over tt, ss_cold and ff_hot;
+its figures are in ``build/signoff/olotail/spec/table.md`` after the run.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With an uncascoded PMOS source the preamp open-loop gain is about 120, so 17% of the
+       charge stays on the wire.
+     - high
+     - Cascoded PMOS source, and a regulated NMOS cascode because the kit's NMOS gives a
+       plain cascode only about 110. The first zero sits at Rf (Cf + Cin/(A+1)), 102 ns.
+     - Gain row at every corner. The stability bench prints the open-loop gain: 882 at
+       tt, 710 at ss_cold and 877 at ff_hot, short of the plan's 1000, which costs 0.4% of
+       charge. Open, see the notes.
+   * - 2
+     - The gain chain multiplies to 1.90 mV/fC at tt and 1.65 at ss_cold.
+     - high
+     - Nominal 1.97 mV/fC, the rest of the chain within 5% beside the cmim spread.
+     - Gain row at every corner (signoff run).
+   * - 3
+     - A shaper input pair DC-coupled to the preamp output has no room for its tail.
+     - high
+     - The gates are AC-coupled through the first pole-zero network to a gate bias near
+       0.65 V.
+     - Operating-point print of the gain bench (``shaper_gate_v``) at every corner.
+   * - 4
+     - A threshold from a constant-gm reference drifts by up to 0.97 fC after a trim at
+       27 C.
+     - high
+     - The DAC unit current weights Vgs/R on the coupling resistor's rppd against the
+       constant-gm current.
+     - Trim row, checked at -20 C and 85 C over 20 mismatch samples.
+   * - 5
+     - A plain binary search leaves up to one LSB, and 5 fC sits on the 15 to 16 carry.
+     - high
+     - Both bracketing codes are measured and the nearer kept. A pedestal puts 5 fC near
+       code 14 with 0.2 fC steps.
+     - Trim row; ``tests/test_trim.py`` with ties in both orders.
+   * - 6
+     - The comparator fires on wake, because the inputs wake with tens of fC of
+       differential charge.
+     - high
+     - hit is held low until an RC timer releases it (0.85 to 1.43 us over the corners),
+       the hold is released only once the bias is up, and the dummy is 19.2 pF.
+     - wake_fires at every corner (signoff run). Mismatch samples of the wake bench are not
+       run yet.
+   * - 7
+     - Waking in series takes 2.2 us at ss_cold.
+     - high
+     - Preamp inputs and outputs held at their level while powered down; bias settles in
+       0.13 us; every other time constant is under 100 ns.
+     - Wake rows at every corner (signoff run). The crossings are not run yet.
+   * - 8
+     - One limiter pair cannot limit below 67 mV, which forces a shaper gain that clips.
+     - medium
+     - Shaper near 1 mV/fC, limiter of two stages with a gain of about 3 each, driver
+       gain 2.
+     - Walk row (stretch) at every corner. The model's linearity is not built yet.
+   * - 9
+     - ENC of 2500 e at tt becomes about 3110 e at ff_hot.
+     - medium
+     - Allocation of 2350 e at tt; ff_hot is the binding corner.
+     - ENC row at every corner (signoff run): ff_hot is the worst corner.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DC offset from the shaper parks the limiter and leaves a channel that never
+       fires. With four DC-coupled stages the shaper output offset is 3.3 mV sigma
+       (20 mismatch samples).
+     - high
+     - The ion-tail doublet AC-couples the shaper output, the limiter input is coupled
+       through 100 ns, and the limiter's first pair is 32 um2.
+     - New row limiter_offset: the limiter offset referred to its input, from the whole
+       channel with mismatch in every block, 3 sigma of 20 samples at most 5 mV.
+   * - 2
+     - The hit output may still be blocked 2 us after enable, and the wake rows still pass.
+     - high
+     - The release timer's slowest corner is 1.43 us.
+     - New rows wake_hit (exactly one hit from the 2 us test pulse) and wake_hit_delay (its
+       delay within 1 ns of the settled delay), at every corner.
+   * - 3
+     - No load capacitance is defined on outp and outn, and a few pF move the peak.
+     - medium
+     - 3 pF a side for pad, bond wire and receiver is part of the pin table, every bench
+       loads the outputs with it, and the shaper's poles were made faster to keep the
+       peaking time near 13 ns with it.
+     - Peaking rows at every corner.
+   * - 4
+     - No row checks the amplitude at 300 fC, so compression passes as linear.
+     - medium
+     - Found: every shaper stage carries the uncancelled pulse, which is 4.4 times the
+       output, so the shaper compresses above about 100 fC. Not fixed yet.
+     - New stretch row linearity (300 fC against three times 100 fC, on transistors).
+       The model, which must take its transfer from transistor peaks up to 300 fC, is not
+       built yet.
