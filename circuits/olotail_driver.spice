@@ -13,8 +13,8 @@ XTb sb ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 * 100 um at 0.4 mA, gm about 5 mS, so 2/gm is a small part of the degeneration
 XMa da inp sa vss sg13_lv_nmos w=100u l=0.2u ng=10
 XMb2 db inn sb vss sg13_lv_nmos w=100u l=0.2u ng=10
-* 1.3 kohm: gain 2 x 2 x 500 ohm over (Rdeg + 2/gm) is 2, and 0.3 V in steers 0.17 of 0.4 mA
-XRdeg sa sb vss rppd w=1u l=5u
+* 1.15 kohm: gain 2 x 2 x 500 ohm over (Rdeg + 2/gm) is 2, and 0.3 V in steers 0.19 of 0.4 mA
+XRdeg sa sb vss rppd w=1u l=4.4u
 
 * PMOS mirror masters
 * L = 0.5 um keeps the 2x copies accurate over the 0.3 V output swing

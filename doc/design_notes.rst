@@ -65,8 +65,8 @@ Driver noise
 A closed-loop folded-cascode driver held its gain within 1% at every corner, but its fold
 current sources added noise at the analog output (ENC 4990 e at tt against 2500 e at the
 shaper output). The driver is now the open-loop current-mirror driver: a degenerated NMOS
-pair, PMOS masters and 2x copies, with NMOS mirrors for the negative copies (ENC 2720 e at
-tt at the output).
+pair, PMOS masters and 2x copies, with NMOS mirrors for the negative copies (ENC 2580 e at
+tt at the output in the sign-off run).
 
 Bias blocks
 -----------
@@ -87,3 +87,21 @@ with a gain of 3.4 now sits in front of it. The comparator's input tail was in t
 ss_cold with an NMOS-diode input bias; a PMOS replica now keeps 0.22 V across it. The
 DAC's Vgs/R loop settled in a leaky state with its bias off until its Vgs device was made
 strong enough to hold its drain low.
+
+ENC at ff_hot
+-------------
+
+With the preamplifier at 1 mA, the sign-off run gave 3053 e at ff_hot against the 3000 e
+limit, with the input pair, the PMOS sources and the driver mirrors as the largest parts.
+The preamplifier now runs at 1.2 mA (2922 e at ff_hot, 9.5 mW at tt). A longer tail in the
+driver was tried first, but its mirror ratio moved with the longer channel and the driver
+drew 1.5 mA more, so it was reverted.
+
+Limiter offset
+--------------
+
+The new limiter_offset row found that the shaper output carries 3.3 mV sigma of DC offset,
+because the four shaper stages are DC-coupled and the tail doublet passes 5% of their
+offset. The limiter sat at 5.7 mV of 3-sigma offset against the 5 mV budget. The limiter
+input is now coupled through 100 ns, and its first pair is 32 um2, so its 3-sigma offset
+at the input is 4.9 mV over 20 samples of the whole channel.

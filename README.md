@@ -53,7 +53,54 @@ Nothing is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/olotail.toml` on the schematics of this
+revision (every block as transistors, with junction areas and estimated wire loads), at tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives
+bcs). The same run leaves them in `build/signoff/olotail/spec/table.md`. Nothing is
+extracted yet, and the model rows have no figure.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| charge gain (mV/fC) | 1.7 to 2.3 | 2.08 | 2.11 | 1.90 | met |
+| peaking time (ns) | 10 to 16 | 12.8 | 15.1 | 10.6 | met |
+| ENC at 20 pF, from .noise (e rms) | 3000 | 2579 | 2458 | 2922 | met |
+| ion-tail residue, 40 to 300 ns (%) | 4 | 1.94 | 1.76 | 2.22 | met |
+| wake baseline at 2 us (mV) | 3 | 0.006 | 0.004 | 0.014 | met |
+| wake 100 fC peak at 2 us (%) | 5 | 0.018 | 0.004 | 0.020 | met |
+| firings before the test pulse | 0 | 0 | 0 | 0 | met |
+| hits from the 2 us test pulse | exactly 1 | 1 | 1 | 1 | met |
+| its delay against the settled delay (ns) | 1 | 0.000 | 0.000 | 0.001 | met |
+| threshold error after trim (fC) | 0.5 | 0.28 (worst of 20 samples) | | | met |
+| threshold spread before trim (fC) | reported | 0.49 (sigma of 20 samples) | | | stretch |
+| limiter offset at its input, 3 sigma (mV) | 5 | 4.9 (20 samples) | | | met |
+| active power (mW) | 11 | 9.54 | | | met |
+| powered-down current (uA) | 40 | | | 17.8 | met |
+| time walk, 10 to 300 fC (ns) | 6 | 4.33 | 5.22 | 3.78 | met (stretch) |
+| 300 fC short of 3x the 100 fC peak (%) | 1 | 42.9 | 48.9 | 45.8 | missed (stretch) |
+| channel function, errors | 0 | 0 | 0 | 0 | met |
+| preamp loop phase margin (deg) | 45 | 101.9 | 103.9 | 98.7 | met |
+| bias start-up (us) | 1 | 0.116 | 0.132 | 0.108 | met |
+| model peak against transistors (%) | 3 | | | | not built |
+| INL over 0 to 300 fC, model (%) | 1 | | | | not built (stretch) |
+
+The run ends in SIGNOFF OPEN: every row is met except those of the model, which is not
+built yet, and the open items are in `signoff/pending`. The planted fault
+(`tests/faults/pz1_zero_short.patch`) is caught by the tail row. The channel holds no logic,
+so it has no logic fault. The stability bench also prints the preamplifier's open-loop gain:
+882 at tt, 710 at ss_cold and 877 at ff_hot.
+
+![Response at tt](doc/response_tt.png)
+
+The plot shows the differential output for 100 fC in 1 ns and for 100 fC with the ion tail,
+at tt on the schematics; `doc/plot_response.py` generates it. The ion tail's residue stays
+inside the shaded 4% band from 40 ns after the peak. A pure 1 ns charge undershoots by
+about 12%, since the tail doublet removes a tail that this charge does not have.
+
+Large signals are the known weakness of this cut. The ion-tail doublet sits at the shaper
+output to keep its noise small, so the four shaper stages carry the uncancelled pulse,
+which is about four times the output, and they compress above about 100 fC. The design
+notes in `doc/design_notes.rst` give this and the other failures met, and
+`doc/design_review.rst` keeps the review findings with the runs that cover them.
 
 ## Commands
 
