@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met while the first cut was designed, with its cause and its fix.
-Figures are from ngspice runs of the scratch decks at the corner named, with the bias
-currents of a constant-gm stand-in unless the note says otherwise.
+Each failure met while the first cut was designed, with its cause and its fix. Unless a
+note names the sign-off run, its figures come from exploratory ngspice decks of the
+design phase, which are not kept in the repository, at the corner named and with a
+constant-gm stand-in for the bias currents. The README gives the sign-off figures.
 
 Preamplifier open-loop gain near 110
 ------------------------------------
@@ -38,8 +39,8 @@ doublet carries a signal about four times smaller than before it, and the kT/C n
 its resistor to the gate bias dominated (ENC 3800 to 5100 e at tt). The doublet now sits
 at the shaper output, where the signal is largest (ENC 2500 e at the shaper output).
 The cost is that every shaper stage carries the uncancelled pulse, which peaks 4.4 times
-higher than the output, so the stages compress above about 100 fC (300 fC gives 1.7
-times the 100 fC peak at tt). This is open and listed.
+higher than the output, so the stages compress above about 100 fC (in the sign-off run,
+300 fC gives 1.71 times the 100 fC peak at tt). This is open and listed.
 
 Shaper gain spread
 ------------------
