@@ -2,62 +2,60 @@
 
 .subckt olotail_dualpre vdd vss ib en in_a in_b fb_a fb_b pre_a pre_b
 
-* bias master
-* 10 uA from the bias block lands here
+* bias masters
+* 10 uA from the bias block, 6x copies into the two PMOS masters
 XMn0 ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 6x copy feeds the PMOS master, so the 1:20 main mirror sees a quiet 60 uA and sets 1.2 mA
 XMn1 pm ib vss vss sg13_lv_nmos w=24u l=1u ng=6
-* 1/20 of the main source, same 10 um fingers
-XMp0 pm pm ps0 vdd sg13_lv_pmos w=40u l=0.5u ng=4
-* 1 kohm matches the main sources' 50 ohm at 1/20 of the current
-XRp0 vdd ps0 vss rppd w=2u l=7.7u
-* gate filter, about 20 ns, keeps the mirror's noise out of the shaping band
-XRfil pm vbp vss rppd w=0.5u l=67u
-XCfil vbp vdd cap_cmim w=20u l=20u
+XMn2 bm ib vss vss sg13_lv_nmos w=24u l=1u ng=6
+* output-source master, 60 uA on four 10 um fingers, 0.1 V on its degeneration like the copies
+XMp0 pm pm ps0 vdd sg13_lv_pmos w=40u l=1u ng=4
+XRp0 vdd ps0 vss rppd w=1u l=6.7u
+* bleed master, 0.3 V of degeneration: the bleed's drain sits near 0.3 V, so it can spend the
+* headroom on a large resistor, whose noise is a fifth of a plain source's
+XMp1 bm bm ps1 vdd sg13_lv_pmos w=40u l=1u ng=4
+XRp1 vdd ps1 vss rppd w=1u l=19.2u
+* gate decoupling: the output sources' Cgd couples the output onto pm, and a soft pm line
+* turns that into a slow output conductance inside the shaping band
+XCpm pm vdd cap_cmim w=40u l=40u
+XCbm bm vdd cap_cmim w=20u l=20u
 
-* power-down clamps on the PMOS gates, so the 1.6 mm of PMOS does not leak at 85 C
-XMcl vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMcm pm en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* power-down clamps
+XMcl bm en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMcm pm en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* cascode amplifier loads
-* 120 uA copies of the main source at 1/10
-XMla vcna vbp pla vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XRla vdd pla vss rppd w=4u l=7.7u
-XMlb vcnb vbp plb vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XRlb vdd plb vss rppd w=4u l=7.7u
-
-* PMOS cascode gate
-* replica of the PMOS cascode below 0.22 V of rppd, room for the source and its degeneration
-* 10 uA at the cascode's own density
-XMn3 vcp ib vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMp3 vcp vcp pcr vdd sg13_lv_pmos w=6u l=0.4u ng=1
-XRcp vdd pcr vss rppd w=0.5u l=42u
+* booster loads, 60 uA
+XMla vcna pm pla vdd sg13_lv_pmos w=40u l=1u ng=4
+XRla vdd pla vss rppd w=1u l=6.7u
+XMlb vcnb pm plb vdd sg13_lv_pmos w=40u l=1u ng=4
+XRlb vdd plb vss rppd w=1u l=6.7u
 
 * side A, detector
 * 500 um in 50 fingers at 1.2 mA: gm about 23 mS in moderate inversion, Cgs near a twentieth of the detector
 XM1a da in_a vss vss sg13_lv_nmos w=500u l=0.13u ng=50
-* cascode, Vdsat about 0.14 V at 1.2 mA
-XM2a pre_a vcna da vss sg13_lv_nmos w=300u l=0.13u ng=30
-* regulated cascode: the input device's gm ro is only about 12, so an amplifier holds its drain
-* near 0.25 V (weak inversion at 0.6 uA/um, 1 um long for gain) and lifts the open-loop gain to about 880.
-* 120 uA keeps its noise, which reaches the output through the input device's ro, near a tenth of the input's
-XMxa vcna da vss vss sg13_lv_nmos w=200u l=1u ng=20
-* 50 ohm degeneration cuts the PMOS noise current and raises its output resistance
-XRsa vdd psa vss rppd w=40u l=7.7u
-XM3a ca vbp psa vdd sg13_lv_pmos w=800u l=0.5u ng=80
-* 600 um keeps Vdsat near 0.15 V, so the output can rise 0.26 V at ss_cold
-XM4a pre_a vcp ca vdd sg13_lv_pmos w=600u l=0.4u ng=60
+* bleed, 0.78 mA into the input drain: the output branch carries only 0.42 mA, so its PMOS
+* source needs one Vdsat and 0.1 V, and the output can rise 0.35 V at ss_cold
+XRba vdd pba vss rppd w=13u l=19.2u
+XMba da bm pba vdd sg13_lv_pmos w=520u l=1u ng=52
+* regulated cascode at 0.42 mA
+XM2a pre_a vcna da vss sg13_lv_nmos w=150u l=0.13u ng=15
+* booster holds da near 0.25 V with a gain of about 35, flat to 10 MHz and crossing
+* unity above the preamp loop's crossover, so the output settles with no slow term
+XMxa vcna da vss vss sg13_lv_nmos w=100u l=1u ng=10
+* output source, 0.42 mA, 28x the master
+XRsa vdd psa vss rppd w=7u l=6.7u
+XM3a pre_a pm psa vdd sg13_lv_pmos w=280u l=1u ng=28
 * feedback, tau_f = 100 ns: 100 kohm rppd parallel 1 pF cmim
 XRfa pre_a fb_a vss rppd w=0.5u l=192u
 XCfa pre_a fb_a cap_cmim w=25.8u l=25.8u
 
 * side B, dummy
 XM1b db in_b vss vss sg13_lv_nmos w=500u l=0.13u ng=50
-XM2b pre_b vcnb db vss sg13_lv_nmos w=300u l=0.13u ng=30
-XMxb vcnb db vss vss sg13_lv_nmos w=200u l=1u ng=20
-XRsb vdd psb vss rppd w=40u l=7.7u
-XM3b cb vbp psb vdd sg13_lv_pmos w=800u l=0.5u ng=80
-XM4b pre_b vcp cb vdd sg13_lv_pmos w=600u l=0.4u ng=60
+XRbb vdd pbb vss rppd w=13u l=19.2u
+XMbb db bm pbb vdd sg13_lv_pmos w=520u l=1u ng=52
+XM2b pre_b vcnb db vss sg13_lv_nmos w=150u l=0.13u ng=15
+XMxb vcnb db vss vss sg13_lv_nmos w=100u l=1u ng=10
+XRsb vdd psb vss rppd w=7u l=6.7u
+XM3b pre_b pm psb vdd sg13_lv_pmos w=280u l=1u ng=28
 XRfb pre_b fb_b vss rppd w=0.5u l=192u
 XCfb pre_b fb_b cap_cmim w=25.8u l=25.8u
 
