@@ -32,6 +32,9 @@ XRlb vdd plb vss rppd w=1u l=6.7u
 * side A, detector
 * 500 um in 50 fingers at 1.2 mA: gm about 23 mS in moderate inversion, Cgs near a twentieth of the detector
 XM1a da in_a vss vss sg13_lv_nmos w=500u l=0.13u ng=50
+* grounded dummy fingers at both ends of the interdigitated input array
+XMd1 vss vss vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+XMd2 vss vss vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * bleed, 0.78 mA into the input drain: the output branch carries only 0.42 mA, so its PMOS
 * source needs one Vdsat and 0.1 V, and the output can rise 0.35 V at ss_cold
 XRba vdd pba vss rppd w=13u l=19.2u
@@ -59,13 +62,4 @@ XM3b pre_b pm psb vdd sg13_lv_pmos w=280u l=1u ng=28
 XRfb pre_b fb_b vss rppd w=0.5u l=192u
 XCfb pre_b fb_b cap_cmim w=25.8u l=25.8u
 
-* wire estimates
-Xw1 in_a vss cparasitic c=40f
-Xw2 in_b vss cparasitic c=40f
-Xw3 pre_a vss cparasitic c=20f
-Xw4 pre_b vss cparasitic c=20f
-Xw5 da vss cparasitic c=15f
-Xw6 db vss cparasitic c=15f
-Xw7 vcna vss cparasitic c=10f
-Xw8 vcnb vss cparasitic c=10f
 .ends olotail_dualpre
