@@ -23,7 +23,7 @@ SIZES = {
     "load_res":   dict(w=1, l=6.7),             # XRla, XRlb
     "output":     dict(w=280, l=1, ng=28),      # XM3a, XM3b
     "output_res": dict(w=7, l=6.7),             # XRsa, XRsb
-    "rf":         dict(w=0.5, l=47.5, b=3),     # XRfa, XRfb: 192 um in four legs
+    "rf":         dict(w=0.5, l=192, b=3),      # XRfa, XRfb, folded into b + 1 legs
     "cf":         dict(w=25.8, l=25.8),         # XCfa, XCfb
     "mirror_in":  dict(w=4, l=1, ng=1),         # XMn0
     "mirror":     dict(w=24, l=1, ng=6),        # XMn1, XMn2
@@ -137,7 +137,10 @@ class Mos:
 
 def resistor(cell, size, x, y, turn=0):
     """rppd with its body's lower left corner at (x, y), or its upper right one when turned; returns its two heads."""
-    device = pcell("rppd", w=size["w"], l=size["l"], b=size.get("b", 0))
+    bends = size.get("b", 0)
+    # Shorten the legs by the kit model's allowance for each bend, so that the model sees the netlist's length
+    leg = (size["l"] - bends * (2 / 1.85 * (size["w"] + 0.006) + 0.18)) / (bends + 1)
+    device = pcell("rppd", w=size["w"], l=round(leg / 0.005) * 0.005, b=bends)
     place(cell, device, x, y, turn)
     to_top = db.DTrans(turn, False, x, y)
     heads = [(to_top * it.shape().bbox().transformed(it.trans()).to_dtype(layout.dbu)).center()
@@ -154,7 +157,7 @@ def wire(cell, level, x1, y1, x2, y2, width=0.5):
 top = layout.create_cell("olotail_dualpre")
 side = layout.create_cell("olotail_dualpre_side")
 
-# Input array: A and B finger pairs share each drain, in the order ABBA, with a grounded dummy at each end
+# Draw the input array, A and B finger pairs around shared drains in the order ABBA, a grounded dummy at each end
 pairs = ("ABBA" * 13)[:SIZES["input"]["ng"]]
 array_size = dict(w=2 * SIZES["input"]["w"] + 2 * SIZES["dummy"]["w"], l=SIZES["input"]["l"],
                   ng=2 * SIZES["input"]["ng"] + 2 * SIZES["dummy"]["ng"])
@@ -164,15 +167,16 @@ ground_columns = array.columns[0:1] + array.columns[1::2] + array.columns[-1:]
 array.rail(ground_columns, 5.0, reach=(0.8, 0.8))
 print(f"input array: {array_size['ng']} fingers, {array_width:.2f} um wide")
 
-# Side A, drawn once; side B is the same cell turned by 180 degrees about the array's centre
+# Draw side A once. Side B is the same cell turned by 180 degrees about the array's centre, which the ABBA
+# order maps onto the B pairs, so both inputs, outputs and feedback networks are wired alike.
 a_pairs = [j for j, side_name in enumerate(pairs) if side_name == "A"]
 a_drains = [array.columns[2 + 2 * j] for j in a_pairs]
 array.rail(a_drains, 8.2, reach=(0.3, 0.3), cell=side)
 for j in a_pairs:
     array.gate([array.fingers[1 + 2 * j], array.fingers[2 + 2 * j]], cell=side)
-rect(side, METAL[1], array.fingers[1], 5.5, 28.0, 6.3)
+rect(side, METAL[1], array.fingers[1], 5.5, 27.0, 6.3)
 
-# left dummy, gate and both sides to ground
+# Ground the left dummy
 dummy = array.fingers[0]
 rect(side, POLY, dummy, 5.0, dummy + array.l, 5.85)
 rect(side, POLY, -26.95, 5.45, dummy + array.l, 5.85)
@@ -180,11 +184,11 @@ rect(side, CONT, -26.78, 5.57, -26.62, 5.73)
 rect(side, METAL[1], -26.9, -0.7, -26.5, 10.45)
 vias(side, -26.7, 0.0, 1, 2)
 
-# substrate ties below the input array's neighbours
+# Tie the substrate
 place(side, pcell("ptap1", w=51.0, l=0.8), -25.5, 7.0)
 rect(side, METAL[1], -26.9, 7.1, -25.2, 7.7)
 
-# booster and cascode row
+# Place the booster and cascode
 booster = Mos(side, "nmos", SIZES["booster"], -22.0, 9.0)
 booster.rail(booster.sources(), 1.0, reach=(4.9, 0.3))
 vias(side, -26.7, 10.0, 1, 2)
@@ -195,7 +199,7 @@ cascode.rail(cascode.sources(), 1.0)
 cascode.rail(cascode.drains(), 8.0)
 cascode.gate()
 
-# PMOS rows in one well, tied at both ends
+# Place the PMOS rows in one well
 rect(side, NWELL, -26.2, 21.0, 25.8, 61.2)
 for y in (21.6, 59.5):
     place(side, pcell("ntap1", w=49.8, l=1.0), -25.5, y)
@@ -217,13 +221,13 @@ output.gate()
 load.gate()
 rect(side, METAL[1], output.fingers[0], 58.0, load.right - 0.3, 58.3)
 
-# gate lines of the shared bias, reaching the trunks on both sides of the block
+# Run the bias gate lines
 for (left, right, y), step in ((line, 3.0) for line in bleed_lines + [(output.fingers[0], load.right - 0.3, 58.15)]):
     wire(side, 2, -28.8, y, 28.8, y, 0.4)
     for i in range(int((right - left) / step) + 1):
         vias(side, left + 0.5 + i * step, y, 1, 2)
 
-# resistors to the supply rail
+# Place the source resistors
 bleed_res = resistor(side, SIZES["bleed_res"], -24.0, 63.0)
 output_res = resistor(side, SIZES["output_res"], -8.0, 63.0)
 load_res = resistor(side, SIZES["load_res"], 18.0, 63.0)
@@ -231,7 +235,7 @@ rect(side, METAL[1], -26.5, 84.0, 26.5, 86.0)
 for (x, _), (_, y) in ((bleed_res[1], bleed_res[1]), (output_res[1], output_res[1]), (load_res[1], load_res[1])):
     rect(side, METAL[1], x - 0.4, y, x + 0.4, 84.5)
 
-# da: input drains, booster gate, bleed drains, cascode source
+# Wire da
 wire(side, 3, -12.0, 3.2, -12.0, 36.5)
 for y in (3.2, 24.5, 36.5):
     vias(side, -12.0, y, 2, 3)
@@ -240,7 +244,7 @@ wire(side, 3, 1.0, 3.2, 1.0, 10.0)
 vias(side, 1.0, 3.2, 2, 3)
 vias(side, 1.0, 10.0, 2, 3)
 
-# vcna: cascode gate, booster drain, load drain
+# Wire vcna
 wire(side, 2, -9.2, 19.65, 20.2, 19.65, 0.4)
 for x in (-2.0, 0.0, 2.0, 4.0):
     vias(side, x, 19.65, 1, 2)
@@ -251,14 +255,14 @@ wire(side, 3, 20.0, 19.65, 20.0, 48.5)
 vias(side, 20.0, 19.65, 2, 3)
 vias(side, 20.0, 48.5, 2, 3)
 
-# sources of the PMOS to their resistors
+# Wire the PMOS sources
 for x, rows, head in ((-20.0, (31.5, 43.5), bleed_res[0]), (-5.0, (48.5,), output_res[0]), (18.5, (55.5,), load_res[0])):
     wire(side, 3, x, rows[0], x, head[1])
     for y in rows:
         vias(side, x, y, 2, 3)
     vias(side, x, head[1], 1, 3)
 
-# pre_a: cascode drain, output drain, feedback network
+# Wire pre_a and the feedback network
 wire(side, 3, 3.5, 17.0, 3.5, 55.5)
 vias(side, 3.5, 17.0, 2, 3)
 vias(side, 3.5, 55.5, 2, 4)
@@ -270,7 +274,7 @@ vias(side, rf[0][0], rf[0][1], 1, 4)
 rect(side, TM1, 48.0, cf_y + SIZES["cf"]["l"] - 1.0, 52.0, 56.5)
 place(side, pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2), 50.0, 55.5)
 
-# fb_a: the other end of Rf to the bottom plate of Cf
+# Wire fb_a to the bottom plate
 fb_x = rf[1][0]
 vias(side, fb_x, rf[1][1], 1, 3)
 wire(side, 3, fb_x, rf[1][1], fb_x, 33.0)
@@ -280,7 +284,7 @@ vias(side, cf_x - 0.35, 33.0, 3, 5)
 place(top, side, 0.0, 0.0)
 place(top, side, 0.0, 0.0, turn=2)
 
-# Shared bias, top left
+# Draw the shared bias mirrors
 mirror_in = Mos(top, "nmos", SIZES["mirror_in"], -56.0, 9.0)
 mirror_pm = Mos(top, "nmos", SIZES["mirror"], -52.0, 9.0)
 mirror_bm = Mos(top, "nmos", SIZES["mirror"], -41.5, 9.0)
@@ -295,7 +299,7 @@ vias(top, -55.2, 13.65, 1, 2)
 place(top, pcell("ptap1", w=23.0, l=0.8), -56.0, 7.0)
 rect(top, METAL[1], -33.2, 7.1, -26.9, 7.7)
 
-# masters and power-down clamps
+# Place the masters and clamps
 rect(top, NWELL, -51.5, 22.5, -31.8, 37.9)
 place(top, pcell("ntap1", w=18.0, l=1.0), -50.5, 36.0)
 master_pm = Mos(top, "pmos", SIZES["master"], -50.5, 23.5)
@@ -315,7 +319,7 @@ for clamp in (clamp_pm, clamp_bm):
 wire(top, 2, -43.9, 28.0, -32.69, 28.0, 0.39)
 wire(top, 2, -43.9, 30.15, -32.5, 30.15, 0.4)
 
-# pm and bm lines from the masters to the trunks
+# Run pm and bm to the trunks
 for x, ends in ((-47.5, (12.0, 24.5, 29.0, 58.15)), (-37.5, (12.0, 24.5, 29.0, 34.15))):
     wire(top, 3, x, ends[0], x, ends[-1])
     for y in ends:
@@ -329,7 +333,7 @@ for x, ends in ((-27.4, (34.15, 46.15)), (-28.4, (58.15,))):
         vias(top, x, y, 2, 3)
         vias(top, x, -y, 2, 3)
 
-# master resistors and supply
+# Wire the master resistors and supply
 master_pm_res = resistor(top, SIZES["master_res"], -46.0, 40.0)
 master_bm_res = resistor(top, SIZES["bleed_master_res"], -36.0, 40.0)
 for x, res in ((-45.5, master_pm_res), (-35.5, master_bm_res)):
@@ -348,22 +352,24 @@ wire(top, 3, 62.0, -85.0, 62.0, 85.0, 1.0)
 for y in (85.0, -85.0):
     vias(top, 62.0, y, 1, 3, 2, 2)
 
-# Gate-line decoupling, bottom right, on the supply trunk
+# Place the gate-line decoupling
 for name, x, y, line in (("cbm", 44.0, -40.0, -34.15), ("cpm", 34.0, -88.0, -58.15)):
     size = SIZES[name]
     place(top, pcell("cmim", w=size["w"], l=size["l"]), x, y)
+    # Overlap the strap 2 um into the plate, since the PCell insets its TopMetal1 from the MIM edge
     rect(top, TM1, 30.0, line - 0.85, x + 2.0, line + 0.85)
     place(top, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), 30.8, line)
     wire(top, 2, 28.8, line, 31.2, line, 0.4)
     vias(top, 62.0, y + size["l"] / 2, 3, 5, 2, 2)
 
-# Ports
+# Label the ports
 for text, level, x, y in (("vdd", 1, 0.0, 85.0), ("vss", 2, -26.5, 0.0), ("ib", 2, -55.2, 12.0), ("en", 2, -38.0, 30.15),
-                          ("in_a", 1, 27.5, 5.9), ("fb_a", 3, fb_x, 40.0), ("pre_a", 4, 40.0, 55.5)):
+                          ("in_a", 1, 26.7, 5.9), ("fb_a", 3, fb_x, 40.0), ("pre_a", 4, 40.0, 55.5)):
     label(top, text, level, x, y)
     if text.endswith("_a"):
         label(top, text[:-1] + "b", level, -x, -y)
 
+# Write the GDS
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
 box = top.dbbox()
