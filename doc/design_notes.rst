@@ -106,3 +106,13 @@ because the four shaper stages are DC-coupled and the tail doublet passes 5% of 
 offset. The limiter sat at 5.7 mV of 3-sigma offset against the 5 mV budget. The limiter
 input is now coupled through 100 ns, and its first pair is 32 um2, so its 3-sigma offset
 at the input is 4.9 mV over 20 samples of the whole channel.
+
+Folded feedback resistor too long
+---------------------------------
+
+A probe cell with the 0.5 um rppd of Rf folded into eight legs of 24 um was reported by
+`signoff extract` at 200.26 um, 4% over the schematic's 192 um, because the bends add
+length. The PDK's rppd model adds its own allowance for each bend, (2/1.85 (w + 6 nm) +
+ps) per bend, which is smaller than what LVS counts. The layout script now folds Rf into
+four legs and shortens each leg by the model's allowance, so the extracted resistor
+simulates at 192.0 um and LVS reports it within 1%.

@@ -9,7 +9,8 @@ hysteresis comparator give the timing hit. The channel runs from 1.2 V (1.08 to 
 
 This is the first cut: every block is transistor level on the PDK's sg13_lv MOS, rppd,
 rsil and cap_cmim, simulated as schematics with junction areas and estimated wire loads.
-Nothing is drawn yet.
+The dual preamplifier is drawn, and every channel testbench simulates its extracted
+netlist (capacitance only) in place of its schematic.
 
 ## Block diagram
 
@@ -53,11 +54,13 @@ Nothing is drawn yet.
 
 ## Results
 
-The figures below come from `signoff run signoff/olotail.toml` on the schematics of this
-revision (every block as transistors, with junction areas and estimated wire loads), at tt
-(1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives
-bcs). The same run leaves them in `build/signoff/olotail/spec/table.md`. Nothing is
-extracted yet, and the model rows have no figure.
+The figures below come from `signoff run signoff/olotail.toml` on the schematics, run
+before the dual preamplifier was drawn (every block as transistors, with junction areas and
+estimated wire loads), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and
+ff_hot (1.32 V, 85 C, passives bcs). The same run leaves them in
+`build/signoff/olotail/spec/table.md`. The model rows have no figure. The whole channel
+sign-off has not been rerun with the extracted preamplifier yet. Two of its testbenches
+have, and their figures are in the next section.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -102,10 +105,79 @@ which is about four times the output, and they compress above about 100 fC. The 
 notes in `doc/design_notes.rst` give this and the other failures met, and
 `doc/design_review.rst` keeps the review findings with the runs that cover them.
 
+## Dual preamplifier layout
+
+![Layout of olotail_dualpre](doc/olotail_dualpre_layout.png)
+
+`layout/olotail_dualpre.py` draws olotail_dualpre from the PDK's PCells (library SG13_dev)
+with the klayout Python module and writes `build/gds/olotail_dualpre.gds`:
+
+    make layout
+
+Every device size is in the table `SIZES` at the top of the script. When you change a size
+in `circuits/olotail_dualpre.spice`, change the same entry there. The feedback resistor is
+given by its length in the netlist, and the script folds it into b + 1 legs, each
+shortened by the PDK model's allowance for a bend, so that the extracted resistor
+simulates at the netlist's length.
+
+The two input devices share one array of 102 fingers of 10 um. Their 50 finger pairs sit
+around shared drains in the order ABBA, with a grounded dummy finger at each end (XMd1 and
+XMd2 in the schematic, which LVS drops as shorted). Side A (the A gates and drains, the
+cascode, booster, bleed, output source, their resistors and the feedback network) is drawn
+once as a cell of its own, and side B is the same cell turned by 180 degrees about the
+centre of the array. The turn maps the A finger pairs onto the B pairs, so both inputs,
+outputs and feedback networks are wired alike. The bias masters and power-down clamps are
+placed top left and the gate-line decoupling capacitors bottom right. Two Metal3 trunks
+carry pm and bm to both sides. `layout/plot_layout.py` draws the picture above
+(`klayout -zz -r layout/plot_layout.py`).
+
+| check | result |
+|---|---|
+| size | 134.2 x 174.6 um (23,431 um2) |
+| DRC, PDK's KLayout deck | no violation |
+| LVS, Magic and netgen | match |
+| extraction | capacitance only, 1.05 pF of wiring |
+| wiring on in_a, in_b | 24.6 fF, 24.6 fF |
+| wiring on fb_a, fb_b | 12.6 fF, 12.3 fF |
+| wiring on pre_a, pre_b | 57.3 fF, 57.4 fF |
+
+`signoff/olotail_dualpre.toml` signs off the drawn block with one row, the phase margin of
+both preamplifier loops. Its testbench, `benches/dualpre_stability.sp`, loads in_a with the
+detector model, in_b with the four cmims of the dummy load and each output with the
+shaper's first pole-zero network. It feeds 10 uA into ib from a current source with
+10 Mohm and 0.2 pF, and en through 1 kohm. The figures below come from
+`signoff run signoff/olotail_dualpre.toml` on the extracted block, which ends in SIGNOFF
+PASS.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin, worse side (deg) | 45 | 88.3 | 88.2 | 87.6 |
+| crossover, side A and B (MHz) | | 111.6, 111.6 | 119.0, 108.6 | 98.7, 109.0 |
+| open-loop gain | | 780 | 600 | 703 |
+| loop gain at 10 MHz (dB) | | 18.1 | 17.7 | 17.2 |
+| share of Q/Cf at the peak (%) | | 85.8 | 86.4 | 84.2 |
+
+The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the via stack at
+the input end of Rf. The LVS check catches it.
+
+The channel configuration lists the layout of olotail_dualpre, so every channel testbench
+simulates its extraction. Two testbenches were run that way with
+`signoff sim signoff/olotail.toml BENCH --corner CORNER`, and again with `--schematic` on
+the preamplifier's schematic, which no longer carries estimated wire loads:
+
+| figure | corner | schematic | extracted preamplifier |
+|---|---|---|---|
+| charge gain (mV/fC) | tt | 2.103 | 2.097 |
+| peaking time (ns) | tt | 12.56 | 12.62 |
+| phase margin (deg) | ss_cold | 89.8 | 89.2 |
+| open-loop gain | ss_cold | 712 | 712 |
+| loop gain at 10 MHz (dB) | ss_cold | 16.4 | 16.2 |
+| share of Q/Cf at the peak (%) | ss_cold | 85.6 | 85.4 |
+
 ## Commands
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, and the `signoff` command, which judges every row of the specification. Only a
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
+pytest and the klayout module, and the `signoff` command, which judges every row of the specification. Only a
 `signoff` verdict of SIGNOFF PASS is signed off; the open rows are listed in
 `signoff/pending`.
 
@@ -117,8 +189,9 @@ To run the tests (unit tests, then every sign-off check over all corners):
 
     make test
 
-`make fit` refits the shaper's two doublets to the ion tail (`model/tailfit.py`), and
-`make signoff` runs the sign-off alone. Runs leave their decks, logs and a table of figures
+`make fit` refits the shaper's two doublets to the ion tail (`model/tailfit.py`),
+`make layout` draws the dual preamplifier, and `make signoff` draws it and then runs every
+sign-off configuration. Runs leave their decks, logs and a table of figures
 in `build/signoff/`.
 
 ## Layout of the repository
@@ -127,7 +200,8 @@ in `build/signoff/`.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the channel |
 | benches/ | one ngspice testbench per specification row, and the trim command bench |
+| layout/ | the dual preamplifier's layout script and its picture script |
 | model/ | the ion-tail doublet fit |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests of the fit and of the trim routine |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and pictures |
