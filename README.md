@@ -121,6 +121,17 @@ To run the tests (unit tests, then every sign-off check over all corners):
 `make signoff` runs the sign-off alone. Runs leave their decks, logs and a table of figures
 in `build/signoff/`.
 
+Two records are run outside CI, and their results, failures included, are committed in
+`doc/`. `make crossings` runs each block's shortest bench once at five corners where the
+specification's ranges cross, and writes `doc/crossings.md`. `make wake-mismatch` runs the
+wake rows over 20 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and writes
+`doc/wake_mismatch.md`. Their configurations are in `records/`, outside `signoff/`, so CI
+does not run them. Each target calls `signoff run` with `-j 3` into `build/records/`, then
+`records/record.py` writes the record from the run's `report.json` and `spec/` tables. The
+target succeeds whenever the record is written, whatever the verdict, so you must read the
+verdict and the rows in the record. A missing or unreadable report writes nothing and fails.
+After a change to the circuits, run the target again and commit the new record.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -129,5 +140,6 @@ in `build/signoff/`.
 | benches/ | one ngspice testbench per specification row, and the trim command bench |
 | model/ | the ion-tail doublet fit |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests of the fit and of the trim routine |
-| doc/ | design review table and design notes |
+| records/ | configurations of the records run outside CI, and the script that writes them |
+| tests/ | unit tests of the fit, the trim routine and the record script |
+| doc/ | design review table, design notes and the generated records |

@@ -1,0 +1,3 @@
+# Record case
+
+A run written by hand for the record tests.
