@@ -29,6 +29,21 @@ XMc1 pcm pcm vdd vdd sg13_lv_pmos w=8u l=2u $ one finger, same density as the ou
 XRc pcm pc vss rppd w=1u l=60u $ 15.6 kohm, leaves about 0.15 V across each output device
 XMc2 pc ng vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 10 uA, half of XMn1
 
+* vgs over r branch
+* The shaper and driver must carry the same signal current at every corner, but the core's
+* current falls to 0.65x at ss_cold; this nearly flat share is added to their outputs to halve
+* that drop.
+XMv0 vf pg vdd vdd sg13_lv_pmos w=8u l=2u $ 10 uA feed, one finger of the core mirror
+XMv1 vf vg vss vss sg13_lv_nmos w=10u l=1u $ Vgs device, weak inversion
+XMv2 pv vf vg vss sg13_lv_nmos w=4u l=1u $ follower holds Vgs across XRv
+XRv vg vss vss rppd w=0.5u l=52u $ 27 kohm, about 10 uA at tt
+XMv3 pv pv vdd vdd sg13_lv_pmos w=8u l=2u $ one finger at the core's density
+XMd4 pv en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clamp
+XMo7 a7 pv vdd vdd sg13_lv_pmos w=8u l=2u $ copy of the Vgs/R current
+XMk7 ib_drv pc a7 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the driver's bias
+XMo8 a8 pv vdd vdd sg13_lv_pmos w=8u l=2u $ as XMo7
+XMk8 ib_shp pc a8 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the shaper's bias
+
 * outputs, 10 uA each
 XMo1 a1 pg vdd vdd sg13_lv_pmos w=8u l=2u $ one finger of the core mirror
 XMk1 ib_pre pc a1 vdd sg13_lv_pmos w=8u l=0.5u $ cascode, keeps the output flat to 0.5% from 0.3 to 0.75 V

@@ -3,36 +3,38 @@
 .subckt olotail_driver vdd vss ib en inp inn outp outn vmid
 
 * bias master
-* 10 uA from the bias block
-XMb ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1
+* 20 uA from the bias block, half of it from its Vgs/R branch, so the tails hold their current
+* at the cold corner where 300 fC needs it
+XMb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * transconductor
-* 0.4 mA a side, 40x the master
+* 0.4 mA a side, 20x the master
 XTa sa ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 XTb sb ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 * 100 um at 0.4 mA, gm about 5 mS, so 2/gm is a small part of the degeneration
 XMa da inp sa vss sg13_lv_nmos w=100u l=0.2u ng=10
 XMb2 db inn sb vss sg13_lv_nmos w=100u l=0.2u ng=10
-* 1.15 kohm: gain 2 x 2 x 500 ohm over (Rdeg + 2/gm) is 2, and 0.3 V in steers 0.19 of 0.4 mA
-XRdeg sa sb vss rppd w=1u l=4.4u
+* 0.9 kohm for a gain of 2.2 with the copies' output resistance; 300 fC steers 0.17 of 0.4 mA
+XRdeg sa sb vss rppd w=1u l=3.3u
 
 * PMOS mirror masters
-* L = 0.5 um keeps the 2x copies accurate over the 0.3 V output swing
-XPa da da vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XPb db db vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+* 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.15 V, so an
+* output can swing 0.3 V at 1.08 V
+XPa da da vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
+XPb db db vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
 
 * positive copies, 2x, into the outputs
 * da carries the current of inp, so its copy sources into outp
-XPap outp da vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
-XPbn outn db vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+XPap outp da vdd vdd sg13_lv_pmos w=560u l=0.7u ng=56
+XPbn outn db vdd vdd sg13_lv_pmos w=560u l=0.7u ng=56
 
 * negative copies through NMOS mirrors, so each output's standing current cancels
-XPat na da vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XPbt nb db vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XNa na na vss vss sg13_lv_nmos w=40u l=0.5u ng=4
-XNb nb nb vss vss sg13_lv_nmos w=40u l=0.5u ng=4
-XNan outn na vss vss sg13_lv_nmos w=80u l=0.5u ng=8
-XNbp outp nb vss vss sg13_lv_nmos w=80u l=0.5u ng=8
+XPat na da vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
+XPbt nb db vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
+XNa na na vss vss sg13_lv_nmos w=140u l=0.7u ng=14
+XNb nb nb vss vss sg13_lv_nmos w=140u l=0.7u ng=14
+XNan outn na vss vss sg13_lv_nmos w=280u l=0.7u ng=28
+XNbp outp nb vss vss sg13_lv_nmos w=280u l=0.7u ng=28
 
 * power-down clamps, so the wide mirrors do not leak into the loads at 85 C
 XCi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -42,7 +42,9 @@ XMba da bm pba vdd sg13_lv_pmos w=520u l=1u ng=52
 * regulated cascode at 0.42 mA
 XM2a pre_a vcna da vss sg13_lv_nmos w=150u l=0.13u ng=15
 * booster holds da near 0.25 V with a gain of about 35, flat to 10 MHz and crossing
-* unity above the preamp loop's crossover, so the output settles with no slow term
+* unity above the preamp loop's crossover, so the output settles with no slow term.
+* Its noise reaches the output through the input device's 0.5 kohm ro, at 60 uA about a
+* seventh of the input device's
 XMxa vcna da vss vss sg13_lv_nmos w=100u l=1u ng=10
 * output source, 0.42 mA, 28x the master
 XRsa vdd psa vss rppd w=7u l=6.7u

@@ -2,18 +2,25 @@
 
 .subckt olotail_shaper vdd vss ib en pre_a pre_b outp outn
 
-* bias master and gate bias
-* 10 uA from the bias block, 2 um fingers like every tail
-XMn0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMn1 pg ib vss vss sg13_lv_nmos w=2u l=1u ng=1
+* bias masters
+* 20 uA from the bias block, half of it from its Vgs/R branch, on two 4 um fingers; stages 2
+* and 3 copy it plain, since their single tails only add common-mode noise
+XMn0 ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2
+* a half copy, 10 uA, feeds a second master with 0.15 V of degeneration for the split tails of stage 1
+XMn1 pg ib vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMp0 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMp1 vgb pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* gate bias near 0.7 V: Vgs plus 10 uA on 35 kohm
-XMn2 vgr vgr vgs vss sg13_lv_nmos w=2u l=1u ng=1
+XMp2 ibt pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMn3 ibt ibt nm vss sg13_lv_nmos w=4u l=1u ng=1
+XRn3 nm vss vss rppd w=0.5u l=28.8u
+
+* stage 1 gate bias
+* 30 uA through about 0.4 V over a replica of the stage 1 input device at its current density,
+* so the split tails below keep 0.35 V; 6 uA of it leaks through Rg1 and Rz1 into the preamps
+XMp1 vgb pg vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XRgb vgb vgr vss rppd w=0.5u l=33u
+XMn2 vgr vgr vgs vss sg13_lv_nmos w=6u l=0.2u ng=3
 * opens the gate-bias path while powered down, so the held preamp outputs feed nothing
 XMen2 vgs en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRgb vgb vgr vss rppd w=0.5u l=67u
-* 0.6 pF holds the gate bias against the networks' kickback
 XCgb vgb vss cap_cmim w=20u l=20u
 
 * first pole-zero network
@@ -26,70 +33,57 @@ XC1b pre_b g1n cap_cmim w=25.8u l=25.8u
 XRz1b pre_b g1n vss rppd w=0.5u l=196u
 XRg1b g1n vgb vss rppd w=0.5u l=43.5u
 
-* four real poles, 2.33 kohm on 2 x 0.41 pF plus gates and junctions, about 2.6 ns (fit 2.96 ns);
-* they are faster than the fit because the driver's 500 ohm and 3 pF output pole joins them
-
-* stage 1
-* one tail keeps its noise common; 60 um at 0.19 mA is weak inversion, so gm follows the constant-gm bias
-XM1p y1n g1p s1p vss sg13_lv_nmos w=60u l=0.2u ng=6
-XM1n y1p g1n s1n vss sg13_lv_nmos w=60u l=0.2u ng=6
-* 730 ohm a side for a gain near 2.3 with the 2.33 kohm loads
-XRs1p s1p s1 vss rppd w=1u l=2.8u
-XRs1n s1n s1 vss rppd w=1u l=2.8u
-* 0.38 mA, 30x the master
-XT1 s1 ib vss vss sg13_lv_nmos w=60u l=1u ng=6
-* 2.33 kohm, 0.44 V of drop at 0.19 mA keeps the next gates near 0.76 V at tt
-XRl1p vdd y1p vss rppd w=0.5u l=4.48u
-XRl1n vdd y1n vss rppd w=0.5u l=4.48u
-* 0.41 pF across the outputs sets the pole with the loads and the next gates
-XCl1 y1p y1n cap_cmim w=16.5u l=16.5u
+* stage 1, ion-tail doublet
+* The doublet is the stage's degeneration, so this stage and all after it carry the cancelled
+* pulse. R1 = 16.7 kohm in parallel with R2 = 785 ohm plus C2 = 2.75 pF between the sources:
+* zero C2 (R1 + R2) = 48 ns, pole 2.7 ns with 2/gm (fit 45.0 and 2.72 ns), HF gain 1.5.
+* Split tails keep R1 free of bias current; 0.4 mA a side keeps the 300 fC edge under a third
+* of it, and their 0.15 V degeneration halves the tails' noise, which R1 passes differentially
+XM1p y1n g1p s1p vss sg13_lv_nmos w=80u l=0.2u ng=8
+XM1n y1p g1n s1n vss sg13_lv_nmos w=80u l=0.2u ng=8
+XR1 s1p s1n vss rppd w=0.5u l=30u
+XR2p s1p d1p vss rppd w=4u l=2.7u
+XC2 d1p d1n cap_cmim w=55u l=55u
+XR2n d1n s1n vss rppd w=4u l=2.7u
+XT1p s1p ibt t1p vss sg13_lv_nmos w=160u l=1u ng=40
+XRt1p t1p vss vss rppd w=4u l=5.77u
+XT1n s1n ibt t1n vss sg13_lv_nmos w=160u l=1u ng=40
+XRt1n t1n vss vss rppd w=4u l=5.77u
+* 712 ohm loads, 0.28 V of drop, with 1.5 pF across for the first real pole (about 3 ns)
+XRl1p vdd y1p vss rppd w=2u l=5.48u
+XRl1n vdd y1n vss rppd w=2u l=5.48u
+XCl1 y1p y1n cap_cmim w=27u l=27u
 
 * stage 2
-XM2p y2n y1p s2p vss sg13_lv_nmos w=60u l=0.2u ng=6
-XM2n y2p y1n s2n vss sg13_lv_nmos w=60u l=0.2u ng=6
-* 1.5 kohm across split tails for a gain near 1.8
-XRs2 s2p s2n vss rppd w=0.5u l=2.9u
-* 0.19 mA each, 15x the master
-XT2p s2p ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XT2n s2n ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XRl2p vdd y2p vss rppd w=0.5u l=4.48u
-XRl2n vdd y2n vss rppd w=0.5u l=4.48u
-XCl2 y2p y2n cap_cmim w=16.5u l=16.5u
+* one tail keeps its noise common; 350 ohm a side for a gain near 2.4, and 0.25 mA a side
+* on 1.2 kohm keeps the 300 fC swing at a quarter of the 0.3 V drop
+XM2p y2n y1p s2p vss sg13_lv_nmos w=80u l=0.2u ng=8
+XM2n y2p y1n s2n vss sg13_lv_nmos w=80u l=0.2u ng=8
+XRs2p s2p t2 vss rppd w=2u l=2.7u
+XRs2n s2n t2 vss rppd w=2u l=2.7u
+XT2 t2 ib vss vss sg13_lv_nmos w=200u l=1u ng=50
+XRl2p vdd y2p vss rppd w=1u l=4.62u
+XRl2n vdd y2n vss rppd w=1u l=4.62u
+XCl2 y2p y2n cap_cmim w=12u l=12u
 
 * stage 3
-XM3p y3n y2p s3p vss sg13_lv_nmos w=60u l=0.2u ng=6
-XM3n y3p y2n s3n vss sg13_lv_nmos w=60u l=0.2u ng=6
-XRs3 s3p s3n vss rppd w=0.5u l=2.9u
-XT3p s3p ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XT3n s3n ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XRl3p vdd y3p vss rppd w=0.5u l=4.48u
-XRl3n vdd y3n vss rppd w=0.5u l=4.48u
-XCl3 y3p y3n cap_cmim w=16.5u l=16.5u
+* 0.3 mA a side on 1.1 kohm: the output sits 0.33 V below vdd, so neither this pair nor the
+* driver's leaves saturation at 300 fC
+XM3p y3n y2p s3p vss sg13_lv_nmos w=80u l=0.2u ng=8
+XM3n y3p y2n s3n vss sg13_lv_nmos w=80u l=0.2u ng=8
+XRs3p s3p t3 vss rppd w=2u l=2.46u
+XRs3n s3n t3 vss rppd w=2u l=2.46u
+XT3 t3 ib vss vss sg13_lv_nmos w=240u l=1u ng=60
+XRl3p vdd y3p vss rppd w=1u l=4.23u
+XRl3n vdd y3n vss rppd w=1u l=4.23u
+XCl3 y3p y3n cap_cmim w=12u l=12u
 
-* stage 4
-XM4p y4n y3p s4p vss sg13_lv_nmos w=60u l=0.2u ng=6
-XM4n y4p y3n s4n vss sg13_lv_nmos w=60u l=0.2u ng=6
-XRs4 s4p s4n vss rppd w=0.5u l=2.9u
-XT4p s4p ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XT4n s4n ib vss vss sg13_lv_nmos w=30u l=1u ng=3
-XRl4p vd4 y4p vss rppd w=0.5u l=4.48u
-XRl4n vd4 y4n vss rppd w=0.5u l=4.48u
-* header, 25 ohm: stops the 50 kohm doublet path from vdd while powered down
-XMh4 vd4 enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8
-XMi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCl4 y4p y4n cap_cmim w=16.5u l=16.5u
-
-* ion-tail doublet; its DC gain of 0.05 also keeps the stage offsets off the output.
-* It sits last because its output node's kT/C noise needs the full signal; 1 pF with 2.4 kohm to the bias
-* zero Rz2 C2 = 48 ns (fit 45.0 ns, lengthened on transistors for the preamp's own rise),
-* pole 2.7 ns with the driver and limiter gates (fit 2.72 ns)
-XC2p y4p outp cap_cmim w=25.8u l=25.8u
-XRz2p y4p outp vss rppd w=0.5u l=92u
-XRg2p outp vgb vss rppd w=0.5u l=4.6u
-XC2n y4n outn cap_cmim w=25.8u l=25.8u
-XRz2n y4n outn vss rppd w=0.5u l=92u
-XRg2n outn vgb vss rppd w=0.5u l=4.6u
+* last real pole, passive
+* 1 kohm into the driver's and limiter's gates with a cap across them adds the fourth pole
+* without a fourth stage's noise and power
+XRop y3p outp vss rppd w=1u l=3.85u
+XRon y3n outn vss rppd w=1u l=3.85u
+XCo outp outn cap_cmim w=24u l=24u
 
 * wire estimates
 Xw1 g1p vss cparasitic c=10f
