@@ -87,9 +87,29 @@ XO1P f1 fireb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XO1N f1 fireb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XO2P f2 f1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XO2N f2 f1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* nor of the comparator and the timer, sized for 50 fF
+* nor of the comparator, the timer and the hold-off, sized for 50 fF
 XNRP1 nr f2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XNRP2 hit relb nr vdd sg13_lv_pmos w=4u l=0.13u
+XNRP2 nq relb nr vdd sg13_lv_pmos w=4u l=0.13u
+XNRP3 hit inh nq vdd sg13_lv_pmos w=4u l=0.13u
 XNRN1 hit f2 vss vss sg13_lv_nmos w=1u l=0.13u
 XNRN2 hit relb vss vss sg13_lv_nmos w=1u l=0.13u
+XNRN3 hit inh vss vss sg13_lv_nmos w=1u l=0.13u
+
+* retrigger hold-off
+* A 1 ns charge leaves the tail-cancelled pulse with a 12% undershoot that recovers in about
+* 20 ns, and above about 200 fC the 30 ns coupling turns that recovery into a second crossing.
+* Hold the output low for about 200 ns after each hit.
+XHIP hitb hit vdd vdd sg13_lv_pmos w=1u l=0.13u
+XHIN hitb hit vss vss sg13_lv_nmos w=0.5u l=0.13u
+* lift m while hit is high, then let a 2.5 uA sink run it down through 0.8 pF
+XMUP m hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMSK m ib vss vss sg13_lv_nmos w=1u l=2u
+XCM m vss cap_cmim w=23u l=23u
+XMBP mb m vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMBN mb m vss vss sg13_lv_nmos w=0.5u l=0.5u
+* inh is high from the end of a hit until m falls past the inverter
+XIP1 ni mb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XIP2 inh hit ni vdd sg13_lv_pmos w=2u l=0.13u
+XIN1 inh mb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIN2 inh hit vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
