@@ -76,8 +76,8 @@ let gain_300 = (top_300 - base_300) / 300 * 1e3
 
 * linearity against the small charges
 let compression_pct = 100 * (1 - gain_300 / gain_100)
-let gain_100_dev_pct = 100 * (gain_100 / gain_10 - 1)
+let gain_100_error_pct = 100 * abs(gain_100 / gain_10 - 1)
 print gain_2 gain_5 gain_10 gain_20 gain_50 gain_100 gain_150 gain_200 gain_250 gain_300
-print compression_pct gain_100_dev_pct
+print compression_pct gain_100_error_pct
 .endc
 .end

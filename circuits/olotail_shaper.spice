@@ -13,6 +13,12 @@ XMp2 ibt pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMn3 ibt ibt nm vss sg13_lv_nmos w=4u l=1u ng=1
 XRn3 nm vss vss rppd w=0.5u l=28.8u
 
+* power-down clamps on both masters, so the wide tails do not leak at 85 C
+XEi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XEi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+XEc1 ib enb vss vss sg13_lv_nmos w=1u l=0.13u
+XEc2 ibt enb vss vss sg13_lv_nmos w=1u l=0.13u
+
 * stage 1 gate bias
 * 30 uA through about 0.4 V over a replica of the stage 1 input device at its current density,
 * so the split tails below keep 0.35 V; 6 uA of it leaks through Rg1 and Rz1 into the preamps
