@@ -116,3 +116,125 @@ length. The PDK's rppd model adds its own allowance for each bend, (2/1.85 (w + 
 ps) per bend, which is smaller than what LVS counts. The layout script now folds Rf into
 four legs and shortens each leg by the model's allowance, so the extracted resistor
 simulates at 192.0 um and LVS reports it within 1%.
+
+Preamplifier settling component
+-------------------------------
+
+A 2 fC charge delivered only 75 to 77% of Q/Cf at the preamplifier's peak and the rest
+arrived as a slow component, so the output decayed with 120 ns where Rf Cf is 100 ns. The
+booster was not the cause: its gain stayed above 30 to 10 MHz. The PMOS output source
+was. Its lower device sat in triode (0.15 V across it against a Vdsat of 0.17 V), so the
+cascode saw only 540 ohm beneath it, and the cascode's gate line was fed through 22 kohm
+with no decoupling. The 0.3 pF of Cgd from the output onto that line turned it into an
+output conductance that rose from 1 to 10 MHz, which flattened the loop gain in the
+shaping band. An ideal gate voltage on the cascode removed the flat region in the
+exploratory runs. The preamplifier now carries 0.78 mA of its 1.2 mA in a degenerated
+PMOS bleed source into the input drain, the output branch has one degenerated PMOS source
+at 0.42 mA, and its gate line is decoupled by 2.4 pF. The single source also leaves the
+output 0.35 V of swing at ss_cold, where the cascoded source left 0.26 V. The stability
+bench now prints the loop gain at 10 MHz and the settling: the decay time constant is
+within 3% of the replica Rf Cf at every corner.
+
+Ion-tail doublet as the first stage's degeneration
+--------------------------------------------------
+
+With the doublet placed as the degeneration of a four-stage shaper's first stage and the
+inner stages at 0.5 mV/fC, the ENC at ff_hot rose to 3705 e (exploratory ``signoff sim``
+run). The doublet's gain between its zero (48 to 72 ns) and its pole (3 ns) falls to a
+fifth of its HF gain, and most of the noise bandwidth lies there, so the split tails and
+loads of the first stage and every stage behind it were referred to the input with that
+loss. The split tails add their noise differentially through the whole degeneration,
+unlike a single tail. The first stage now runs at 0.4 mA a side with 0.15 V of tail
+degeneration and an HF degeneration of 0.38 kohm, for an HF gain of 2.1, the inner stages
+run near 1 mV/fC, and one stage was replaced by a passive RC pole at the shaper output.
+The ENC at ff_hot fell to 2727 e in the exploratory run.
+
+Cascaded stages leave saturation at ff_hot
+------------------------------------------
+
+A last shaper stage with 0.4 V across its loads, fed from a stage with 0.3 V, compressed
+3% at 300 fC at ff_hot. Its gate rose while its drain fell, so the gate-drain voltage
+reached 0.34 V, above the threshold at 85 C. The last stage now keeps 0.33 V across its
+loads and the middle stages 0.3 V, so every pair stays within 0.25 V of triode at 300 fC.
+
+Driver copies in triode at 1.08 V
+---------------------------------
+
+Mirror copies of 1 um length, chosen for their output resistance, have a Vdsat of 0.26 V
+at 1.1 mA. At ss_cold an output 0.3 V above vmid leaves only 0.24 V across the PMOS copy,
+so the driver compressed by 6% at 300 fC. The masters and copies are now 0.7 um long and
+1.75 times wider, with a Vdsat near 0.2 V.
+
+Bias currents at ss_cold
+------------------------
+
+The constant-gm reference gives 0.65 times its typical current at ss_cold, and the shaper
+stages and the driver lost a third of their linear range there. The bias block now adds an
+equal share of a Vgs/R current (1.08 times typical at ss_cold and 0.9 at ff_hot) to the
+shaper's and driver's bias, so their currents are 0.85 and 1.22 times typical at the
+extreme corners. The preamplifier, the limiter and the discriminator keep the
+constant-gm current, which holds their transconductance.
+
+Second hit on large charges
+---------------------------
+
+With the channel linear to 300 fC, the function bench found two hits from 300 fC at tt. A
+1 ns charge leaves a 12% undershoot after the tail-cancelled pulse, which recovers with
+the 20 ns pole of the first pole-zero network. The limiter amplifies the undershoot into
+saturation, and the 30 ns coupling turns its recovery into a positive bump of about
+7.5 fC, 64 ns after the first hit. Lengthening the first pole to 35 ns removed the second
+hit but raised the compression and needed a new doublet. The discriminator now holds its
+output low for about 200 ns after each hit, from a one-shot of 0.8 pF and a 2.5 uA sink.
+
+Power-down leakage of the wide tails
+------------------------------------
+
+The sign-off run gave 36.8 uA while powered down at ff_hot against the 40 uA limit. The
+wider shaper tails and the 0.7 um driver copies leak about 14 nA per um at ff and 85 C,
+and the shaper's masters were left floating while powered down. Clamps now pull both
+shaper masters to vss while en is low (31.3 uA at ff_hot in the exploratory run).
+
+Booster current held at 60 uA
+-----------------------------
+
+A booster at 120 uA halved its share of the output noise (8% at ff_hot), but its devices
+no longer fitted the drawn preamplifier's placement, and LVS found the outputs shorted to
+the substrate. It stays at 60 uA, where the ENC holds with margin.
+
+Compression at 300 fC
+---------------------
+
+The charge sweep at 300 fC still falls 5 to 7% short of three times the 100 fC peak, and
+100 fC stays within about 1% of the gain at 10 fC. Five arrangements were simulated, with
+the ENC at ff_hot and the compression at tt, ss_cold and ff_hot (exploratory
+``signoff sim`` runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - ENC at ff_hot (e)
+     - compression at 300 fC (%)
+   * - four stages, doublet in the first, inner stages at 0.5 mV/fC
+     - 3705
+     - 4.1 at tt
+   * - four stages, inner stages near 1 mV/fC, constant-gm bias
+     - 2922
+     - 4.2, 5.9, 9.7
+   * - three stages and an RC pole at the output, constant-gm bias
+     - 2680
+     - 5.1, 8.8, 7.0
+   * - the same with the flattened bias (the design)
+     - 2727
+     - 5.1, 7.4, 5.6
+   * - the RC pole moved behind the first stage, gain 1.75
+     - 3105
+     - 3.2, 4.5, 3.5
+
+The swing at 1.08 V sets the limit. A resistively loaded pair can swing about a quarter of
+the voltage across its loads linearly, and about 0.3 V can be spent there before the next
+pair or the driver leaves saturation, so a stage carries about 75 mV a side linearly.
+300 fC needs about 150 mV a side at the last stage and 0.3 V a side at the driver output.
+Raising the inner levels for linearity raises the ENC, because every stage behind the
+doublet is referred to the input through the doublet's mid-band loss. The row stays
+stretch and is listed.
