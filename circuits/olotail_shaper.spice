@@ -41,10 +41,10 @@ XRg1b g1n vgb vss rppd w=0.5u l=43.5u
 
 * stage 1, ion-tail doublet
 * The doublet is the stage's degeneration, so this stage and all after it carry the cancelled
-* pulse. R1 = 16.7 kohm in parallel with R2 = 785 ohm plus C2 = 2.75 pF between the sources:
-* zero C2 (R1 + R2) = 48 ns, pole 2.7 ns with 2/gm (fit 45.0 and 2.72 ns), HF gain 1.5.
-* Split tails keep R1 free of bias current; 0.4 mA a side keeps the 300 fC edge under a third
-* of it, and their 0.15 V degeneration halves the tails' noise, which R1 passes differentially
+* pulse. R1 = 15.4 kohm in parallel with R2 = 0.38 kohm plus C2 = 4.5 pF between the sources:
+* zero C2 (R1 + R2) = 72 ns, pole near 3 ns with 2/gm, HF gain 2.1; the values were tuned on
+* the tail testbench over the three corners. Split tails keep R1 free of bias current, and
+* their 0.15 V of degeneration halves the tails' noise, which R1 passes differentially
 XM1p y1n g1p s1p vss sg13_lv_nmos w=80u l=0.2u ng=8
 XM1n y1p g1n s1n vss sg13_lv_nmos w=80u l=0.2u ng=8
 XR1 s1p s1n vss rppd w=0.5u l=30u
@@ -55,14 +55,14 @@ XT1p s1p ibt t1p vss sg13_lv_nmos w=160u l=1u ng=40
 XRt1p t1p vss vss rppd w=4u l=5.77u
 XT1n s1n ibt t1n vss sg13_lv_nmos w=160u l=1u ng=40
 XRt1n t1n vss vss rppd w=4u l=5.77u
-* 712 ohm loads, 0.28 V of drop, with 1.5 pF across for the first real pole (about 3 ns)
+* 743 ohm loads, 0.3 V of drop, with 1.1 pF across for the first real pole
 XRl1p vdd y1p vss rppd w=2u l=5.48u
 XRl1n vdd y1n vss rppd w=2u l=5.48u
 XCl1 y1p y1n cap_cmim w=27u l=27u
 
 * stage 2
 * one tail keeps its noise common; 350 ohm a side for a gain near 2.4, and 0.25 mA a side
-* on 1.2 kohm keeps the 300 fC swing at a quarter of the 0.3 V drop
+* on 1.2 kohm, 0.3 V of drop
 XM2p y2n y1p s2p vss sg13_lv_nmos w=80u l=0.2u ng=8
 XM2n y2p y1n s2n vss sg13_lv_nmos w=80u l=0.2u ng=8
 XRs2p s2p t2 vss rppd w=2u l=2.7u

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation. The first
 table keeps each finding with its fix and the run that covers it. The second table keeps
-the cases found by a second reading of the plan. "signoff run" is ``signoff run
-signoff/olotail.toml`` on the schematics of this revision, over tt, ss_cold and ff_hot;
-its figures are in ``build/signoff/olotail/spec/table.md`` after the run.
+the cases found by a second reading of the plan, and the third the findings of the review
+of the first cut. "signoff run" is ``signoff run signoff/olotail.toml`` on this revision,
+over tt, ss_cold and ff_hot, with the extracted dual preamplifier and every other block as
+schematics; its figures are in ``build/signoff/olotail/spec/table.md`` after the run.
 
 Findings of the plan review
 ---------------------------
@@ -58,14 +59,15 @@ Findings of the plan review
      - high
      - hit is held low until an RC timer releases it (0.85 to 1.43 us over the corners),
        the hold is released only once the bias is up, and the dummy is 19.2 pF.
-     - wake_fires at every corner (signoff run). Mismatch samples of the wake bench are not
-       run yet.
+     - wake_fires at every corner (signoff run), and over 20 mismatch samples at each
+       corner in the wake-mismatch record (``doc/wake_mismatch.md``).
    * - 7
      - Waking in series takes 2.2 us at ss_cold.
      - high
      - Preamp inputs and outputs held at their level while powered down; bias settles in
        0.13 us; every other time constant is under 100 ns.
-     - Wake rows at every corner (signoff run). The crossings are not run yet.
+     - Wake rows at every corner (signoff run), and at the five crossings in the
+       crossings record (``doc/crossings.md``).
    * - 8
      - One limiter pair cannot limit below 67 mV, which forces a shaper gain that clips.
      - medium
@@ -116,7 +118,67 @@ Cases of the second reading
      - No row checks the amplitude at 300 fC, so compression passes as linear.
      - medium
      - Found: every shaper stage carries the uncancelled pulse, which is 4.4 times the
-       output, so the shaper compresses above about 100 fC. Not fixed yet.
+       output, so the shaper compresses above about 100 fC. Repaired under finding 10
+       below.
      - New stretch row linearity (300 fC against three times 100 fC, on transistors).
        The model, which must take its transfer from transistor peaks up to 300 fC, is not
        built yet.
+
+Findings of the review of the first cut
+---------------------------------------
+
+"signoff run" here is the sign-off run of this revision, in which every channel testbench
+simulates the extracted dual preamplifier. Its figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The output saturates near 0.31 to 0.36 V differential and 300 fC gives half the
+       linear output, because the four shaper stages carry the uncancelled pulse.
+     - high
+     - The ion-tail doublet is the first shaper stage's degeneration, so every stage
+       carries the cancelled pulse. The shaper has three stages and a passive RC pole, the
+       driver's mirrors are 0.7 um long and wide enough to swing 0.3 V a side at 1.08 V,
+       and the shaper and driver run on a nearly flat bias current. 300 fC still falls 5 to
+       7% short of linear, and 100 fC is within 1% of the 10 fC gain at tt and ss_cold
+       but 1.24% short at ff_hot. Both are listed open, with the attempts in the design
+       notes.
+     - Charge-sweep bench ``benches/linearity.sp`` (2 to 300 fC) at every corner, with the
+       stretch row linearity and the new row linearity_100 (signoff run).
+   * - 11
+     - ENC 2922 e at ff_hot against 3000 e before the input devices are drawn.
+     - high
+     - The PMOS output source now carries 0.42 mA behind a bleed source, and the shaper's
+       noise was reduced by raising its first stage's HF gain and dropping one stage. The
+       five largest contributions at ff_hot are in the design notes.
+     - ENC row at every corner with the extracted preamplifier (signoff run).
+   * - 12
+     - Peaking 15.1 ns at ss_cold and 10.6 ns at ff_hot before extraction.
+     - medium
+     - The shaper's poles were retuned with the extracted preamplifier in place.
+     - Peaking rows at every corner with the extracted preamplifier (signoff run).
+   * - 13
+     - The trim bench drives the discriminator path with a fixed formula, not the
+       transistor front end's pulse.
+     - medium
+     - Not fixed here. It belongs to the trim routine, which is not built yet and is
+       listed open.
+     - Trim row, once the routine exists.
+   * - 14
+     - The loop gain flattens at 6 to 17 dB from 3 to 30 MHz and the preamplifier
+       delivers a slow settling component beneath the tail cancellation.
+     - medium
+     - The cause was the PMOS cascode's gate line and a triode source device, not the
+       booster. A bleed source and one degenerated, decoupled PMOS source replace the
+       cascoded source (design notes).
+     - Stability bench at every corner prints the loop gain at 10 MHz, the share of Q/Cf
+       at the preamplifier's peak and the decay time constant against the replica Rf Cf
+       (signoff run). The drawn block's own configuration,
+       ``signoff/olotail_dualpre.toml``, prints the same on the extracted block.
