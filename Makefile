@@ -41,11 +41,11 @@ $(PYTHON) records/record.py records/$(1).toml build/records/$(1) doc/$(1).md --i
 endef
 
 # Run each block's shortest bench at the crossing corners
-crossings:
+crossings: layout
 	$(call record,crossings,crossings)
 
 # Run the wake rows over mismatch samples
-wake-mismatch:
+wake-mismatch: layout
 	$(call record,wake_mismatch,wake-mismatch)
 
 clean:

@@ -33,17 +33,22 @@ cload_n outn 0 3p
 cload_hit hit 0 50f
 
 .control
-save v(xchannel.lim_p) v(xchannel.lim_n) v(xchannel.shp_p) v(xchannel.shp_n)
+save v(xchannel.lim_p) v(xchannel.lim_n) v(xchannel.shp_p) v(xchannel.shp_n) v(outp) v(outn)
 tran 2n 1u 0 2n
 meas tran limiter_out avg v(xchannel.lim_p) from=800n to=1u
 meas tran limiter_out_n avg v(xchannel.lim_n) from=800n to=1u
 meas tran shaper_out avg v(xchannel.shp_p) from=800n to=1u
 meas tran shaper_out_n avg v(xchannel.shp_n) from=800n to=1u
+meas tran driver_out avg v(outp) from=800n to=1u
+meas tran driver_out_n avg v(outn) from=800n to=1u
 let limiter_out_mv = (limiter_out - limiter_out_n) * 1e3
 let shaper_out_mv = (shaper_out - shaper_out_n) * 1e3
+let output_mv = (driver_out - driver_out_n) * 1e3
 ac lin 1 10meg 10meg
 let limiter_gain = mag(v(xchannel.lim_p) - v(xchannel.lim_n)) / mag(v(xchannel.shp_p) - v(xchannel.shp_n))
 let limiter_in_mv = tran1.limiter_out_mv / limiter_gain
-print limiter_in_mv tran1.shaper_out_mv limiter_gain
+let shaper_offset_mv = tran1.shaper_out_mv
+let output_mv = tran1.output_mv
+print limiter_in_mv shaper_offset_mv output_mv limiter_gain
 .endc
 .end

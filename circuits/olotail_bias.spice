@@ -39,6 +39,7 @@ XMv2 pv vf vg vss sg13_lv_nmos w=4u l=1u $ follower holds Vgs across XRv
 XRv vg vss vss rppd w=0.5u l=52u $ 27 kohm, about 10 uA at tt
 XMv3 pv pv vdd vdd sg13_lv_pmos w=8u l=2u $ one finger at the core's density
 XMd4 pv en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clamp
+XMd5 vf enb vss vss sg13_lv_nmos w=1u l=0.13u $ clamp, vf has no other path while the feed is off
 XMo7 a7 pv vdd vdd sg13_lv_pmos w=8u l=2u $ copy of the Vgs/R current
 XMk7 ib_drv pc a7 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the driver's bias
 XMo8 a8 pv vdd vdd sg13_lv_pmos w=8u l=2u $ as XMo7

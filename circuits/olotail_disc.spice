@@ -105,6 +105,8 @@ XHIN hitb hit vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMUP m hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMSK m ib vss vss sg13_lv_nmos w=1u l=2u
 XCM m vss cap_cmim w=23u l=23u
+* clear m while powered down, when the sink has no bias
+XMCL m enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMBP mb m vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XMBN mb m vss vss sg13_lv_nmos w=0.5u l=0.5u
 * inh is high from the end of a hit until m falls past the inverter

@@ -18,7 +18,7 @@ XMb2 db inn sb vss sg13_lv_nmos w=100u l=0.2u ng=10
 XRdeg sa sb vss rppd w=1u l=3.3u
 
 * PMOS mirror masters
-* 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.15 V, so an
+* 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.2 V, so an
 * output can swing 0.3 V at 1.08 V
 XPa da da vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
 XPb db db vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28

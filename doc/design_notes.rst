@@ -238,3 +238,16 @@ pair or the driver leaves saturation, so a stage carries about 75 mV a side line
 Raising the inner levels for linearity raises the ENC, because every stage behind the
 doublet is referred to the input through the doublet's mid-band loss. The row stays
 stretch and is listed.
+
+Output offset from mismatch
+---------------------------
+
+With the doublet in the first stage, the offsets of the later stages reach the output at
+full DC gain, where the first cut's output doublet passed 5% of them. Over 20 mismatch
+samples at tt the differential DC offset at the driver output is -88 to +52 mV at 3 sigma
+about a mean of -18 mV (new reported row output_offset, ``signoff sim signoff/olotail.toml
+offset --samples 20``). The limiter is AC-coupled and does not see it, but it takes up to
+a tenth of the 0.3 V a side that 300 fC needs, so a sample at the edge compresses earlier
+than the nominal channel. The linearity rows are run without mismatch. An offset loop
+around the shaper, or a second, AC-coupling doublet at its output, would remove it, and
+neither is built yet.

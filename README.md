@@ -71,6 +71,7 @@ its schematic. The same run leaves them in `build/signoff/olotail/spec/table.md`
 | threshold error after trim (fC) | 0.5 | 0.20 (worst of 20 samples) | | | met |
 | threshold spread before trim (fC) | reported | 0.69 (sigma of 20 samples) | | | stretch |
 | limiter offset at its input, 3 sigma (mV) | 5 | 3.3 (20 samples) | | | met |
+| driver output offset, 3 sigma (mV) | reported | -88 to +52 (20 samples) | | | stretch |
 | active power (mW) | 11 | 10.21 | | | met |
 | powered-down current (uA) | 40 | | | 31.3 | met |
 | time walk, 10 to 300 fC (ns) | 6 | 3.90 | 4.74 | 3.41 | met (stretch) |
