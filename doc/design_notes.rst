@@ -189,10 +189,10 @@ output low for about 200 ns after each hit, from a one-shot of 0.8 pF and a 2.5 
 Power-down leakage of the wide tails
 ------------------------------------
 
-The sign-off run gave 36.8 uA while powered down at ff_hot against the 40 uA limit. The
+An intermediate sign-off run gave 36.8 uA while powered down at ff_hot against the 40 uA limit. The
 wider shaper tails and the 0.7 um driver copies leak about 14 nA per um at ff and 85 C,
 and the shaper's masters were left floating while powered down. Clamps now pull both
-shaper masters to vss while en is low (31.3 uA at ff_hot in the exploratory run).
+shaper masters to vss while en is low (31.3 uA at ff_hot in the sign-off run).
 
 Booster current held at 60 uA
 -----------------------------
@@ -244,10 +244,18 @@ Output offset from mismatch
 
 With the doublet in the first stage, the offsets of the later stages reach the output at
 full DC gain, where the first cut's output doublet passed 5% of them. Over 20 mismatch
-samples at tt the differential DC offset at the driver output is -88 to +52 mV at 3 sigma
-about a mean of -18 mV (new reported row output_offset, ``signoff sim signoff/olotail.toml
-offset --samples 20``). The limiter is AC-coupled and does not see it, but it takes up to
+samples at tt the differential DC offset at the driver output is -66 to +90 mV at 3 sigma
+about a mean of +12 mV (new reported row output_offset, sign-off run). The limiter is AC-coupled and does not see it, but it takes up to
 a tenth of the 0.3 V a side that 300 fC needs, so a sample at the edge compresses earlier
 than the nominal channel. The linearity rows are run without mismatch. An offset loop
 around the shaper, or a second, AC-coupling doublet at its output, would remove it, and
 neither is built yet.
+
+Floating nodes while powered down
+---------------------------------
+
+The wake-mismatch record stopped at one sample of ss_cold, whose operating point did not
+converge (``make wake-mismatch``, ngspice reported trouble at the detector node). The new
+hold-off's timing node and the feed node of the Vgs/R branch had no path to a rail while
+powered down, since both are biased only by currents that power-down switches off. Each
+now has an NMOS switch to vss while en is low, and the sample converges.

@@ -52,7 +52,8 @@ with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from `signoff run signoff/olotail.toml` on this revision at tt
+The figures below come from `signoff run signoff/olotail.toml`, run by `.ci/run` on a clean
+clone of this revision, at tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives
 bcs). Every testbench simulates the extracted dual preamplifier, and every other block as
 its schematic. The same run leaves them in `build/signoff/olotail/spec/table.md`.
@@ -64,28 +65,28 @@ its schematic. The same run leaves them in `build/signoff/olotail/spec/table.md`
 | ENC at 20 pF, from .noise (e rms) | 3000 | 2582 | 2447 | 2814 | met |
 | ion-tail residue, 40 to 300 ns (%) | 4 | 2.07 | 1.81 | 2.54 | met |
 | wake baseline at 2 us (mV) | 3 | 0.005 | 0.005 | 0.010 | met |
-| wake 100 fC peak at 2 us (%) | 5 | 0.037 | 0.015 | 0.001 | met |
+| wake 100 fC peak at 2 us (%) | 5 | 0.034 | 0.015 | 0.001 | met |
 | firings before the test pulse | 0 | 0 | 0 | 0 | met |
 | hits from the 2 us test pulse | exactly 1 | 1 | 1 | 1 | met |
 | its delay against the settled delay (ns) | 1 | 0.001 | 0.002 | 0.000 | met |
-| threshold error after trim (fC) | 0.5 | 0.20 (worst of 20 samples) | | | met |
-| threshold spread before trim (fC) | reported | 0.69 (sigma of 20 samples) | | | stretch |
-| limiter offset at its input, 3 sigma (mV) | 5 | 3.3 (20 samples) | | | met |
-| driver output offset, 3 sigma (mV) | reported | -88 to +52 (20 samples) | | | stretch |
+| threshold error after trim (fC) | 0.5 | 0.22 (worst of 20 samples) | | | met |
+| threshold spread before trim (fC) | reported | 0.52 (sigma of 20 samples) | | | stretch |
+| limiter offset at its input, 3 sigma (mV) | 5 | -4.3 to +4.1 (20 samples) | | | met |
+| driver output offset, 3 sigma (mV) | reported | -66 to +90 (20 samples) | | | stretch |
 | active power (mW) | 11 | 10.21 | | | met |
 | powered-down current (uA) | 40 | | | 31.3 | met |
 | time walk, 10 to 300 fC (ns) | 6 | 3.90 | 4.74 | 3.41 | met (stretch) |
-| 100 fC short of the 10 fC gain (%) | 1 | 0.89 | 0.96 | 1.24 | missed at ff_hot |
-| 300 fC short of 3x the 100 fC peak (%) | 1 | 4.98 | 7.30 | 5.25 | missed (stretch) |
+| 100 fC short of the 10 fC gain (%) | 1 | 1.00 | 0.96 | 1.24 | missed at ff_hot |
+| 300 fC short of 3x the 100 fC peak (%) | 1 | 4.88 | 7.30 | 5.25 | missed (stretch) |
 | channel function, errors | 0 | 0 | 0 | 0 | met |
 | preamp loop phase margin (deg) | 45 | 88.4 | 88.9 | 87.1 | met |
 | bias start-up (us) | 1 | 0.125 | 0.141 | 0.117 | met |
 | model peak against transistors (%) | 3 | | | | not built |
 | INL over 0 to 300 fC, model (%) | 1 | | | | not built (stretch) |
 
-The run ends in SIGNOFF FAIL on the two rows listed in `signoff/pending`: the model row,
-whose model is not built yet, and the row at 100 fC, which misses at ff_hot. Every other
-row is met. The planted fault (`tests/faults/pz1_zero_short.patch`) is caught by the tail
+The run ends in SIGNOFF OPEN: the two rows that fail are listed in `signoff/pending`, the
+model row, whose model is not built yet, and the row at 100 fC, which misses at ff_hot.
+Every other row is met. The planted fault (`tests/faults/pz1_zero_short.patch`) is caught by the tail
 row. The channel holds no logic, so it has no logic fault. The stability testbench also
 prints how the preamplifier settles. The decay time constant is compared with Rf Cf taken
 from replicas of the two parts at the same corner:
@@ -204,7 +205,8 @@ Two records are run outside CI, and their results, failures included, are commit
 specification's ranges cross, and writes `doc/crossings.md`. `make wake-mismatch` runs the
 wake rows over 20 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and writes
 `doc/wake_mismatch.md`. Their configurations are in `records/`, outside `signoff/`, so CI
-does not run them. Each target calls `signoff run` with `-j 3` into `build/records/`, then
+does not run them. Both simulate the extracted preamplifier, as CI does, so each target draws
+the layout first. Each target calls `signoff run` with `-j 3` into `build/records/`, then
 `records/record.py` writes the record from the run's `report.json` and `spec/` tables. The
 target succeeds whenever the record is written, whatever the verdict, so you must read the
 verdict and the rows in the record. A missing or unreadable report writes nothing and fails.
