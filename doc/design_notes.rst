@@ -258,4 +258,8 @@ The wake-mismatch record stopped at one sample of ss_cold, whose operating point
 converge (``make wake-mismatch``, ngspice reported trouble at the detector node). The new
 hold-off's timing node and the feed node of the Vgs/R branch had no path to a rail while
 powered down, since both are biased only by currents that power-down switches off. Each
-now has an NMOS switch to vss while en is low, and the sample converges.
+now has an NMOS switch to vss while en is low, and the sample converges. In the rerun two
+other ss_cold samples stopped the same way, with every node at NaN from the first operating
+point. With 1 Tohm shunts on every node (ngspice's rshunt) they converge, so the
+wake-mismatch configuration sets that option; it adds picoamps. The sign-off runs do not
+need it.
