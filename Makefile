@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := signoff/olotail.toml signoff/olotail_dualpre.toml
 
-.PHONY: all test unit layout signoff channel fit crossings wake-mismatch clean
+.PHONY: all test unit layout signoff channel fit crossings wake-mismatch model-records clean
 
 all: test
 
@@ -47,6 +47,11 @@ crossings: layout
 # Run the wake rows over mismatch samples
 wake-mismatch: layout
 	$(call record,wake_mismatch,wake-mismatch)
+
+# Write the model's linearity and pile-up records from the sign-off run's parameter files
+MODEL_RUN := build/signoff/olotail
+model-records:
+	$(PYTHON) model/records.py $(MODEL_RUN) --target "make model-records"
 
 clean:
 	rm -rf build
