@@ -46,15 +46,16 @@ FINITE = "finite"
 SCHEMA = {
     "corner": "text",
     "detector": {"c_wire": POSITIVE, "c_block": POSITIVE, "r_bias": POSITIVE},
-    "preamp": {"r_f": POSITIVE, "c_f": POSITIVE, "a0": POSITIVE, "tau_a": POSITIVE, "c_in": POSITIVE},
+    "preamp": {"r_f": POSITIVE, "c_f": POSITIVE, "a0": POSITIVE, "tau_a": POSITIVE, "tau_z": POSITIVE,
+               "tau_p": POSITIVE, "tau_h": POSITIVE, "c_in": POSITIVE},
     "shaper": {"gain": POSITIVE, "tau_z1": POSITIVE, "tau_p1": POSITIVE, "tau_z2": POSITIVE,
                "tau_p2": POSITIVE, "tau_poles": (POSITIVE, SHAPER_POLES)},
-    "driver": {"gain": POSITIVE, "tau": POSITIVE},
+    "driver": {"gain": POSITIVE, "tau_poles": (POSITIVE, None)},
     "static": {"charge_fc": (POSITIVE, None), "peak_v": (POSITIVE, None)},
     "noise": {"frequency_hz": (POSITIVE, None), "input_a2_hz": (POSITIVE, None),
               "output_v2_hz": (POSITIVE, None)},
     "threshold": {"dac_a": (POSITIVE, DAC_CODES), "r_coupling": POSITIVE, "g_limiter": POSITIVE,
-                  "tau_coupling": POSITIVE, "v_offset": FINITE},
+                  "tau_coupling": (POSITIVE, None), "tau_poles": (POSITIVE, None), "v_offset": FINITE},
 }
 OPTIONAL = {"about"}
 
@@ -191,23 +192,30 @@ def first_order(tau_zero, tau_pole):
 
 
 def preamp_chain(detector, preamp):
-    """Wire current (into the wire node) to the detector-side preamplifier output, in ohm."""
-    c_wire, c_block, r_bias = detector["c_wire"], detector["c_block"], detector["r_bias"]
-    r_f, c_f, a0, tau_a, c_in = (preamp[name] for name in ("r_f", "c_f", "a0", "tau_a", "c_in"))
-    poly = np.polynomial.polynomial
+    """Wire current (into the wire node) to the detector-side preamplifier output, in ohm.
 
-    # Input node, cleared of Rf (1 + s tau_a)
-    input_node = poly.polyadd(poly.polymul([0, (c_block + c_in) * r_f], [1, tau_a]),
-                              poly.polymul([1, r_f * c_f], [1 + a0, tau_a]))
+    The open-loop gain is a0 (1 + s tau_z) / ((1 + s tau_a)(1 + s tau_p)(1 + s tau_h)): the
+    dominant pole, the booster's doublet and the cascode's high-frequency pole.
+    """
+    c_wire, c_block, r_bias = detector["c_wire"], detector["c_block"], detector["r_bias"]
+    r_f, c_f, a0, c_in = (preamp[name] for name in ("r_f", "c_f", "a0", "c_in"))
+    poly = np.polynomial.polynomial
+    gain_zero = [1, preamp["tau_z"]]
+    gain_poles = poly.polymul(poly.polymul([1, preamp["tau_a"]], [1, preamp["tau_p"]]), [1, preamp["tau_h"]])
+
+    # Input node, cleared of Rf and of the gain's poles
+    input_node = poly.polyadd(poly.polymul([0, (c_block + c_in) * r_f], gain_poles),
+                              poly.polymul([1, r_f * c_f], poly.polyadd(gain_poles, a0 * np.asarray(gain_zero))))
 
     # Wire node, cleared of r_bias
     wire_node = [1, (c_wire + c_block) * r_bias]
 
     denominator = poly.polysub(poly.polymul(input_node, wire_node),
-                               poly.polymul([0, 0, c_block**2 * r_f * r_bias], [1, tau_a]))
+                               poly.polymul([0, 0, c_block**2 * r_f * r_bias], gain_poles))
     denominator = np.trim_zeros(denominator, "b")
     poles = poly.polyroots(denominator)
-    return Chain([0.0], poles, -a0 * c_block * r_f * r_bias / denominator[-1])
+    return Chain([0.0, -1.0 / preamp["tau_z"]], poles,
+                 -a0 * c_block * r_f * r_bias * preamp["tau_z"] / denominator[-1])
 
 
 # Detector currents
@@ -359,8 +367,16 @@ class Channel:
         for tau in shaper["tau_poles"]:
             shaping = shaping * first_order(None, tau)
         self.to_shaper = self.preamp * shaping
-        self.to_output = self.to_shaper * Chain([], [-1.0 / driver["tau"]], driver["gain"] / driver["tau"])
-        coupling = Chain([0.0], [-1.0 / threshold["tau_coupling"]], threshold["g_limiter"])
+        driving = Chain([], [], driver["gain"])
+        for tau in driver["tau_poles"]:
+            driving = driving * first_order(None, tau)
+        self.to_output = self.to_shaper * driving
+        # Limiter and discriminator: mid-band gain, CR couplings and the poles of both stages
+        coupling = Chain([], [], threshold["g_limiter"])
+        for tau in threshold["tau_coupling"]:
+            coupling = coupling * Chain([0.0], [-1.0 / tau], 1.0)
+        for tau in threshold["tau_poles"]:
+            coupling = coupling * first_order(None, tau)
         self.to_comparator = self.to_shaper * coupling
 
         self.compression = Compression(self.params["static"]["charge_fc"], self.params["static"]["peak_v"])

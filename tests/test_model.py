@@ -43,7 +43,7 @@ def bare_preamp(a0):
     """A channel whose shaper, driver and coupling pass the preamplifier output unchanged."""
     return channel(preamp__a0=a0, preamp__tau_a=1e-13, shaper__gain=1.0, shaper__tau_z1=1e-9,
                    shaper__tau_p1=1e-9, shaper__tau_z2=1e-9, shaper__tau_p2=1e-9,
-                   shaper__tau_poles=[1e-13] * 4, driver__gain=1.0, driver__tau=1e-13)
+                   shaper__tau_poles=[1e-13] * 4, driver__gain=1.0, driver__tau_poles=[1e-13])
 
 
 # Pulse shapes with closed forms
@@ -61,16 +61,17 @@ def test_cr_rc_peak_and_time_match_the_closed_form(order):
     assert peak == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.parametrize("c_f", [1e-12, 0.1e-12])
-def test_preamp_matches_a_nodal_solve(c_f):
-    params = changed({"preamp.c_f": c_f})
+@pytest.mark.parametrize("c_f, tau_z, tau_p", [(1e-12, 1e-9, 1e-9), (0.1e-12, 1e-9, 1e-9), (1e-12, 21e-9, 11e-9)])
+def test_preamp_matches_a_nodal_solve(c_f, tau_z, tau_p):
+    params = changed({"preamp.c_f": c_f, "preamp.tau_z": tau_z, "preamp.tau_p": tau_p, "preamp.tau_h": 0.14e-9})
     detector, preamp = params["detector"], params["preamp"]
     chain = model.preamp_chain(detector, preamp)
     # 0.1 pF gives the loop a complex pole pair
     assert np.any(np.abs(chain.poles.imag) > 0) == (c_f < 1e-12)
     for frequency in (1e2, 1e4, 1e6, 1e8, 1e9):
         s = 2j * np.pi * frequency
-        gain = preamp["a0"] / (1 + s * preamp["tau_a"])
+        gain = preamp["a0"] * (1 + s * preamp["tau_z"]) / (
+            (1 + s * preamp["tau_a"]) * (1 + s * preamp["tau_p"]) * (1 + s * preamp["tau_h"]))
         feedback = 1 / preamp["r_f"] + s * preamp["c_f"]
         nodes = np.array([[s * (detector["c_wire"] + detector["c_block"]) + 1 / detector["r_bias"],
                            -s * detector["c_block"]],
@@ -232,7 +233,7 @@ def test_design_figures():
 # Threshold
 
 def test_comparator_peak_without_coupling_follows_the_output():
-    example = channel(threshold__tau_coupling=1.0, driver__tau=1e-13)
+    example = channel(threshold__tau_coupling=[1.0], driver__tau_poles=[1e-13])
     params = example.params
     expected = example.linear_peak_v(1.0) * params["threshold"]["g_limiter"] / params["driver"]["gain"]
     assert example.comparator_peak_v_fc == pytest.approx(expected, rel=1e-3)
