@@ -26,7 +26,7 @@ vmid vmid 0 {vmid}
 cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
-ven en 0 {vdd}
+ENABLE
 rtp tp 0 1k
 rinj inj_en 0 1k
 rthr4 thr4 0 1k
@@ -47,17 +47,18 @@ SOURCES = {
 }
 
 
-def simulate(source, folder, name):
-    """Run the channel at tt and return time and the differential output."""
+def simulate(source, folder, name, stop="700n", columns=("v(outp)-v(outn)",), enable="ven en 0 {vdd}",
+             save="v(outp) v(outn)"):
+    """Run the channel at tt and return time and the listed columns."""
     data = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
-    deck.write_text(HEADER + FIXTURE + source + f"""
+    deck.write_text(HEADER + FIXTURE.replace("ENABLE", enable) + source + f"""
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 0.1n 700n 0 0.2n
-wrdata {data} v(outp)-v(outn)
+save {save}
+tran 0.1n {stop} 0 0.2n
+wrdata {data} {' '.join(columns)}
 .endc
 .end
 """)
@@ -68,7 +69,7 @@ wrdata {data} v(outp)-v(outn)
     if done.returncode != 0 or not data.exists():
         sys.exit(f"ngspice failed on {name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     table = np.loadtxt(data)
-    return table[:, 0], table[:, 1]
+    return table[:, 0], table[:, 1::2]
 
 
 def main():
@@ -81,7 +82,8 @@ def main():
         folder = Path(scratch)
         for index, (label, source) in enumerate(SOURCES.items()):
             print(f"plot: simulating {label}", file=sys.stderr)
-            time, output = simulate(source, folder, f"run{index}")
+            time, columns = simulate(source, folder, f"run{index}")
+            output = columns[:, 0]
             baseline = np.mean(output[(time > 250e-9) & (time < 299e-9)])
             millivolts = (output - baseline) * 1e3
             nanoseconds = (time - 300e-9) * 1e9

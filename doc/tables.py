@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Result tables from a sign-off run"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+EXTRACTED = "transistors, extracted preamp"
+MODEL = "model"
+
+# Rows of the README table: row, words, limit, decimals
+README_ROWS = [
+    ("gain", "charge gain (mV/fC)", "1.7 to 2.3", 2),
+    ("peaking_min", "peaking time (ns)", "10 to 16", 1),
+    ("enc", "ENC at 20 pF, from .noise (e rms)", "3000", 0),
+    ("tail", "ion-tail residue, 40 to 300 ns (%)", "4", 2),
+    ("wake_baseline", "wake baseline at 2 us (mV)", "3", 3),
+    ("wake_peak", "wake 100 fC peak at 2 us (%)", "5", 3),
+    ("wake_fires", "firings before the test pulse", "0", 0),
+    ("wake_hit", "hits from the 2 us test pulse", "exactly 1", 0),
+    ("wake_hit_delay", "its delay against the settled delay (ns)", "1", 3),
+    ("trim", "threshold error after trim (fC)", "0.5", 2),
+    ("trim_spread", "threshold spread before trim (fC)", "reported", 2),
+    ("limiter_offset", "limiter offset at its input, 3 sigma (mV)", "5", 1),
+    ("output_offset", "driver output offset, 3 sigma (mV)", "reported", 0),
+    ("power", "active power (mW)", "11", 2),
+    ("power_down", "powered-down current (uA)", "40", 1),
+    ("walk", "time walk, 10 to 300 fC (ns)", "6", 2),
+    ("linearity_100", "100 fC short of the 10 fC gain (%)", "1", 2),
+    ("linearity", "300 fC short of 3x the 100 fC peak (%)", "1", 2),
+    ("function", "channel function, errors", "0", 0),
+    ("stability", "preamp loop phase margin (deg)", "45", 1),
+    ("startup", "bias start-up (us)", "1", 3),
+    ("model", "model peak against transistors (%)", "3", 2),
+    ("inl", "INL over 0 to 300 fC, model (%)", "1", 2),
+]
+
+# Rows of the datasheet: row, parameter, conditions, decimals, source
+DATASHEET_ROWS = [
+    ("gain", "Charge gain", "100 fC in 1 ns, outp - outn", 2, EXTRACTED),
+    ("peaking_min", "Peaking time", "100 fC in 1 ns", 1, EXTRACTED),
+    ("enc", "Equivalent noise charge", "20 pF wire, from .noise", 0, EXTRACTED),
+    ("tail", "Ion-tail residue", "40 to 300 ns after the peak", 2, EXTRACTED),
+    ("linearity_100", "Gain loss at 100 fC", "against the 10 fC gain", 2, EXTRACTED),
+    ("linearity", "Compression at 300 fC", "against 3 x the 100 fC peak", 2, EXTRACTED),
+    ("inl", "Integral nonlinearity", "0 to 300 fC, of the 300 fC peak", 2, MODEL),
+    ("walk", "Leading-edge time walk", "10 to 300 fC", 2, EXTRACTED),
+    ("trim", "Threshold error after trim", "5 fC, at -20 C and 85 C, 20 samples", 2, EXTRACTED),
+    ("trim_spread", "Threshold spread before trim", "code 14, sigma of 20 samples", 2, EXTRACTED),
+    ("limiter_offset", "Limiter input offset", "3 sigma of 20 samples", 1, EXTRACTED),
+    ("output_offset", "Output offset", "3 sigma of 20 samples", 0, EXTRACTED),
+    ("power", "Active power", "both supplies", 2, EXTRACTED),
+    ("power_down", "Powered-down supply current", "en = 0", 1, EXTRACTED),
+    ("wake_baseline", "Baseline 2 us after enable", "from settled", 3, EXTRACTED),
+    ("wake_peak", "100 fC peak 2 us after enable", "from settled", 3, EXTRACTED),
+    ("startup", "Bias start-up", "to 1% of the final current", 3, EXTRACTED),
+    ("stability", "Preamp loop phase margin", "detector and dummy sides", 1, EXTRACTED),
+    ("model", "Model peak against transistors", "100 fC, same corner", 2, MODEL),
+]
+
+MODEL_FIGURES = [
+    ("gain_mv_fc", "gain (mV/fC)", 3),
+    ("tpeak_ns", "peaking time (ns)", 2),
+    ("residue_pct", "ion-tail residue (%)", 2),
+    ("enc_e", "ENC (e rms)", 0),
+    ("lsb_fc", "threshold step (fC)", 3),
+    ("threshold_code14_fc", "static threshold of code 14 (fC)", 2),
+    ("inl_pct", "INL over 0 to 300 fC (%)", 2),
+    ("transistor_peak_mv", "transistor 100 fC peak (mV)", 1),
+    ("model_peak_mv", "model 100 fC peak (mV)", 1),
+    ("peak_err_pct", "difference at 100 fC (%)", 2),
+    ("peak_err_300_pct", "difference at 300 fC (%)", 2),
+]
+
+UNITS = {"e rms": "e", "deg": "deg"}
+
+
+def progress(text):
+    print(f"tables: {text}", file=sys.stderr, flush=True)
+
+
+def read_values(run):
+    """Each row's values by where they were taken, and its unit."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"tables: {path} is missing, so there is no sign-off run to report")
+    values, units = {}, {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                sys.exit(f"tables: unreadable line in {path}: {record}")
+            values.setdefault(record["row"], []).append((record["where"], value))
+            units[record["row"]] = record["unit"]
+    return values, units
+
+
+def read_printed(log):
+    """Figures printed as name = value in a command bench's log."""
+    if not log.is_file():
+        sys.exit(f"tables: {log} is missing")
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))}
+
+
+def number(value, decimals):
+    return f"{value:.{decimals}f}"
+
+
+def per_corner(entries, corner):
+    return [value for where, value in entries if where == corner]
+
+
+def sampled_text(entries, decimals):
+    """A mismatch row in words: the worst sample, a sigma, or a 3-sigma range."""
+    numbers = [value for _, value in entries]
+    where = entries[0][0]
+    if "3sigma" in where:
+        return f"{number(min(numbers), decimals)} to {number(max(numbers), decimals)} ({where.split(', ')[1]})"
+    if "sigma" in where:
+        return f"{number(numbers[0], decimals)} ({where.split(', ')[1]})"
+    return f"{number(max(numbers), decimals)} (worst of {len(numbers)} samples)"
+
+
+def readme_table(values):
+    lines = ["| row | limit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
+    for row, words, limit, decimals in README_ROWS:
+        entries = values.get(row)
+        if not entries:
+            lines.append(f"| {words} | {limit} | not run | | |")
+            continue
+        cells = [number(per_corner(entries, corner)[0], decimals) if per_corner(entries, corner) else ""
+                 for corner in CORNERS]
+        sampled = [where for where, _ in entries if where not in CORNERS]
+        if sampled:
+            cells = [sampled_text(entries, decimals), "", ""]
+        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def datasheet_table(values, units):
+    lines = ["| parameter | conditions | min | typ | max | unit | source |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, conditions, decimals, source in DATASHEET_ROWS:
+        entries = values.get(row)
+        unit = UNITS.get(units.get(row, ""), units.get(row, ""))
+        if not entries:
+            lines.append(f"| {parameter} | {conditions} | | not run | | {unit} | {source} |")
+            continue
+        numbers = [value for _, value in entries]
+        typical = per_corner(entries, "tt")
+        typical_text = number(typical[0], decimals) if len(typical) == 1 else ""
+        if row in ("trim",):
+            typical_text = number(sorted(numbers)[len(numbers) // 2], decimals)
+        lines.append(f"| {parameter} | {conditions} | {number(min(numbers), decimals)} | {typical_text} | "
+                     f"{number(max(numbers), decimals)} | {unit} | {source} |")
+    return lines
+
+
+def model_table(run):
+    printed = {corner: read_printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    lines = ["| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for name, words, decimals in MODEL_FIGURES:
+        cells = [number(printed[corner][name], decimals) if name in printed[corner] else "missing"
+                 for corner in CORNERS]
+        lines.append(f"| {words} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def replace_block(path, name, lines, origin):
+    """Put the lines between the file's begin and end markers of this name."""
+    text = path.read_text()
+    begin = f"<!-- begin {name}: generated by doc/tables.py -->"
+    end = f"<!-- end {name} -->"
+    if begin not in text or end not in text:
+        sys.exit(f"tables: {path} has no {name} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    body = "\n".join([f"<!-- from {origin}; edit doc/tables.py, not this table -->", *lines])
+    path.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
+    progress(f"wrote {name} into {path.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/olotail", help="sign-off run folder")
+    parser.add_argument("--origin", required=True, help="the run's name, as the tables should cite it")
+    arguments = parser.parse_args()
+    run = ROOT / arguments.run
+
+    values, units = read_values(run)
+    replace_block(ROOT / "README.md", "results", readme_table(values), arguments.origin)
+    replace_block(ROOT / "doc" / "datasheet.md", "characteristics", datasheet_table(values, units), arguments.origin)
+    replace_block(ROOT / "doc" / "datasheet.md", "model", model_table(run), arguments.origin)
+
+
+if __name__ == "__main__":
+    main()
