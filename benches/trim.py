@@ -7,31 +7,41 @@ import subprocess
 import sys
 from pathlib import Path
 
-TARGET_FC = 5.0
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "trim"))
+import olotail_trim as routine  # noqa: E402
+
+CHANNEL = ROOT / "circuits" / "olotail_channel.spice"
 DESIGN_CODE = 14
+LSB_FC = 0.2
 TRIM_TEMP = 27
 CHECK_TEMPS = (-20, 85)
-BITS = 5
-TOP_CODE = 2**BITS - 1
+PULSES = 1
 
-# Bisection windows in fC, and the widest a retry may reach
-BRACKET_WINDOW = (3.5, 6.5)
-CHECK_WINDOW = (3.5, 6.5)
-SPREAD_WINDOW = (1.0, 9.0)
-WIDEST_WINDOW = (-2.0, 14.0)
-STEPS = 9
+# Injector: 50 fF nominal, so each fC is 20 mV of fall on tp
+# Charges are converted with the nominal value, as the slow control does, so the injector's own
+# capacitance error stays inside the trimmed threshold.
+INJECTION_F = 50e-15
+TP_REST = 0.6
+TP_LOWEST = 0.1
 
-# One pulse a transient, starting at PULSE_START, judged over the whole run
-PULSE_START = 10e-9
-RUN_TIME = 130e-9
-TIME_STEP = 1e-9
-SHAPER_TAU = 3.25e-9
-SHAPER_CM = 0.75
-SHAPER_MV_PER_FC = 1.0
-SHAPER_SOURCE = "5k"
+# Pulse train timing
+# A slot of 500 ns lets the limiter's 100 ns coupling and the 200 ns hold-off recover, and tp
+# returns over 150 ns, so the return leaves only a slow undershoot of about 7% of the pulse.
+FIRST_PULSE = 50e-9
+SLOT = 500e-9
+FALL = 1e-9
+LOW_TIME = 40e-9
+RETURN = 150e-9
+LAST_WAIT = 100e-9
+# The error control sets the step inside each pulse. Against a 1 ns or 0.2 ns limit the 50% point
+# moves by 0.03 fC at most, under the scan's 0.05 fC step.
+MAX_STEP = "10n"
 
 # Temperature must move this node's level by at least this much between the check temperatures
-TEMPERATURE_PROBE = "lim_p"
+TEMPERATURE_PROBE = "xchannel.lim_p"
 TEMPERATURE_MOVE = 2e-3
 
 
@@ -43,153 +53,74 @@ def progress(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def stimulus():
-    """Lines that drive the path's input with one pulse whose charge in fC is the value of source vq."""
-    shape = (f"((time>{PULSE_START}) ? pwr((time-{PULSE_START})/{SHAPER_TAU},4)/24"
-             f"*exp(-(time-{PULSE_START})/{SHAPER_TAU})/0.1954 : 0)")
-    volts = f"{SHAPER_MV_PER_FC / 2}e-3*v(charge)*{shape}"
-    return f"""* shaper pulse, {SHAPER_MV_PER_FC} mV/fC differential
-vq charge 0 dc {TARGET_FC}
-bshaper_p source_p 0 V = {SHAPER_CM} + {volts}
-bshaper_n source_n 0 V = {SHAPER_CM} - {volts}
-rshaper_p source_p lin_p {SHAPER_SOURCE}
-rshaper_n source_n lin_n {SHAPER_SOURCE}
-Xw1 lin_p 0 cparasitic c=20f
-Xw2 lin_n 0 cparasitic c=20f
-"""
+def train(charges, pulses):
+    """Pulse start times and the PWL points of tp for each charge repeated pulses times."""
+    starts = []
+    points = [(0.0, TP_REST)]
+    for charge in charges:
+        fall = charge * 1e-15 / INJECTION_F
+        if not 0 < fall <= TP_REST - TP_LOWEST:
+            raise BenchFailure(f"{charge:g} fC is outside the injector's range")
+        for _ in range(pulses):
+            start = FIRST_PULSE + len(starts) * SLOT
+            starts.append(start)
+            points += [(start, TP_REST), (start + FALL, TP_REST - fall),
+                       (start + FALL + LOW_TIME, TP_REST - fall), (start + FALL + LOW_TIME + RETURN, TP_REST)]
+    stop = starts[-1] + LAST_WAIT
+    text = " ".join(f"{time * 1e9:.4f}n {level:.6f}" for time, level in points)
+    return starts, stop, text
 
 
-def bias(netlist_text):
-    """The three bias currents, from olotail_bias when the netlist has it."""
-    if re.search(r"(?im)^\.subckt\s+olotail_bias\b", netlist_text):
-        return """* bias generator, unused outputs into their consumers' masters
-xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
-xload_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=4u l=2u ng=2
-xload_shp ib_shp ib_shp 0 0 sg13_lv_nmos w=4u l=2u ng=2
-xload_drv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=2u ng=2
-crdy rdy 0 10f
-"""
-    # Stand-in for olotail_bias: a constant-gm cell on rppd in weak inversion, so the
-    # currents keep the generator's temperature slope, sourced by pmos copies.
-    return """* constant-gm stand-in with pmos current outputs
-xcgm_p1 cgm_n cgm_g vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xcgm_p2 cgm_g cgm_g vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xcgm_n1 cgm_n cgm_n 0 0 sg13_lv_nmos w=4u l=1u
-xcgm_n2 cgm_g cgm_n cgm_s 0 sg13_lv_nmos w=32u l=1u ng=8
-xcgm_r cgm_s 0 0 rppd w=1u l=39u
-xcgm_up cgm_up 0 vdd vdd sg13_lv_pmos w=0.3u l=10u
-xcgm_sense cgm_up cgm_n 0 0 sg13_lv_nmos w=2u l=0.5u
-xcgm_kick cgm_g cgm_up 0 0 sg13_lv_nmos w=0.5u l=1u
-xcgm_lim ib_lim cgm_g vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xcgm_disc ib_disc cgm_g vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xcgm_dac ib_dac cgm_g vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-"""
-
-
-def path():
-    """The discriminator path under test, from lin_p and lin_n to hit."""
-    return """* discriminator path
-xlimiter vdd 0 ib_lim lin_p lin_n lim_p lim_n olotail_limiter
-xdisc vdd 0 ib_disc en lim_p lim_n ithr hit olotail_disc
-xdac vdd 0 ib_dac thr4 thr3 thr2 thr1 thr0 ithr olotail_dac
-Xw3 lim_p 0 cparasitic c=10f
-Xw4 lim_n 0 cparasitic c=10f
-chit hit 0 50f
-"""
-
-
-def deck(header, netlist, netlist_text, control):
-    pins = "".join(f"vthr{bit} code{bit} 0 dc 0\nrthr{bit} code{bit} thr{bit} 1k\n" for bit in range(BITS))
-    return f"""* olotail threshold trim
+def deck(header, netlist, code, temperature, tp_points, stop, vdd, vmid):
+    pins = "".join(f"vthr{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}\nrthr{bit} code{bit} thr{bit} 1k\n"
+                   for bit in range(routine.BITS))
+    return f"""* olotail threshold trim, code {code} at {temperature:g} C
 .include "{header}"
 .include "{netlist}"
+.include "{CHANNEL}"
+.option method=gear
 
-* supply
-vdd vdd 0 {{vdd}}
+* supplies
+vdd vdd 0 {vdd}
+vmid vmid 0 {vmid}
 
-{bias(netlist_text)}
-{stimulus()}
-* enable and code pins through 1 kohm
-ven enable 0 {{vdd}}
+* detector: 20 pF wire, 470 pF blocking capacitor, 1 Mohm bias
+cwire wire 0 20p
+cblock wire in 470p
+rbias wire 0 1meg
+
+* test pulses into tp, injector enabled, all through 1 kohm
+vtp tpin 0 pwl({tp_points})
+rtp tpin tp 1k
+vinj injin 0 {vdd}
+rinj injin inj_en 1k
+ven enable 0 {vdd}
 ren enable en 1k
+
+* threshold code through 1 kohm
 {pins}
-{path()}
-{control}
+xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
+
+* pad, bond wire and receiver on each output, next gate on hit
+cload_p outp 0 3p
+cload_n outn 0 3p
+cload_hit hit 0 50f
+
+.control
+set num_threads=1
+option temp={temperature}
+save v(hit) v({TEMPERATURE_PROBE})
+tran {MAX_STEP} {stop * 1e9:.4f}n 0 {MAX_STEP}
+let probe_level = v({TEMPERATURE_PROBE})[0]
+print probe_level
+wrdata hit.txt v(hit)
+.endc
 .end
 """
 
 
-def set_code(expression, vdd):
-    """Control lines that drive the code pins with the integer vector expression."""
-    lines = [f"let code_now = {expression}"]
-    for bit in range(BITS):
-        lines.append(f"let level = floor(code_now/{2**bit}) - 2*floor(code_now/{2**(bit + 1)})")
-        lines.append(f"alter vthr{bit} dc = level*{vdd}")
-    return "\n".join(lines) + "\n"
-
-
-def fires(charge, vdd, name):
-    """Control lines: one pulse, leaving vector NAME at 1 when hit rose above vdd/2."""
-    return f"""alter vq dc = {charge}
-tran {TIME_STEP} {RUN_TIME}
-meas tran hit_peak max v(hit)
-let {name} = hit_peak gt {vdd / 2}
-destroy all
-"""
-
-
-def bisection(name, window, vdd, probe=False):
-    """Control lines that bisect the charge between the window's ends and print NAME_lo and NAME_hi."""
-    lo, hi = window
-    probe_lines = ""
-    if probe:
-        probe_lines = (f"let {name}_level = 0\ntran {TIME_STEP} {TIME_STEP * 2}\n"
-                       f"let {name}_level = v({TEMPERATURE_PROBE})[0]\ndestroy all\nprint {name}_level\n")
-    return f"""{probe_lines}let lo = {lo}
-let hi = {hi}
-let step = 0
-while step lt {STEPS}
-  let middle = (lo + hi)/2
-{fires('middle', vdd, 'fired')}  if fired
-    let hi = middle
-  else
-    let lo = middle
-  end
-  let step = step + 1
-end
-let {name}_lo = lo
-let {name}_hi = hi
-print {name}_lo
-print {name}_hi
-"""
-
-
-def search(vdd):
-    """Control lines: binary search of the code at the target charge, printing found_code."""
-    return f"""let found_code = 0
-let bit = {2**(BITS - 1)}
-while bit ge 1
-  let trial = found_code + bit
-{set_code('trial', vdd)}{fires(TARGET_FC, vdd, 'fired')}  if fired
-    let found_code = trial
-  end
-  let bit = floor(bit/2)
-end
-print found_code
-"""
-
-
-def control(body, temp):
-    """Vectors made before the first run live in the constant plot and survive destroy all."""
-    return f""".control
-set num_threads=1
-option temp={temp}
-let fired = 0
-{body}.endc"""
-
-
-def simulate(name, text, folder, expected):
-    """Run one deck in batch; return {figure: value}, and fail on any error or missing figure."""
+def simulate(name, text, folder):
+    """Run one deck in batch; return its log, and fail on any error."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)
@@ -198,144 +129,117 @@ def simulate(name, text, folder, expected):
                               stdin=subprocess.DEVNULL)
     output = log.read_text(errors="replace")
     bad = re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such command.*"
-                    r"|.*unable to open.*|.*undefined parameter.*)$", output)
+                    r"|.*unable to open.*|.*undefined parameter.*|.*no such vector.*)$", output)
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
         raise BenchFailure(f"ngspice run {name} failed ({reason}), see {log}")
-    values = {}
-    for match in re.finditer(r"(?m)^(?:const\.)?(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output):
-        values[match.group(1).lower()] = float(match.group(2))
-    missing = [figure for figure in expected if figure not in values]
-    if missing:
-        raise BenchFailure(f"ngspice run {name} left out {', '.join(missing)}, see {log}")
-    temps = [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", output)]
-    return values, temps
+    return output
 
 
-def threshold(values, name, window):
-    """The bisected threshold, or None when it sits against an end of the window."""
-    lo, hi = values[f"{name}_lo"], values[f"{name}_hi"]
-    if lo <= window[0] or hi >= window[1]:
-        return None
-    return (lo + hi) / 2
+def read_level(output, name, log):
+    match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", output)
+    if not match:
+        raise BenchFailure(f"{log} does not give {name}")
+    return float(match.group(1))
 
 
-def wider(window):
-    span = window[1] - window[0]
-    return (max(WIDEST_WINDOW[0], window[0] - span), min(WIDEST_WINDOW[1], window[1] + span))
+def read_temperatures(output):
+    return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", output)})
 
 
-class Trim:
+def count_hits(time, hit, starts, stop, level):
+    """Rising edges of hit through level in each pulse's slot, one at most."""
+    rising = time[1:][(hit[1:] > level) & (hit[:-1] <= level)]
+    counts = []
+    for index, start in enumerate(starts):
+        end = starts[index + 1] if index + 1 < len(starts) else stop
+        if np.interp(start, time, hit) > level:
+            raise BenchFailure(f"hit is still high when pulse {index + 1} starts at {start * 1e9:.0f} ns")
+        edges = int(np.count_nonzero((rising >= start) & (rising < end)))
+        if edges > 1:
+            raise BenchFailure(f"pulse {index + 1} at {start * 1e9:.0f} ns gave {edges} hits")
+        counts.append(edges)
+    return counts
+
+
+class ChannelPulser:
+    """Fires test pulses into the whole channel through its injector, one ngspice run per call."""
+
     def __init__(self):
         try:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vmid = float(os.environ["SIGNOFF_VMID"])
         except (KeyError, ValueError) as missing:
             raise BenchFailure(f"environment incomplete: {missing}")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.netlist_text = self.netlist.read_text()
         self.runs = 0
+        self.probe = {}
 
-    def run(self, name, body, temp, expected):
+    def fire(self, code, charges, pulses, temperature):
         self.runs += 1
-        text = deck(self.header, self.netlist, self.netlist_text, control(body, temp))
-        return simulate(f"{self.runs:02d}_{name}", text, self.folder, expected)
+        name = f"{self.runs:02d}_code{code}_{temperature:g}C"
+        starts, stop, tp_points = train(charges, pulses)
+        text = deck(self.header, self.netlist, code, temperature, tp_points, stop, self.vdd, self.vmid)
+        output = simulate(name, text, self.folder)
 
-    def measure(self, code, temp, window):
-        """Threshold of one code at one temperature, widening the window until it is inside."""
-        while True:
-            body = set_code(str(code), self.vdd) + bisection("thr", window, self.vdd)
-            values, _ = self.run(f"code{code}_{temp}C", body, temp, ["thr_lo", "thr_hi"])
-            found = threshold(values, "thr", window)
-            if found is not None:
-                return found
-            if window == WIDEST_WINDOW:
-                raise BenchFailure(f"code {code} at {temp} C has its threshold outside {WIDEST_WINDOW} fC")
-            window = wider(window)
-            progress(f"code {code} at {temp} C outside the window, retrying over {window[0]:g} to {window[1]:g} fC")
+        # Check the temperature and keep the probe level
+        temps = read_temperatures(output)
+        if temps != [float(temperature)]:
+            raise BenchFailure(f"run {name} simulated at {temps} C instead of {temperature:g} C")
+        self.probe[(code, temperature)] = read_level(output, "probe_level", name)
 
-    def search_and_bracket(self):
-        """Binary search at the target charge, then the thresholds of both bracketing codes."""
-        body = search(self.vdd)
-        body += set_code("found_code", self.vdd) + bisection("lower", BRACKET_WINDOW, self.vdd)
-        body += f"if found_code lt {TOP_CODE}\n" + set_code("found_code + 1", self.vdd)
-        body += bisection("upper", BRACKET_WINDOW, self.vdd) + "end\n"
-        values, _ = self.run("search", body, TRIM_TEMP, ["found_code", "lower_lo", "lower_hi"])
-        code = int(round(values["found_code"]))
-        progress(f"binary search at {TARGET_FC:g} fC gives code {code}")
-        bracket = {code: threshold(values, "lower", BRACKET_WINDOW)}
-        if code < TOP_CODE:
-            if "upper_lo" not in values:
-                raise BenchFailure("the upper bracketing code was not measured")
-            bracket[code + 1] = threshold(values, "upper", BRACKET_WINDOW)
-        for each in bracket:
-            if bracket[each] is None:
-                bracket[each] = self.measure(each, TRIM_TEMP, wider(BRACKET_WINDOW))
-            progress(f"code {each} at {TRIM_TEMP} C: threshold {bracket[each]:.3f} fC")
-        return bracket
-
-    def check_temperatures(self, code):
-        """Thresholds of the kept code at both temperature ends, in one run, with the temperature probe."""
-        body = set_code(str(code), self.vdd)
-        names = []
-        for index, temp in enumerate(CHECK_TEMPS):
-            name = f"check{index}"
-            names.append(name)
-            if index:
-                body += f"option temp={temp}\n"
-            body += bisection(name, CHECK_WINDOW, self.vdd, probe=True)
-        expected = [f"{name}_{part}" for name in names for part in ("lo", "hi", "level")]
-        values, temps = self.run(f"code{code}_ends", body, CHECK_TEMPS[0], expected)
-        if sorted(set(temps)) != sorted(set(float(t) for t in CHECK_TEMPS)):
-            raise BenchFailure(f"simulated at {sorted(set(temps))} C instead of {list(CHECK_TEMPS)} C")
-        levels = [values[f"{name}_level"] for name in names]
-        if abs(levels[-1] - levels[0]) < TEMPERATURE_MOVE:
-            raise BenchFailure(f"{TEMPERATURE_PROBE} did not move with temperature ({levels}), so the header's .temp still holds")
-        progress("temperature probe " + ", ".join(f"{v:.4f} V at {t} C" for v, t in zip(levels, CHECK_TEMPS)))
-        results = {}
-        for name, temp in zip(names, CHECK_TEMPS):
-            found = threshold(values, name, CHECK_WINDOW)
-            results[temp] = found if found is not None else self.measure(code, temp, wider(CHECK_WINDOW))
-            progress(f"code {code} at {temp} C: threshold {results[temp]:.3f} fC")
-        return results
-
-
-def nearest(bracket):
-    """The code whose threshold is nearest the target; a tie keeps the lower code."""
-    return min(sorted(bracket), key=lambda code: abs(bracket[code] - TARGET_FC))
+        # Count the hits of each pulse
+        waveform = self.folder / "hit.txt"
+        data = np.loadtxt(waveform, ndmin=2)
+        waveform.rename(self.folder / f"{name}.hit")
+        if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
+            raise BenchFailure(f"run {name} stopped before {stop * 1e9:.0f} ns")
+        counts = count_hits(data[:, 0], data[:, 1], starts, stop, self.vdd / 2)
+        hits = [sum(counts[index * pulses:(index + 1) * pulses]) for index in range(len(charges))]
+        progress(f"run {name}: " + ", ".join(f"{charge:g} fC {hit}/{pulses}" for charge, hit in zip(charges, hits)))
+        return hits
 
 
 def main():
-    trim = Trim()
-    progress(f"seed {trim.seed or 'none'}, {trim.vdd:g} V, trimming at {TRIM_TEMP} C")
+    pulser = ChannelPulser()
+    note = f"olotail channel, tt sample {pulser.seed or 'none'}, {pulser.vdd:g} V"
+    progress(f"{note}, trimming at {TRIM_TEMP} C")
 
-    # Search and keep the nearer bracketing code
-    bracket = trim.search_and_bracket()
-    kept = nearest(bracket)
-    progress(f"kept code {kept}")
+    # Trim at 27 C
+    result = routine.trim(pulser, pulser.folder, TRIM_TEMP, pulses=PULSES, comment=note, log=progress)
+    kept = result.kept
+    trimmed = result.thresholds[kept]
 
-    # Measure the untrimmed threshold at the design code
-    if DESIGN_CODE in bracket:
-        untrimmed = bracket[DESIGN_CODE]
+    # Untrimmed threshold of the design code
+    if DESIGN_CODE in result.thresholds:
+        untrimmed = result.thresholds[DESIGN_CODE]
     else:
-        untrimmed = trim.measure(DESIGN_CODE, TRIM_TEMP, SPREAD_WINDOW)
-    progress(f"design code {DESIGN_CODE} at {TRIM_TEMP} C: threshold {untrimmed:.3f} fC")
+        guess = routine.TARGET_FC + (DESIGN_CODE - result.searched - 0.5) * LSB_FC
+        untrimmed = routine.scan(pulser, DESIGN_CODE, TRIM_TEMP, pulser.folder, guess, PULSES, fine=0.1,
+                                 comment=note, log=progress)
 
     # Check the kept code at both temperature ends
-    ends = trim.check_temperatures(kept)
-    error = max(abs(value - TARGET_FC) for value in ends.values())
-    progress(f"{trim.runs} ngspice runs")
+    ends = {temp: routine.scan(pulser, kept, temp, pulser.folder, trimmed, PULSES, comment=note, log=progress)
+            for temp in CHECK_TEMPS}
+    levels = [pulser.probe[(kept, temp)] for temp in CHECK_TEMPS]
+    progress("temperature probe " + ", ".join(f"{level:.4f} V at {temp} C" for level, temp in zip(levels, CHECK_TEMPS)))
+    if abs(levels[-1] - levels[0]) < TEMPERATURE_MOVE:
+        raise BenchFailure(f"{TEMPERATURE_PROBE} did not move with temperature, so the header's .temp still holds")
 
+    error = max(abs(value - routine.TARGET_FC) for value in ends.values())
+    progress(f"code {kept}: {trimmed:.3f} fC at {TRIM_TEMP} C, "
+             + ", ".join(f"{ends[temp]:.3f} fC at {temp} C" for temp in CHECK_TEMPS) + f", {pulser.runs} ngspice runs")
     print(f"error_fc = {error:.4f}")
-    print(f"untrimmed_fc = {untrimmed - TARGET_FC:.4f}")
+    print(f"untrimmed_fc = {untrimmed - routine.TARGET_FC:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchFailure as failure:
+    except (BenchFailure, routine.RecordError, routine.ScanError) as failure:
         print(f"trim: failed, {failure}", file=sys.stderr)
         sys.exit(1)

@@ -263,3 +263,55 @@ other ss_cold samples stopped the same way, with every node at NaN from the firs
 point. With 1 Tohm shunts on every node (ngspice's rshunt) they converge, so the
 wake-mismatch configuration sets that option; it adds picoamps. The sign-off runs do not
 need it.
+
+Trimmed threshold drifts with the shaper's gain
+-----------------------------------------------
+
+The trim bench now drives the whole channel, with the extracted preamplifier, through the
+injector. In its run over the 20 mismatch samples at tt (``signoff sim
+signoff/olotail.toml trim --corner tt -j 2``), every sample trims to within 0.075 fC of
+5 fC at 27 C. The kept code's threshold then rises by 0.50 to 0.80 fC at 85 C and falls by
+0.30 to 0.55 fC at -20 C, so the error after trim is 0.425 to 0.825 fC and 17 samples miss
+the 0.5 fC limit. The spread before trim is 0.41 fC (sigma).
+
+Exploratory runs with 5 fC injected at the kept code of samples 1 and 2 show the cause. The
+preamplifier output stays within 0.3% from -20 to 85 C, but the shaper output falls by 16%
+and the limiter gain by 14 to 16%, so the pulse at the comparator input falls by 28 to 29%.
+The DAC voltage falls by only 12 to 14%, because the DAC was designed to follow the limiter
+alone, against a shaper pulse of fixed size. The comparator also needs 4 to 6.5 mV of
+overdrive above the DAC voltage, about a fifth of the threshold, and this part differs
+between samples. Sample 1 at code 17 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - -20 C
+     - 27 C
+     - 85 C
+   * - shaper output for 5 fC (mV)
+     - 5.40
+     - 5.00
+     - 4.51
+   * - limiter output for 5 fC (mV)
+     - 48.8
+     - 42.7
+     - 35.1
+   * - pulse at the comparator input (mV/fC)
+     - 6.71
+     - 5.87
+     - 4.81
+   * - DAC voltage (mV)
+     - 26.1
+     - 24.5
+     - 22.5
+   * - 50% point in the 20-sample run (fC)
+     - 4.625
+     - 4.925
+     - 5.475
+
+This is open. A different trim procedure cannot recover it, because the threshold moves by
+0.80 to 1.35 fC between -20 and 85 C, so even a threshold centred between the two ends
+would leave 0.40 to 0.68 fC. The DAC voltage must fall with the whole chain, about 28% from
+-20 to 85 C (-0.27%/K) where it now falls 14%, or the shaper's gain must be held flat so
+that the DAC only needs to follow the limiter. No circuit was changed with the new bench.

@@ -1,83 +1,212 @@
 """Trim routine tests"""
 
+import random
+import subprocess
 import sys
+from math import erf, sqrt
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import trim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
+import olotail_trim as routine  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "scurves"
 
 
-def test_nearest_code_wins():
-    assert trim.nearest({14: 4.90, 15: 5.16}) == 14
-    assert trim.nearest({14: 4.80, 15: 5.05}) == 15
+def progress(text):
+    print(f"test_trim: {text}", flush=True)
 
 
-def test_tie_keeps_lower_code_in_both_orders():
-    assert trim.nearest({14: 4.9, 15: 5.1}) == 14
-    assert trim.nearest({15: 5.1, 14: 4.9}) == 14
+class LadderPulser:
+    """A noiseless channel whose code n fires above thresholds[n]."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.calls = []
+
+    def fire(self, code, charges, pulses, temperature):
+        self.calls.append((code, tuple(charges)))
+        return [pulses if charge > self.thresholds[code] else 0 for charge in charges]
 
 
-def test_threshold_is_the_bisected_middle():
-    values = {"thr_lo": 4.90, "thr_hi": 4.96}
-    assert trim.threshold(values, "thr", (3.5, 6.5)) == pytest.approx(4.93)
+class NoisyPulser:
+    """One code on an erf S-curve, with binomial hits from a fixed seed."""
+
+    def __init__(self, center, sigma, seed):
+        self.center = center
+        self.sigma = sigma
+        self.generator = np.random.default_rng(seed)
+
+    def fire(self, code, charges, pulses, temperature):
+        probabilities = [0.5 * (1 + erf((charge - self.center) / (self.sigma * sqrt(2)))) for charge in charges]
+        return [int(self.generator.binomial(pulses, probability)) for probability in probabilities]
 
 
-@pytest.mark.parametrize("values", [{"thr_lo": 3.5, "thr_hi": 3.51}, {"thr_lo": 6.49, "thr_hi": 6.5}])
-def test_threshold_against_a_window_end_is_unknown(values):
-    assert trim.threshold(values, "thr", (3.5, 6.5)) is None
+def ladder(answer, step=0.2):
+    """Thresholds rising by step per code, with code answer the last one below 5 fC."""
+    return [5.0 - step / 2 + (code - answer) * step for code in range(routine.TOP_CODE + 1)]
 
 
-def test_wider_window_grows_and_stops_at_the_widest():
-    assert trim.wider((3.5, 6.5)) == (0.5, 9.5)
-    assert trim.wider(trim.WIDEST_WINDOW) == trim.WIDEST_WINDOW
+# S-curves with known answers
+
+@pytest.mark.parametrize("name, expected", [
+    ("step_code15.scurve", 4.95),
+    ("step_coarse_fine.scurve", 4.65),
+    ("noisy_code14.scurve", 5.02),
+    ("tie_code14.scurve", 4.90),
+    ("tie_code15.scurve", 5.10),
+])
+def test_half_point_of_known_records(name, expected):
+    curve = routine.read_record(CASES / name)
+    progress(f"{name}: 50% point {routine.half_point(curve):.4f} fC")
+    assert routine.half_point(curve) == pytest.approx(expected, abs=1e-9)
 
 
-def test_code_bits_drive_the_pins():
-    lines = trim.set_code("13", 1.2)
-    assert "let code_now = 13" in lines
-    assert lines.count("alter vthr") == trim.BITS
+def test_erf_record_gives_its_centre():
+    curve = routine.read_record(CASES / "erf_code14.scurve")
+    assert (curve.code, curve.temperature, len(curve.points)) == (14, 27, 19)
+    assert routine.half_point(curve) == pytest.approx(4.87, abs=0.03)
 
 
-def fake_ngspice(tmp_path, monkeypatch, log_text, exit_code=0):
-    class Done:
-        returncode = exit_code
-
-    def run(command, cwd, stdout, stderr, stdin):
-        stdout.write(log_text)
-        return Done()
-
-    monkeypatch.setattr(trim.subprocess, "run", run)
+def test_erf_record_matches_its_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "generate.py"), str(tmp_path)], check=True)
+    assert (tmp_path / "erf_code14.scurve").read_text() == (CASES / "erf_code14.scurve").read_text()
 
 
-def test_simulate_reads_figures(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "Doing analysis at TEMP = 27.000000\nthr_lo = 4.9\nthr_hi = 5.0\n")
-    values, temps = trim.simulate("run", "* deck\n", tmp_path, ["thr_lo", "thr_hi"])
-    assert values == {"thr_lo": 4.9, "thr_hi": 5.0}
-    assert temps == [27.0]
+def test_record_round_trip(tmp_path):
+    curve = routine.SCurve(9, -20, [routine.Point(4.25, 3, 0), routine.Point(4.3, 3, 2), routine.Point(4.35, 3, 3)])
+    routine.write_record(tmp_path / "one.scurve", curve, "round trip")
+    assert routine.read_record(tmp_path / "one.scurve") == curve
 
 
-def test_simulate_fails_on_a_missing_figure(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "thr_lo = 4.9\n")
-    with pytest.raises(trim.BenchFailure):
-        trim.simulate("run", "* deck\n", tmp_path, ["thr_lo", "thr_hi"])
+# Truncated and garbled records
+
+@pytest.mark.parametrize("name, kind, line", [
+    ("truncated_rows.scurve", routine.TruncatedRecord, 6),
+    ("truncated_line.scurve", routine.TruncatedRecord, 5),
+    ("truncated_empty.scurve", routine.TruncatedRecord, 1),
+    ("garbled_text.scurve", routine.GarbledRecord, 3),
+    ("garbled_hits.scurve", routine.GarbledRecord, 4),
+    ("garbled_negative.scurve", routine.GarbledRecord, 3),
+    ("garbled_order.scurve", routine.GarbledRecord, 4),
+    ("garbled_no_crossing.scurve", routine.GarbledRecord, 5),
+    ("garbled_all_above.scurve", routine.GarbledRecord, 2),
+    ("garbled_header.scurve", routine.GarbledRecord, 1),
+    ("garbled_extra_row.scurve", routine.GarbledRecord, 5),
+])
+def test_bad_record_fails_with_file_and_line(name, kind, line):
+    with pytest.raises(kind) as failure:
+        routine.read_record(CASES / name)
+    progress(str(failure.value))
+    assert failure.value.line == line
+    assert f"{name}, line {line}:" in str(failure.value)
 
 
-def test_simulate_fails_on_a_garbled_log(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "thr_lo = 4.9\nError: timestep too small\nthr_hi = 5.0\n")
-    with pytest.raises(trim.BenchFailure):
-        trim.simulate("run", "* deck\n", tmp_path, ["thr_lo", "thr_hi"])
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        routine.read_record(tmp_path / "code14_27C.scurve")
 
 
-def test_simulate_fails_on_a_crash(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "thr_lo = 4.9\nthr_hi = 5.0\n", exit_code=1)
-    with pytest.raises(trim.BenchFailure):
-        trim.simulate("run", "* deck\n", tmp_path, ["thr_lo", "thr_hi"])
+# Nearer code
+
+def tie_thresholds():
+    return [(curve.code, routine.half_point(curve))
+            for curve in (routine.read_record(CASES / name) for name in ("tie_code14.scurve", "tie_code15.scurve"))]
 
 
-def test_missing_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(trim.BenchFailure):
-        trim.Trim()
+def test_tie_keeps_the_lower_code_in_both_orders():
+    pairs = tie_thresholds()
+    assert routine.nearer_code(pairs) == 14
+    assert routine.nearer_code(list(reversed(pairs))) == 14
+    assert routine.nearer_code({15: 5.1, 14: 4.9}) == 14
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(14, 4.94), (15, 5.13)], 14),
+    ([(15, 5.13), (14, 4.94)], 14),
+    ([(14, 4.84), (15, 5.07)], 15),
+    ([(15, 5.07), (14, 4.84)], 15),
+])
+def test_unequal_thresholds_keep_the_nearer_code(pairs, expected):
+    assert routine.nearer_code(pairs) == expected
+
+
+# Binary search
+
+@pytest.mark.parametrize("answer", [0, 1, 7, 13, 14, 15, 16, 17, 30, 31])
+def test_search_finds_the_last_code_below_the_target(answer):
+    pulser = LadderPulser(ladder(answer))
+    assert routine.search_code(pulser, 27) == answer
+    assert len(pulser.calls) == routine.BITS
+    assert all(charges == (5.0,) for _, charges in pulser.calls)
+
+
+def test_search_against_an_uneven_ladder():
+    generator = random.Random(7)
+    for trial in range(50):
+        thresholds = list(np.cumsum([generator.uniform(0.05, 0.4) for _ in range(routine.TOP_CODE + 1)]))
+        thresholds = [value + 5.0 - thresholds[trial % 32] - 0.01 for value in thresholds]
+        expected = max(code for code, value in enumerate(thresholds) if value < 5.0)
+        assert routine.search_code(LadderPulser(thresholds), 27) == expected
+
+
+def test_search_at_the_ends_of_the_range():
+    assert routine.search_code(LadderPulser([6.0] * 32), 27) == 0
+    assert routine.search_code(LadderPulser([4.0] * 32), 27) == routine.TOP_CODE
+
+
+# Scans
+
+def test_scan_of_a_step_writes_its_record(tmp_path):
+    thresholds = [0.0] * 32
+    thresholds[14] = 4.93
+    value = routine.scan(LadderPulser(thresholds), 14, 27, tmp_path, center=4.9)
+    assert value == pytest.approx(4.925, abs=1e-9)
+    assert routine.read_record(tmp_path / "code14_27C.scurve").code == 14
+
+
+@pytest.mark.parametrize("threshold, center", [(8.33, 4.9), (1.07, 4.9), (4.93, 5.0)])
+def test_scan_moves_its_window_to_the_crossing(tmp_path, threshold, center):
+    thresholds = [threshold] * 32
+    value = routine.scan(LadderPulser(thresholds), 3, 85, tmp_path, center)
+    assert abs(value - threshold) <= 0.025 + 1e-9
+
+
+def test_scan_of_a_noisy_curve(tmp_path):
+    value = routine.scan(NoisyPulser(5.12, 0.3, seed=3), 15, 27, tmp_path, center=4.9, pulses=500)
+    progress(f"noisy scan: {value:.4f} fC against 5.12 fC")
+    assert value == pytest.approx(5.12, abs=0.04)
+
+
+def test_scan_out_of_range_fails(tmp_path):
+    with pytest.raises(routine.ScanError):
+        routine.scan(LadderPulser([25.0] * 32), 14, 27, tmp_path, center=4.9)
+
+
+def test_pulser_with_too_many_hits_fails(tmp_path):
+    class Broken:
+        def fire(self, code, charges, pulses, temperature):
+            return [pulses + 1 for _ in charges]
+
+    with pytest.raises(routine.ScanError):
+        routine.scan(Broken(), 14, 27, tmp_path, center=4.9)
+
+
+# Whole trim
+
+@pytest.mark.parametrize("lower, upper, kept", [(4.75, 5.05, 14), (4.93, 5.13, 13), (4.88, 5.12, 13)])
+def test_trim_keeps_the_nearer_bracketing_code(tmp_path, lower, upper, kept):
+    thresholds = ladder(13)
+    thresholds[13], thresholds[14] = lower, upper
+    result = routine.trim(LadderPulser(thresholds), tmp_path, 27)
+    progress(f"bracket {result.thresholds}, kept {result.kept}")
+    assert (result.searched, result.kept) == (13, kept)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["code13_27C.scurve", "code14_27C.scurve"]
+
+
+def test_trim_at_the_top_code_scans_one_code(tmp_path):
+    result = routine.trim(LadderPulser([4.0] * 32), tmp_path, 27)
+    assert list(result.thresholds) == [routine.TOP_CODE]
+    assert result.kept == routine.TOP_CODE
