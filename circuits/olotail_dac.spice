@@ -14,16 +14,20 @@ XPG d1 pf vdd vdd sg13_lv_pmos w=2u l=2u
 XM1 d1 g1 vss vss sg13_lv_nmos w=10u l=1u
 * follower that holds Vgs across XRB
 XM2 pu d1 g1 vss sg13_lv_nmos w=4u l=1u
-* 85 kohm, same rppd as the coupling resistor
-XRB g1 vss vss rppd w=0.5u l=162.5u
+* 63 kohm, same rppd as the coupling resistor
+XRB g1 vss vss rppd w=0.5u l=120u
 
-* constant-gm share
-* The limiter's gain falls with temperature almost as fast as Vgs, so only 4% of the unit
-* current comes from ib.
+* constant-gm shares
+* The pulse at the comparator falls 28% from -20 to 85 C, since the shaper's and limiter's
+* gains both fall with mobility, and Vgs/R alone falls only 15%. A constant-gm current,
+* which rises with temperature, is taken off the Vgs/R current, so the threshold voltage
+* falls 30% and the threshold in fC holds.
 XNA pu ib vss vss sg13_lv_nmos w=0.15u l=12u
+* 0.9 uA back into the unit diode, about a third of the unit current
+XPS pu pf vdd vdd sg13_lv_pmos w=0.35u l=2u
 
 * scale to the unit array
-* sum of both shares, about 2.8 uA
+* sum of the shares, about 2.8 uA
 XPU pu pu vdd vdd sg13_lv_pmos w=10u l=2u ng=5
 * tenth copy
 XPC nd pu vdd vdd sg13_lv_pmos w=1u l=2u

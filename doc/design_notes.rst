@@ -310,8 +310,18 @@ between samples. Sample 1 at code 17 gives:
      - 4.925
      - 5.475
 
-This is open. A different trim procedure cannot recover it, because the threshold moves by
+A different trim procedure cannot recover this, because the threshold moves by
 0.80 to 1.35 fC between -20 and 85 C, so even a threshold centred between the two ends
 would leave 0.40 to 0.68 fC. The DAC voltage must fall with the whole chain, about 28% from
 -20 to 85 C (-0.27%/K) where it now falls 14%, or the shaper's gain must be held flat so
-that the DAC only needs to follow the limiter. No circuit was changed with the new bench.
+that the DAC only needs to follow the limiter.
+
+The DAC now follows the whole chain. A constant-gm current, which rises with temperature,
+is taken off the unit diode's Vgs/R current through a 0.35 um by 2 um PMOS copy of the
+DAC's 5 uA feed, about a third of the unit current, and the Vgs/R resistor is shortened
+from 85 to 63 kohm to keep code 14 near 5 fC. The threshold voltage of code 14 then falls
+30% from -20 to 85 C, where it fell 15%. In the trim run over the 20 samples
+(``signoff sim signoff/olotail.toml trim --corner tt -j 5``), the error after trim is 0.025
+to 0.275 fC and the spread before trim 0.48 fC (sigma). A first choice with 1 uA taken
+off (0.4 um) stopped the wake bench at ff_hot with a time step too small when the hit rose,
+so the smaller copy was kept, and the wake rows are met at every corner with it.
