@@ -11,9 +11,9 @@ XMb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2
 * 0.4 mA a side, 20x the master
 XTa sa ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 XTb sb ib vss vss sg13_lv_nmos w=80u l=1u ng=40
-* 100 um at 0.4 mA, gm about 5 mS, so 2/gm is a small part of the degeneration
-XMa da inp sa vss sg13_lv_nmos w=100u l=0.2u ng=10
-XMb2 db inn sb vss sg13_lv_nmos w=100u l=0.2u ng=10
+* 200 um at 0.4 mA, so 2/gm, the part of the degeneration that bends, stays small
+XMa da inp sa vss sg13_lv_nmos w=200u l=0.2u ng=20
+XMb2 db inn sb vss sg13_lv_nmos w=200u l=0.2u ng=20
 * 0.9 kohm for a gain of 2.2 with the copies' output resistance; 300 fC steers 0.17 of 0.4 mA
 XRdeg sa sb vss rppd w=1u l=3.3u
 

@@ -44,9 +44,10 @@ XRg1b g1n vgb vss rppd w=0.5u l=43.5u
 * pulse. R1 = 15.4 kohm in parallel with R2 = 0.38 kohm plus C2 = 4.5 pF between the sources:
 * zero C2 (R1 + R2) = 72 ns, pole near 3 ns with 2/gm, HF gain 2.1; the values were tuned on
 * the tail testbench over the three corners. Split tails keep R1 free of bias current, and
-* their 0.15 V of degeneration halves the tails' noise, which R1 passes differentially
-XM1p y1n g1p s1p vss sg13_lv_nmos w=80u l=0.2u ng=8
-XM1n y1p g1n s1n vss sg13_lv_nmos w=80u l=0.2u ng=8
+* their 0.15 V of degeneration halves the tails' noise, which R1 passes differentially.
+* 160 um pairs lower 2/gm, the part of the degeneration that bends, for 100 fC at ff_hot.
+XM1p y1n g1p s1p vss sg13_lv_nmos w=160u l=0.2u ng=16
+XM1n y1p g1n s1n vss sg13_lv_nmos w=160u l=0.2u ng=16
 XR1 s1p s1n vss rppd w=0.5u l=30u
 XR2p s1p d1p vss rppd w=4u l=2.7u
 XC2 d1p d1n cap_cmim w=55u l=55u
@@ -74,9 +75,9 @@ XCl2 y2p y2n cap_cmim w=12u l=12u
 
 * stage 3
 * 0.3 mA a side on 1.1 kohm: the output sits 0.33 V below vdd, so neither this pair nor the
-* driver's leaves saturation at 300 fC
-XM3p y3n y2p s3p vss sg13_lv_nmos w=80u l=0.2u ng=8
-XM3n y3p y2n s3n vss sg13_lv_nmos w=80u l=0.2u ng=8
+* driver's leaves saturation at 300 fC; 160 um pairs for the same reason as stage 1
+XM3p y3n y2p s3p vss sg13_lv_nmos w=160u l=0.2u ng=16
+XM3n y3p y2n s3n vss sg13_lv_nmos w=160u l=0.2u ng=16
 XRs3p s3p t3 vss rppd w=2u l=2.46u
 XRs3n s3n t3 vss rppd w=2u l=2.46u
 XT3 t3 ib vss vss sg13_lv_nmos w=240u l=1u ng=60

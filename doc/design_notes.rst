@@ -325,3 +325,35 @@ from 85 to 63 kohm to keep code 14 near 5 fC. The threshold voltage of code 14 t
 to 0.275 fC and the spread before trim 0.48 fC (sigma). A first choice with 1 uA taken
 off (0.4 um) stopped the wake bench at ff_hot with a time step too small when the hit rose,
 so the smaller copy was kept, and the wake rows are met at every corner with it.
+
+Gain at 100 fC at ff_hot
+------------------------
+
+The sign-off run of the previous revision gave 100 fC 1.24% short of the 10 fC gain at
+ff_hot, against 1%. Node peaks of the gain testbench at ff_hot showed the first stage
+losing 0.50%, the third 0.35% and the driver about 0.35%, each in the part of its
+degeneration that is the pair's own 2/gm. Three arrangements were simulated at ff_hot
+(exploratory ``signoff sim`` runs of the linearity, gain and tail testbenches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - 100 fC short of the 10 fC gain (%)
+     - gain (mV/fC)
+     - residue (%)
+   * - driver pair 200 um in place of 100 um
+     - 1.13
+     - 1.89
+     - 2.57
+   * - first shaper pair 160 um in place of 80 um
+     - 1.01
+     - 1.77
+     - 2.31
+   * - both, and the third shaper pair 160 um
+     - 0.97
+     - 1.86
+     - 2.35
+
+The last was kept. At tt and ss_cold it gives 0.94% and 0.92%, an ENC of 2580 e and
+2433 e, and 2829 e at ff_hot, where the previous revision gave 2814 e.

@@ -168,9 +168,11 @@ simulates the extracted dual preamplifier. Its figures are in the README.
      - The trim bench drives the discriminator path with a fixed formula, not the
        transistor front end's pulse.
      - medium
-     - Not fixed here. It belongs to the trim routine, which is not built yet and is
-       listed open.
-     - Trim row, once the routine exists.
+     - The trim bench now runs the trim routine on the whole channel, with the extracted
+       preamplifier, through the injector. It showed that the threshold in fC drifted by
+       up to 0.8 fC from 27 C, because the DAC followed only the limiter. The DAC now takes
+       a constant-gm share off its Vgs/R current and follows the whole chain (design notes).
+     - Trim row over 20 mismatch samples at tt, checked at -20 C and 85 C (signoff run).
    * - 14
      - The loop gain flattens at 6 to 17 dB from 3 to 30 MHz and the preamplifier
        delivers a slow settling component beneath the tail cancellation.

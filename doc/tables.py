@@ -76,6 +76,14 @@ MODEL_FIGURES = [
     ("peak_err_300_pct", "difference at 300 fC (%)", 2),
 ]
 
+SETTLING_FIGURES = [
+    ("open_loop_gain", "open-loop gain", 0),
+    ("loop_10m_db", "loop gain at 10 MHz (dB)", 1),
+    ("peak_share_pct", "share of Q/Cf at the preamplifier's peak, 2 fC (%)", 1),
+    ("decay_ns", "decay time constant (ns)", 1),
+    ("rfcf_ns", "Rf Cf of the replicas (ns)", 1),
+]
+
 UNITS = {"e rms": "e", "deg": "deg"}
 
 
@@ -171,6 +179,17 @@ def model_table(run):
     return lines
 
 
+def settling_table(run):
+    """The preamplifier's settling figures that the stability testbench prints."""
+    printed = {corner: read_printed(run / "spec" / "stability" / corner / "run.log") for corner in CORNERS}
+    lines = ["| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for name, words, decimals in SETTLING_FIGURES:
+        cells = [number(printed[corner][name], decimals) if name in printed[corner] else "missing"
+                 for corner in CORNERS]
+        lines.append(f"| {words} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def replace_block(path, name, lines, origin):
     """Put the lines between the file's begin and end markers of this name."""
     text = path.read_text()
@@ -194,6 +213,7 @@ def main():
 
     values, units = read_values(run)
     replace_block(ROOT / "README.md", "results", readme_table(values), arguments.origin)
+    replace_block(ROOT / "README.md", "settling", settling_table(run), arguments.origin)
     replace_block(ROOT / "doc" / "datasheet.md", "characteristics", datasheet_table(values, units), arguments.origin)
     replace_block(ROOT / "doc" / "datasheet.md", "model", model_table(run), arguments.origin)
 
