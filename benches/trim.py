@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "benches"))
 import olotail_trim as routine  # noqa: E402
+from ngspice_batch import BenchFailure, simulate  # noqa: E402
 
 CHANNEL = ROOT / "circuits" / "olotail_channel.spice"
 DESIGN_CODE = 14
@@ -43,10 +44,6 @@ MAX_STEP = "10n"
 # Temperature must move this node's level by at least this much between the check temperatures
 TEMPERATURE_PROBE = "xchannel.lim_p"
 TEMPERATURE_MOVE = 2e-3
-
-
-class BenchFailure(Exception):
-    pass
 
 
 def progress(text):
@@ -117,23 +114,6 @@ wrdata hit.txt v(hit)
 .endc
 .end
 """
-
-
-def simulate(name, text, folder):
-    """Run one deck in batch; return its log, and fail on any error."""
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such command.*"
-                    r"|.*unable to open.*|.*undefined parameter.*|.*no such vector.*)$", output)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise BenchFailure(f"ngspice run {name} failed ({reason}), see {log}")
-    return output
 
 
 def read_level(output, name, log):

@@ -357,3 +357,23 @@ degeneration that is the pair's own 2/gm. Three arrangements were simulated at f
 
 The last was kept. At tt and ss_cold it gives 0.94% and 0.92%, an ENC of 2580 e and
 2433 e, and 2829 e at ff_hot, where the previous revision gave 2814 e.
+
+Model of the preamplifier's open loop
+-------------------------------------
+
+A single-pole open-loop gain fitted to the loop probe of the stability testbench needed an
+input capacitance of 8 to 10 pF, and the model's 100 fC peak came out 12% low. The
+booster's doublet bends the open-loop gain between 3 and 30 MHz, which one pole cannot
+follow. The model testbench now opens side A's loop for AC only (1 GH to the input, the
+feedback end on AC ground), fits the open-loop gain with the booster's doublet and a
+cascode pole, and takes the input capacitance, 0.8 pF, from the same run. The model's peak
+then agrees with the transistors within 1% at every corner.
+
+Model threshold from the limiter output
+---------------------------------------
+
+With the limiter's gain taken at its output, the model put 5 fC at code 28 where the
+transistors trim to about code 14. The discriminator's 0.4 pF coupling divides the pulse
+against the comparator's input capacitance, and the limiter's own 100 ns coupling trims it
+further. The model testbench now fits the transfer from the shaper output to the
+comparator inputs, with both couplings and two poles.

@@ -16,27 +16,27 @@ MODEL = "model"
 README_ROWS = [
     ("gain", "charge gain (mV/fC)", "1.7 to 2.3", 2),
     ("peaking_min", "peaking time (ns)", "10 to 16", 1),
-    ("enc", "ENC at 20 pF, from .noise (e rms)", "3000", 0),
-    ("tail", "ion-tail residue, 40 to 300 ns (%)", "4", 2),
-    ("wake_baseline", "wake baseline at 2 us (mV)", "3", 3),
-    ("wake_peak", "wake 100 fC peak at 2 us (%)", "5", 3),
-    ("wake_fires", "firings before the test pulse", "0", 0),
+    ("enc", "ENC at 20 pF, from .noise (e rms)", "at most 3000", 0),
+    ("tail", "ion-tail residue, 40 to 300 ns (%)", "at most 4", 2),
+    ("wake_baseline", "wake baseline at 2 us (mV)", "at most 3", 3),
+    ("wake_peak", "wake 100 fC peak at 2 us (%)", "at most 5", 3),
+    ("wake_fires", "firings before the test pulse", "none", 0),
     ("wake_hit", "hits from the 2 us test pulse", "exactly 1", 0),
-    ("wake_hit_delay", "its delay against the settled delay (ns)", "1", 3),
-    ("trim", "threshold error after trim (fC)", "0.5", 2),
+    ("wake_hit_delay", "its delay against the settled delay (ns)", "at most 1", 3),
+    ("trim", "threshold error after trim (fC)", "at most 0.5", 2),
     ("trim_spread", "threshold spread before trim (fC)", "reported", 2),
-    ("limiter_offset", "limiter offset at its input, 3 sigma (mV)", "5", 1),
+    ("limiter_offset", "limiter offset at its input, 3 sigma (mV)", "at most 5", 1),
     ("output_offset", "driver output offset, 3 sigma (mV)", "reported", 0),
-    ("power", "active power (mW)", "11", 2),
-    ("power_down", "powered-down current (uA)", "40", 1),
-    ("walk", "time walk, 10 to 300 fC (ns)", "6", 2),
-    ("linearity_100", "100 fC short of the 10 fC gain (%)", "1", 2),
-    ("linearity", "300 fC short of 3x the 100 fC peak (%)", "1", 2),
-    ("function", "channel function, errors", "0", 0),
-    ("stability", "preamp loop phase margin (deg)", "45", 1),
-    ("startup", "bias start-up (us)", "1", 3),
-    ("model", "model peak against transistors (%)", "3", 2),
-    ("inl", "INL over 0 to 300 fC, model (%)", "1", 2),
+    ("power", "active power (mW)", "at most 11", 2),
+    ("power_down", "powered-down current (uA)", "at most 40", 1),
+    ("walk", "time walk, 10 to 300 fC (ns)", "at most 6, stretch", 2),
+    ("linearity_100", "100 fC short of the 10 fC gain (%)", "at most 1", 2),
+    ("linearity", "300 fC short of 3x the 100 fC peak (%)", "at most 1, stretch", 2),
+    ("function", "channel function, errors", "none", 0),
+    ("stability", "preamp loop phase margin (deg)", "at least 45", 1),
+    ("startup", "bias start-up (us)", "at most 1", 3),
+    ("model", "model peak against transistors (%)", "at most 3", 2),
+    ("inl", "INL over 0 to 300 fC, model (%)", "at most 1, stretch", 2),
 ]
 
 # Rows of the datasheet: row, parameter, conditions, decimals, source
@@ -152,40 +152,38 @@ def readme_table(values):
 
 
 def datasheet_table(values, units):
-    lines = ["| parameter | conditions | min | typ | max | unit | source |", "|---|---|---|---|---|---|---|"]
+    limits = {row: limit for row, _, limit, _ in README_ROWS}
+    lines = ["| parameter | conditions | min | typ | max | unit | limit | source |",
+             "|---|---|---|---|---|---|---|---|"]
     for row, parameter, conditions, decimals, source in DATASHEET_ROWS:
         entries = values.get(row)
         unit = UNITS.get(units.get(row, ""), units.get(row, ""))
         if not entries:
-            lines.append(f"| {parameter} | {conditions} | | not run | | {unit} | {source} |")
+            lines.append(f"| {parameter} | {conditions} | | not run | | {unit} | {limits[row]} | {source} |")
             continue
         numbers = [value for _, value in entries]
-        typical = per_corner(entries, "tt")
-        typical_text = number(typical[0], decimals) if len(typical) == 1 else ""
-        if row in ("trim",):
-            typical_text = number(sorted(numbers)[len(numbers) // 2], decimals)
-        lines.append(f"| {parameter} | {conditions} | {number(min(numbers), decimals)} | {typical_text} | "
-                     f"{number(max(numbers), decimals)} | {unit} | {source} |")
+        low, typical, high = number(min(numbers), decimals), "", number(max(numbers), decimals)
+        if len(numbers) == 1:
+            # One figure, at the corner that the specification names: typ at tt, else the extreme
+            where = entries[0][0]
+            low, typical, high = ("", low, "") if where.startswith("tt") else ("", "", high)
+        elif row == "trim":
+            typical = number(sorted(numbers)[len(numbers) // 2], decimals)
+        elif per_corner(entries, "tt"):
+            typical = number(per_corner(entries, "tt")[0], decimals)
+        lines.append(f"| {parameter} | {conditions} | {low} | {typical} | {high} | {unit} | {limits[row]} | {source} |")
     return lines
 
 
-def model_table(run):
-    printed = {corner: read_printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+def printed_table(run, bench, log, figures):
+    """Figures that a testbench prints at each corner, one row each."""
+    printed = {corner: read_printed(run / "spec" / bench / corner / log) for corner in CORNERS}
     lines = ["| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
-    for name, words, decimals in MODEL_FIGURES:
-        cells = [number(printed[corner][name], decimals) if name in printed[corner] else "missing"
-                 for corner in CORNERS]
-        lines.append(f"| {words} | " + " | ".join(cells) + " |")
-    return lines
-
-
-def settling_table(run):
-    """The preamplifier's settling figures that the stability testbench prints."""
-    printed = {corner: read_printed(run / "spec" / "stability" / corner / "run.log") for corner in CORNERS}
-    lines = ["| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
-    for name, words, decimals in SETTLING_FIGURES:
-        cells = [number(printed[corner][name], decimals) if name in printed[corner] else "missing"
-                 for corner in CORNERS]
+    for name, words, decimals in figures:
+        missing = [corner for corner in CORNERS if name not in printed[corner]]
+        if missing:
+            sys.exit(f"tables: the {bench} testbench printed no {name} at {', '.join(missing)}")
+        cells = [number(printed[corner][name], decimals) for corner in CORNERS]
         lines.append(f"| {words} | " + " | ".join(cells) + " |")
     return lines
 
@@ -213,9 +211,11 @@ def main():
 
     values, units = read_values(run)
     replace_block(ROOT / "README.md", "results", readme_table(values), arguments.origin)
-    replace_block(ROOT / "README.md", "settling", settling_table(run), arguments.origin)
+    replace_block(ROOT / "README.md", "settling", printed_table(run, "stability", "run.log", SETTLING_FIGURES),
+                  arguments.origin)
     replace_block(ROOT / "doc" / "datasheet.md", "characteristics", datasheet_table(values, units), arguments.origin)
-    replace_block(ROOT / "doc" / "datasheet.md", "model", model_table(run), arguments.origin)
+    replace_block(ROOT / "doc" / "datasheet.md", "model", printed_table(run, "model", "command.log", MODEL_FIGURES),
+                  arguments.origin)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,9 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import olotail_model  # noqa: E402
+from ngspice_batch import BenchFailure, simulate as run_deck  # noqa: E402
 
 DETECTOR = {"c_wire": 20e-12, "c_block": 470e-12, "r_bias": 1e6}
 CHARGES_FC = (5, 20, 50, 100, 150, 200, 250, 300)
@@ -30,12 +31,24 @@ COMPARATOR_BAND = (1e5, 3e8)
 INPUT_CAPACITANCE_AT = 10e6
 
 
-class BenchFailure(Exception):
-    pass
-
-
 def progress(text):
     print(f"model bench: {text}", file=sys.stderr, flush=True)
+
+
+PINS = """* supplies and static pins
+vdd vdd 0 {vdd}
+vmid vmid 0 {vmid}
+ven enable 0 {vdd}
+ren enable en 1k
+vtp tpin 0 0
+rtp tpin tp 1k
+rinj inj_en 0 1k
+rthr4 thr4 0 1k
+rthr3 thr3 vdd 1k
+rthr2 thr2 vdd 1k
+rthr1 thr1 vdd 1k
+rthr0 thr0 0 1k
+"""
 
 
 def device(cell, name):
@@ -62,20 +75,7 @@ def replicas():
 
 def front_end(feedback_a, extra=""):
     """The channel's blocks, as in circuits/olotail_channel.spice, with side A's feedback end brought out."""
-    return f"""* supplies and static pins
-vdd vdd 0 {{vdd}}
-vmid vmid 0 {{vmid}}
-ven enable 0 {{vdd}}
-ren enable en 1k
-vtp tpin 0 0
-rtp tpin tp 1k
-rinj inj_en 0 1k
-rthr4 thr4 0 1k
-rthr3 thr3 vdd 1k
-rthr2 thr2 vdd 1k
-rthr1 thr1 vdd 1k
-rthr0 thr0 0 1k
-
+    return f"""{PINS}
 * blocks
 xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
 xhold vdd 0 en rdy in_a in_b pre_a pre_b olotail_hold
@@ -260,20 +260,7 @@ def sweep_deck(header, netlist):
 
 {detector("in")}idet wire 0 pwl({wave})
 
-* supplies and static pins
-vdd vdd 0 {{vdd}}
-vmid vmid 0 {{vmid}}
-ven enable 0 {{vdd}}
-ren enable en 1k
-vtp tpin 0 0
-rtp tpin tp 1k
-rinj inj_en 0 1k
-rthr4 thr4 0 1k
-rthr3 thr3 vdd 1k
-rthr2 thr2 vdd 1k
-rthr1 thr1 vdd 1k
-rthr0 thr0 0 1k
-
+{PINS}
 xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
 cload_p outp 0 3p
 cload_n outn 0 3p
@@ -292,25 +279,14 @@ print {prints}
 
 
 def simulate(folder, name, text, expected=()):
-    """Run one deck in batch; return its printed values, and fail on any error or missing figure."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such .*"
-                    r"|.*unable to open.*|.*undefined parameter.*)$", output)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise BenchFailure(f"ngspice run {name} failed ({reason}), see {log}")
+    """Run one deck; return its printed values, and fail on a missing figure."""
+    output = run_deck(name, text, folder)
     values = {}
     for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output):
         values[match.group(1).lower()] = float(match.group(2))
     missing = [figure for figure in expected if figure not in values]
     if missing:
-        raise BenchFailure(f"ngspice run {name} left out {', '.join(missing)}, see {log}")
+        raise BenchFailure(f"ngspice run {name} left out {', '.join(missing)}, see {folder / name}.log")
     return values
 
 

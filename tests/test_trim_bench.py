@@ -1,6 +1,7 @@
 """Trim bench tests"""
 
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +75,7 @@ def fake_ngspice(monkeypatch, log_text, exit_code=0):
         stdout.write(log_text)
         return Done()
 
-    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
 
 
 def test_simulate_returns_the_log(tmp_path, monkeypatch):

@@ -1,0 +1,27 @@
+# Batch ngspice runs for command testbenches
+
+import re
+import subprocess
+
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such command.*"
+                    r"|.*unable to open.*|.*undefined parameter.*|.*no such vector.*)$")
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def simulate(name, text, folder):
+    """Run one deck in batch; return its log, and fail on any error."""
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    bad = ERRORS.search(output)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        raise BenchFailure(f"ngspice run {name} failed ({reason}), see {log}")
+    return output
