@@ -103,9 +103,10 @@ tenth of the swing that 300 fC needs, and no offset loop is built.
 
 ## Normal operation
 
-Hold en low to power the channel down. The bias generator stops, every block draws only
-leakage, and the hold block keeps both preamplifier inputs and outputs near their operating
-levels, so the detector's blocking capacitor keeps its charge. After en rises, the bias
+Hold en low to power the channel down. The bias generator stops and the signal blocks draw
+only leakage. The hold block keeps both preamplifier inputs and
+outputs near their operating levels, so the detector's blocking capacitor keeps its
+charge. Its current and the leakage make up the 31 uA that remain at ff_hot. After en rises, the bias
 starts within 0.15 us and the channel is ready within 2 us: the baseline is within 3 mV of
 its settled value and a 100 fC pulse within 5% of its settled height, and the comparator
 does not fire in between.
