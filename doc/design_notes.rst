@@ -377,3 +377,13 @@ transistors trim to about code 14. The discriminator's 0.4 pF coupling divides t
 against the comparator's input capacitance, and the limiter's own 100 ns coupling trims it
 further. The model testbench now fits the transfer from the shaper output to the
 comparator inputs, with both couplings and two poles.
+
+Time step at the hit edge
+-------------------------
+
+The wake-mismatch record of this revision first stopped in one of its 60 runs (tt sample
+4) with a time step too small at the rising hit edge of the settled pulse, reported on the
+node en. The same deck runs through with a gmin of 1e-13 in place of the default 1e-12, or
+with a largest step of 0.2 ns in place of 0.5 ns, and gives one hit for each pulse. The
+record's configuration now sets the smaller gmin. The wake testbench of the sign-off run
+keeps the default and runs through at every corner.

@@ -253,8 +253,9 @@ the layout first. Each target calls `signoff run` with `-j 3` into `build/record
 `records/record.py` writes the record from the run's `report.json` and `spec/` tables. The
 target succeeds whenever the record is written, whatever the verdict, so you must read the
 verdict and the rows in the record. A missing or unreadable report writes nothing and fails.
-After a change to the circuits, run the target again and commit the new record. In the records of this revision every row is met at
-the five crossings, and every wake row is met in all 60 mismatch samples.
+After a change to the circuits, run the target again and commit the new record. The
+committed records were run on the circuits of this revision. Every row is met at the five
+crossings, and every wake row in all 60 mismatch samples.
 
 ## Layout of the repository
 
