@@ -73,7 +73,8 @@ Findings of the plan review
      - medium
      - Shaper near 1 mV/fC, limiter of two stages with a gain of about 3 each, driver
        gain 2.
-     - Walk row (stretch) at every corner. The model's linearity is not built yet.
+     - Walk row (stretch) at every corner, and the model's INL row (stretch) with its
+       linearity record ``doc/model_linearity.md``.
    * - 9
      - ENC of 2500 e at tt becomes about 3110 e at ff_hot.
      - medium
@@ -146,10 +147,10 @@ simulates the extracted dual preamplifier. Its figures are in the README.
      - The ion-tail doublet is the first shaper stage's degeneration, so every stage
        carries the cancelled pulse. The shaper has three stages and a passive RC pole, the
        driver's mirrors are 0.7 um long and wide enough to swing 0.3 V a side at 1.08 V,
-       and the shaper and driver run on a nearly flat bias current. 300 fC still falls 5 to
-       7% short of linear, and 100 fC is within 1% of the 10 fC gain at tt and ss_cold
-       but 1.24% short at ff_hot. Both are listed open, with the attempts in the design
-       notes.
+       and the shaper and driver run on a nearly flat bias current. Wider first and third
+       shaper pairs and driver pair then held 100 fC within 1% of the 10 fC gain at every
+       corner. 300 fC still falls 5 to 8% short of linear, which is listed open with the
+       attempts in the design notes.
      - Charge-sweep bench ``benches/linearity.sp`` (2 to 300 fC) at every corner, with the
        stretch row linearity and the new row linearity_100 (signoff run).
    * - 11
