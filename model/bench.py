@@ -312,49 +312,69 @@ def spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def log_fit(function, start, frequency, measured, band, bounds=(-np.inf, np.inf)):
+def log_fit(transfer, start, frequency, measured, band):
     """Least squares on the complex logarithm of a transfer, inside a band."""
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    s = 2j * np.pi * frequency[inside]
 
-    def residual(parameters):
-        error = np.log(function(s, parameters) / measured[inside])
+    def residual(vector):
+        error = np.log(transfer(frequency[inside], vector) / measured[inside])
         return np.concatenate([error.real, error.imag])
 
-    solution = optimize.least_squares(residual, start, bounds=bounds)
+    solution = optimize.least_squares(residual, start)
     if not solution.success:
         raise BenchFailure(f"fit failed: {solution.message}")
     return solution.x, float(np.sqrt(np.mean(solution.fun ** 2)))
 
 
-def open_loop_gain(s, parameters):
-    a0, tau_a, tau_z, tau_p, tau_h = parameters[0], *10.0 ** np.asarray(parameters[1:])
-    return a0 * (1 + s * tau_z) / ((1 + s * tau_a) * (1 + s * tau_p) * (1 + s * tau_h))
+# Fit vectors hold a gain, then the logarithms of the time constants
+def open_loop_parameters(vector):
+    a0, tau_a, tau_z, tau_p, tau_h = vector[0], *10.0 ** np.asarray(vector[1:])
+    return {"a0": a0, "tau_a": tau_a, "tau_z": tau_z, "tau_p": tau_p, "tau_h": tau_h}
 
 
-def shaper_transfer(s, parameters):
-    gain, *taus = parameters[0], *10.0 ** np.asarray(parameters[1:])
-    tau_z1, tau_p1, tau_z2, tau_p2, *poles = taus
-    transfer = gain * (1 + s * tau_z1) / (1 + s * tau_p1) * (1 + s * tau_z2) / (1 + s * tau_p2)
-    for tau in poles:
-        transfer = transfer / (1 + s * tau)
-    return transfer
+def shaper_parameters(vector):
+    gain, *taus = vector[0], *10.0 ** np.asarray(vector[1:])
+    return {"gain": gain, "tau_z1": taus[0], "tau_p1": taus[1], "tau_z2": taus[2], "tau_p2": taus[3],
+            "tau_poles": sorted(taus[4:])}
 
 
-def driver_transfer(s, parameters):
-    return parameters[0] / ((1 + s * 10.0 ** parameters[1]) * (1 + s * 10.0 ** parameters[2]))
+def driver_parameters(vector):
+    return {"gain": vector[0], "tau_poles": sorted(10.0 ** np.asarray(vector[1:]))}
+
+
+def comparator_parameters(vector):
+    gain, *taus = vector[0], *10.0 ** np.asarray(vector[1:])
+    return {"g_limiter": gain, "tau_coupling": sorted(taus[:2]), "tau_poles": sorted(taus[2:])}
+
+
+# Transfers of a fit vector, through the model's own block chains
+def open_loop_gain(frequency, vector):
+    return olotail_model.open_loop_chain(open_loop_parameters(vector)).at(frequency)
+
+
+def shaper_transfer(frequency, vector):
+    return olotail_model.shaper_chain(shaper_parameters(vector)).at(frequency)
+
+
+def driver_transfer(frequency, vector):
+    return olotail_model.driver_chain(driver_parameters(vector)).at(frequency)
+
+
+def comparator_transfer(frequency, vector):
+    return olotail_model.comparator_chain(comparator_parameters(vector)).at(frequency)
 
 
 def fit_preamp(open_table):
     frequency, gain = open_table["frequency"], open_table["gain"]
     start = [abs(gain[0]), -7.0, -7.6, -7.9, -10.0]
-    parameters, error = log_fit(open_loop_gain, start, frequency, gain, OPEN_LOOP_BAND)
+    vector, error = log_fit(open_loop_gain, start, frequency, gain, OPEN_LOOP_BAND)
     index = int(np.argmin(abs(frequency - INPUT_CAPACITANCE_AT)))
-    c_in = open_table["admittance"][index].imag / (2 * np.pi * frequency[index])
-    a0, tau_a, tau_z, tau_p, tau_h = parameters[0], *10.0 ** parameters[1:]
-    progress(f"open loop: a0 {a0:.0f}, tau_a {tau_a * 1e9:.1f} ns, booster zero {tau_z * 1e9:.2f} ns and pole "
-             f"{tau_p * 1e9:.2f} ns, {tau_h * 1e12:.0f} ps, input {c_in * 1e12:.2f} pF, rms log error {error:.4f}")
-    return {"a0": a0, "tau_a": tau_a, "tau_z": tau_z, "tau_p": tau_p, "tau_h": tau_h, "c_in": c_in}
+    preamp = open_loop_parameters(vector)
+    preamp["c_in"] = open_table["admittance"][index].imag / (2 * np.pi * frequency[index])
+    progress(f"open loop: a0 {preamp['a0']:.0f}, tau_a {preamp['tau_a'] * 1e9:.1f} ns, booster zero "
+             f"{preamp['tau_z'] * 1e9:.2f} ns and pole {preamp['tau_p'] * 1e9:.2f} ns, {preamp['tau_h'] * 1e12:.0f} ps, "
+             f"input {preamp['c_in'] * 1e12:.2f} pF, rms log error {error:.4f}")
+    return preamp
 
 
 def fit_shaper(transfer):
@@ -363,31 +383,24 @@ def fit_shaper(transfer):
     best = None
     for tau_z2, tau_p2 in ((40e-9, 3e-9), (72e-9, 3e-9), (40e-9, 8e-9), (72e-9, 8e-9)):
         start = [abs(measured[20])] + list(np.log10([100e-9, 20e-9, tau_z2, tau_p2, 1e-9, 1.5e-9, 2e-9, 3e-9]))
-        parameters, error = log_fit(shaper_transfer, start, frequency, measured, BLOCK_BAND)
+        vector, error = log_fit(shaper_transfer, start, frequency, measured, BLOCK_BAND)
         if best is None or error < best[1]:
-            best = (parameters, error)
-    parameters, error = best
-    gain, *taus = parameters[0], *10.0 ** parameters[1:]
-    progress(f"shaper: gain {gain:.4f}, doublets {taus[0] * 1e9:.1f}/{taus[1] * 1e9:.1f} ns and "
-             f"{taus[2] * 1e9:.1f}/{taus[3] * 1e9:.2f} ns, poles "
-             + ", ".join(f"{tau * 1e9:.2f}" for tau in taus[4:]) + f" ns, rms log error {error:.4f}")
-    return {"gain": gain, "tau_z1": taus[0], "tau_p1": taus[1], "tau_z2": taus[2], "tau_p2": taus[3],
-            "tau_poles": sorted(taus[4:])}
+            best = (vector, error)
+    shaper = shaper_parameters(best[0])
+    progress(f"shaper: gain {shaper['gain']:.4f}, doublets {shaper['tau_z1'] * 1e9:.1f}/{shaper['tau_p1'] * 1e9:.1f} ns "
+             f"and {shaper['tau_z2'] * 1e9:.1f}/{shaper['tau_p2'] * 1e9:.2f} ns, poles "
+             + ", ".join(f"{tau * 1e9:.2f}" for tau in shaper["tau_poles"]) + f" ns, rms log error {best[1]:.4f}")
+    return shaper
 
 
 def fit_driver(transfer):
     frequency = transfer["frequency"]
     measured = transfer["out"] / transfer["shp"]
-    parameters, error = log_fit(driver_transfer, [abs(measured[20]), -9.0, -8.8], frequency, measured, BLOCK_BAND)
-    progress(f"driver: gain {parameters[0]:.3f}, poles {10 ** parameters[1] * 1e9:.2f} and "
-             f"{10 ** parameters[2] * 1e9:.2f} ns, rms log error {error:.4f}")
-    return {"gain": parameters[0], "tau_poles": sorted([10.0 ** parameters[1], 10.0 ** parameters[2]])}
-
-
-def comparator_transfer(s, parameters):
-    gain, *taus = parameters[0], *10.0 ** np.asarray(parameters[1:])
-    transfer = gain * s * taus[0] / (1 + s * taus[0]) * s * taus[1] / (1 + s * taus[1])
-    return transfer / ((1 + s * taus[2]) * (1 + s * taus[3]))
+    vector, error = log_fit(driver_transfer, [abs(measured[20]), -9.0, -8.8], frequency, measured, BLOCK_BAND)
+    driver = driver_parameters(vector)
+    progress(f"driver: gain {driver['gain']:.3f}, poles "
+             + " and ".join(f"{tau * 1e9:.2f}" for tau in driver["tau_poles"]) + f" ns, rms log error {error:.4f}")
+    return driver
 
 
 def fit_comparator(transfer, r_coupling):
@@ -395,12 +408,12 @@ def fit_comparator(transfer, r_coupling):
     frequency = transfer["frequency"]
     measured = transfer["comparator"] / transfer["shp"]
     start = [float(np.max(abs(measured))), -7.0, -7.5, -9.0, -8.7]
-    parameters, error = log_fit(comparator_transfer, start, frequency, measured, COMPARATOR_BAND)
-    gain, *taus = parameters[0], *10.0 ** parameters[1:]
-    progress(f"limiter to comparator: gain {gain:.3f}, couplings {taus[0] * 1e9:.1f} and {taus[1] * 1e9:.1f} ns, "
-             f"poles {taus[2] * 1e9:.2f} and {taus[3] * 1e9:.2f} ns, rms log error {error:.4f}")
-    return {"r_coupling": r_coupling, "g_limiter": gain, "tau_coupling": sorted(taus[:2]),
-            "tau_poles": sorted(taus[2:]), "v_offset": 0.0}
+    vector, error = log_fit(comparator_transfer, start, frequency, measured, COMPARATOR_BAND)
+    comparator = comparator_parameters(vector)
+    progress(f"limiter to comparator: gain {comparator['g_limiter']:.3f}, couplings "
+             + " and ".join(f"{tau * 1e9:.1f}" for tau in comparator["tau_coupling"]) + " ns, poles "
+             + " and ".join(f"{tau * 1e9:.2f}" for tau in comparator["tau_poles"]) + f" ns, rms log error {error:.4f}")
+    return {"r_coupling": r_coupling, **comparator, "v_offset": 0.0}
 
 
 def noise(folder, transfer):

@@ -191,6 +191,38 @@ def first_order(tau_zero, tau_pole):
     return Chain(zeros, [-1.0 / tau_pole], gain)
 
 
+def open_loop_chain(preamp):
+    """a0 (1 + s tau_z) / ((1 + s tau_a)(1 + s tau_p)(1 + s tau_h))"""
+    return (Chain([], [], preamp["a0"]) * first_order(preamp["tau_z"], preamp["tau_a"])
+            * first_order(None, preamp["tau_p"]) * first_order(None, preamp["tau_h"]))
+
+
+def shaper_chain(shaper):
+    """DC gain, the two doublets and the real poles."""
+    chain = (Chain([], [], shaper["gain"]) * first_order(shaper["tau_z1"], shaper["tau_p1"])
+             * first_order(shaper["tau_z2"], shaper["tau_p2"]))
+    for tau in shaper["tau_poles"]:
+        chain = chain * first_order(None, tau)
+    return chain
+
+
+def driver_chain(driver):
+    chain = Chain([], [], driver["gain"])
+    for tau in driver["tau_poles"]:
+        chain = chain * first_order(None, tau)
+    return chain
+
+
+def comparator_chain(threshold):
+    """Limiter and discriminator: mid-band gain, CR couplings and the poles of both stages."""
+    chain = Chain([], [], threshold["g_limiter"])
+    for tau in threshold["tau_coupling"]:
+        chain = chain * Chain([0.0], [-1.0 / tau], 1.0)
+    for tau in threshold["tau_poles"]:
+        chain = chain * first_order(None, tau)
+    return chain
+
+
 def preamp_chain(detector, preamp):
     """Wire current (into the wire node) to the detector-side preamplifier output, in ohm.
 
@@ -361,23 +393,9 @@ class Channel:
 
         # Build the chain
         self.preamp = preamp_chain(self.params["detector"], self.params["preamp"])
-        shaping = (Chain([], [], shaper["gain"])
-                   * first_order(shaper["tau_z1"], shaper["tau_p1"])
-                   * first_order(shaper["tau_z2"], shaper["tau_p2"]))
-        for tau in shaper["tau_poles"]:
-            shaping = shaping * first_order(None, tau)
-        self.to_shaper = self.preamp * shaping
-        driving = Chain([], [], driver["gain"])
-        for tau in driver["tau_poles"]:
-            driving = driving * first_order(None, tau)
-        self.to_output = self.to_shaper * driving
-        # Limiter and discriminator: mid-band gain, CR couplings and the poles of both stages
-        coupling = Chain([], [], threshold["g_limiter"])
-        for tau in threshold["tau_coupling"]:
-            coupling = coupling * Chain([0.0], [-1.0 / tau], 1.0)
-        for tau in threshold["tau_poles"]:
-            coupling = coupling * first_order(None, tau)
-        self.to_comparator = self.to_shaper * coupling
+        self.to_shaper = self.preamp * shaper_chain(shaper)
+        self.to_output = self.to_shaper * driver_chain(driver)
+        self.to_comparator = self.to_shaper * comparator_chain(threshold)
 
         self.compression = Compression(self.params["static"]["charge_fc"], self.params["static"]["peak_v"])
 

@@ -26,7 +26,7 @@ def write_table(path, frequency, columns):
 
 def test_open_loop_fit_recovers_gain_doublet_and_poles():
     truth = [640.0, np.log10(81e-9), np.log10(21e-9), np.log10(11e-9), np.log10(0.14e-9)]
-    gain = bench.open_loop_gain(S, truth)
+    gain = bench.open_loop_gain(FREQUENCY, truth)
     admittance = S * 0.8e-12
     fitted = bench.fit_preamp({"frequency": FREQUENCY, "gain": gain, "admittance": admittance})
     print(f"open loop: {fitted}")
@@ -48,7 +48,7 @@ def test_driver_fit_recovers_gain_and_both_poles():
 def test_shaper_fit_reproduces_the_response_in_band():
     truth = [0.067, *np.log10([96e-9, 19e-9, 44e-9, 4.3e-9, 0.45e-9, 1.3e-9, 2.2e-9, 3.1e-9])]
     preamp = 1e5 / (1 + S * 100e-9)
-    fitted = bench.fit_shaper({"frequency": FREQUENCY, "pre": preamp, "shp": preamp * bench.shaper_transfer(S, truth)})
+    fitted = bench.fit_shaper({"frequency": FREQUENCY, "pre": preamp, "shp": preamp * bench.shaper_transfer(FREQUENCY, truth)})
     assert fitted["gain"] == pytest.approx(0.067, rel=1e-3)
     assert fitted["tau_z1"] == pytest.approx(96e-9, rel=2e-2)
     assert fitted["tau_z2"] == pytest.approx(44e-9, rel=2e-2)
@@ -59,7 +59,7 @@ def test_comparator_fit_recovers_gain_and_couplings():
     truth = [7.0, *np.log10([108e-9, 40e-9, 0.25e-9, 1.1e-9])]
     shaper = np.full(len(S), 1.0 + 0j)
     fitted = bench.fit_comparator({"frequency": FREQUENCY, "shp": shaper,
-                                   "comparator": bench.comparator_transfer(S, truth)}, 73e3)
+                                   "comparator": bench.comparator_transfer(FREQUENCY, truth)}, 73e3)
     assert fitted["g_limiter"] == pytest.approx(7.0, rel=1e-3)
     assert fitted["tau_coupling"] == pytest.approx([40e-9, 108e-9], rel=1e-2)
     assert fitted["r_coupling"] == 73e3
