@@ -10,7 +10,9 @@ vmid vmid 0 {vmid}
 cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
-idet wire 0 pwl(0 0 1000n 0 1000.1n 2000n 1001n 2000n 1001.1n 0 2000n 0 2000.1n 8000n 2001n 8000n 2001.1n 0 3000n 0 3000.1n 0.0001 3001n 0.0001 3001.1n 0 4000n 0 4000.1n 2500n 4001n 2500n 4001.1n 0 5000n 0 5000.1n 0.0003 5001n 0.0003 5001.1n 0 6000n 0 6000.1n 20000n 6001n 20000n 6001.1n 0)
+* 2, 8, 100, 2.5, 300 and 20 fC, then 1, 3 and 10 pC, each in 1 ns, 1 us apart
+idet wire 0 pwl(0 0 1000n 0 1000.1n 2000n 1001n 2000n 1001.1n 0 2000n 0 2000.1n 8000n 2001n 8000n 2001.1n 0 3000n 0 3000.1n 0.0001 3001n 0.0001 3001.1n 0 4000n 0 4000.1n 2500n 4001n 2500n 4001.1n 0 5000n 0 5000.1n 0.0003 5001n 0.0003 5001.1n 0 6000n 0 6000.1n 20000n 6001n 20000n 6001.1n 0
++ 7000n 0 7000.1n 1m 7001n 1m 7001.1n 0 8000n 0 8000.1n 3m 8001n 3m 8001.1n 0 9000n 0 9000.1n 10m 9001n 10m 9001.1n 0)
 * static pins through 1 kohm, threshold code 14 for 5 fC
 ven enable 0 {vdd}
 ren enable en 1k
@@ -32,8 +34,8 @@ cload_hit hit 0 50f
 
 
 .control
-save v(outp) v(outn) v(hit) v(vdd)
-tran 0.5n 7u 0 0.5n
+save v(outp) v(outn) v(hit) v(vdd) v(xchannel.xdisc.inh)
+tran 0.5n 10u 0 0.5n
 let half_supply = mean(v(vdd)) / 2
 let hit_high = v(hit) gt half_supply
 let points = length(hit_high)
@@ -56,7 +58,20 @@ let hits_5000 = floor(mean(rising * (edge_time ge 5000n) * (edge_time lt 6000n))
 let errors = errors + abs(hits_5000 - 1)
 let hits_6000 = floor(mean(rising * (edge_time ge 6000n) * (edge_time lt 7000n)) * last + 0.5)
 let errors = errors + abs(hits_6000 - 1)
-print errors
+let hits_7000 = floor(mean(rising * (edge_time ge 7000n) * (edge_time lt 8000n)) * last + 0.5)
+let errors = errors + abs(hits_7000 - 1)
+let hits_8000 = floor(mean(rising * (edge_time ge 8000n) * (edge_time lt 9000n)) * last + 0.5)
+let errors = errors + abs(hits_8000 - 1)
+let hits_9000 = floor(mean(rising * (edge_time ge 9000n) * (edge_time lt 10000n)) * last + 0.5)
+let errors = errors + abs(hits_9000 - 1)
+print errors hits_5000 hits_7000 hits_8000 hits_9000
+
+* dead time: from the charge until the hold-off lets a new hit through
+meas tran free_300 when v(xchannel.xdisc.inh)=$&half_supply fall=1 from=5001n
+meas tran free_10p when v(xchannel.xdisc.inh)=$&half_supply fall=1 from=9001n
+let dead_300_ns = (free_300 - 5000n) * 1e9
+let dead_10p_ns = (free_10p - 9000n) * 1e9
+print dead_300_ns dead_10p_ns
 
 .endc
 .end

@@ -25,8 +25,9 @@ XMd2 ng enb vss vss sg13_lv_nmos w=1u l=0.13u $ clamp
 XMd3 pc en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clamp
 
 * output cascode gate
-XMc1 pcm pcm vdd vdd sg13_lv_pmos w=8u l=2u $ one finger, same density as the outputs
-XRc pcm pc vss rppd w=1u l=60u $ 15.6 kohm, leaves about 0.15 V across each output device
+* A diode of a sixth of the outputs' W/L sits about two and a half overdrives below vdd, so each
+* output device keeps one and a half overdrives across it as the core current moves over the corners.
+XMc1 pc pc vdd vdd sg13_lv_pmos w=2u l=3u $ a sixth of the outputs' W/L
 XMc2 pc ng vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 10 uA, half of XMn1
 
 * vgs over r branch
@@ -37,12 +38,12 @@ XMv0 vf pg vdd vdd sg13_lv_pmos w=8u l=2u $ 10 uA feed, one finger of the core m
 XMv1 vf vg vss vss sg13_lv_nmos w=10u l=1u $ Vgs device, weak inversion
 XMv2 pv vf vg vss sg13_lv_nmos w=4u l=1u $ follower holds Vgs across XRv
 XRv vg vss vss rppd w=0.5u l=52u $ 27 kohm, about 10 uA at tt
-XMv3 pv pv vdd vdd sg13_lv_pmos w=8u l=2u $ one finger at the core's density
+XMv3 pv pv vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ two fingers, so its copies sit at about the core's density at ss_cold
 XMd4 pv en vdd vdd sg13_lv_pmos w=1u l=0.13u $ clamp
 XMd5 vf enb vss vss sg13_lv_nmos w=1u l=0.13u $ clamp, vf has no other path while the feed is off
-XMo7 a7 pv vdd vdd sg13_lv_pmos w=8u l=2u $ copy of the Vgs/R current
+XMo7 a7 pv vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ copy of the Vgs/R current
 XMk7 ib_drv pc a7 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the driver's bias
-XMo8 a8 pv vdd vdd sg13_lv_pmos w=8u l=2u $ as XMo7
+XMo8 a8 pv vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ as XMo7
 XMk8 ib_shp pc a8 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the shaper's bias
 
 * outputs, 10 uA each

@@ -4,11 +4,11 @@
 
 * bias and power-down
 xbias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
-xhold vdd vss en rdy in in_b pre_a pre_b olotail_hold
+xhold vdd vss en rdy ib_pre in in_b pre_a pre_b da db over olotail_hold
 
 * front end
 xinject vdd vss inj_en tp in olotail_inject
-xpre vdd vss ib_pre en in in_b in in_b pre_a pre_b olotail_dualpre
+xpre vdd vss ib_pre en in in_b in in_b pre_a pre_b da db olotail_dualpre
 xdummy in_b vss olotail_cdummy
 xshaper vdd vss ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
 
@@ -17,7 +17,7 @@ xdriver vdd vss ib_drv en shp_p shp_n outp outn vmid olotail_driver
 
 * timing path
 xlimiter vdd vss ib_lim shp_p shp_n lim_p lim_n olotail_limiter
-xdisc vdd vss ib_disc en lim_p lim_n ithr hit olotail_disc
+xdisc vdd vss ib_disc en lim_p lim_n ithr over hit olotail_disc
 xdac vdd vss ib_dac thr4 thr3 thr2 thr1 thr0 ithr olotail_dac
 
 * wire estimates between blocks

@@ -1,16 +1,16 @@
 * olotail discriminator
-.subckt olotail_disc vdd vss ib en inp inn ithr hit
+.subckt olotail_disc vdd vss ib en inp inn ithr over hit
 
 * bias master and pmos reference
 * 2u by 2u fingers, 10 uA
 XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
 XMB2 pb ib vss vss sg13_lv_nmos w=4u l=2u ng=2
-XPB pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+XPB pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * input bias node
 * A pmos replica sets the comparator inputs, so the preamplifier tail keeps 0.25 V at every corner.
-* 50 kohm, 0.25 V at 5 uA
-XRV vdd x vss rppd w=0.5u l=96u
+* 75 kohm, 0.37 V at 5 uA, so the tail keeps its saturation where the bias falls to 0.65x at ss_cold
+XRV vdd x vss rppd w=0.5u l=144u
 * pair current density, 1 uA per square
 XPV vb vb x x sg13_lv_pmos w=2.5u l=0.5u
 * 5 uA sink
@@ -30,7 +30,7 @@ Xw4 ithr vss cparasitic c=5f
 
 * preamplifier
 * 80 uA tail
-XPT0 t0 pb vdd vdd sg13_lv_pmos w=64u l=2u ng=32
+XPT0 t0 pb vdd vdd sg13_lv_pmos w=64u l=1u ng=32
 * 10 um2 for 1 mV pair offset, W/L 40 for weak inversion
 XM1 pa cp t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
 XM2 pn ithr t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
@@ -40,7 +40,7 @@ XRL2 pn vss vss rppd w=1u l=30u
 
 * hysteresis stage with crossed-mirror load
 * 40 uA tail
-XPT tail pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16
+XPT tail pb vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 * W/L 53 in weak inversion for a sharp trip
 XM11 a pn tail tail sg13_lv_pmos w=16u l=0.3u ng=2
 XM12 b pa tail tail sg13_lv_pmos w=16u l=0.3u ng=2
@@ -85,8 +85,11 @@ XT3N relb r2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * output gate
 XO1P f1 fireb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XO1N f1 fireb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XO2P f2 f1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* an overload of the front end fires as a hit too, so the hold-off runs from its end
+XO2P f2 f1 no vdd sg13_lv_pmos w=2u l=0.13u
+XO3P no over vdd vdd sg13_lv_pmos w=2u l=0.13u
 XO2N f2 f1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XO3N f2 over vss vss sg13_lv_nmos w=0.5u l=0.13u
 * nor of the comparator, the timer and the hold-off, sized for 50 fF
 XNRP1 nr f2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XNRP2 nq relb nr vdd sg13_lv_pmos w=4u l=0.13u
@@ -105,6 +108,14 @@ XHIN hitb hit vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMUP m hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMSK m ib vss vss sg13_lv_nmos w=1u l=2u
 XCM m vss cap_cmim w=23u l=23u
+* A charge above about 1 pC saturates the limiter on its own undershoot, and the limiter's
+* 100 ns coupling recovers slowly enough for the 30 ns coupling to fire again after the
+* hold-off. A firing, or an overload, during the hold-off lifts m again, so the hold-off lasts
+* until the discriminator has been quiet for its whole length.
+XIHP inhb inh vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIHN inhb inh vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMR1 rt inhb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMR2 m f2 rt vdd sg13_lv_pmos w=1u l=0.13u
 * clear m while powered down, when the sink has no bias
 XMCL m enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMBP mb m vdd vdd sg13_lv_pmos w=0.5u l=0.5u

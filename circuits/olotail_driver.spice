@@ -20,17 +20,17 @@ XRdeg sa sb vss rppd w=1u l=3.3u
 * PMOS mirror masters
 * 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.2 V, so an
 * output can swing 0.3 V at 1.08 V
-XPa da da vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
-XPb db db vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
+XPa da da vdd vdd sg13_lv_pmos w=420u l=0.7u ng=42
+XPb db db vdd vdd sg13_lv_pmos w=420u l=0.7u ng=42
 
 * positive copies, 2x, into the outputs
 * da carries the current of inp, so its copy sources into outp
-XPap outp da vdd vdd sg13_lv_pmos w=560u l=0.7u ng=56
-XPbn outn db vdd vdd sg13_lv_pmos w=560u l=0.7u ng=56
+XPap outp da vdd vdd sg13_lv_pmos w=840u l=0.7u ng=84
+XPbn outn db vdd vdd sg13_lv_pmos w=840u l=0.7u ng=84
 
 * negative copies through NMOS mirrors, so each output's standing current cancels
-XPat na da vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
-XPbt nb db vdd vdd sg13_lv_pmos w=280u l=0.7u ng=28
+XPat na da vdd vdd sg13_lv_pmos w=420u l=0.7u ng=42
+XPbt nb db vdd vdd sg13_lv_pmos w=420u l=0.7u ng=42
 XNa na na vss vss sg13_lv_nmos w=140u l=0.7u ng=14
 XNb nb nb vss vss sg13_lv_nmos w=140u l=0.7u ng=14
 XNan outn na vss vss sg13_lv_nmos w=280u l=0.7u ng=28

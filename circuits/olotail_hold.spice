@@ -1,5 +1,5 @@
 * olotail hold
-.subckt olotail_hold vdd vss en rdy in_a in_b pre_a pre_b
+.subckt olotail_hold vdd vss en rdy ib in_a in_b pre_a pre_b da db over
 
 * release only once en and rdy are both high
 XMa1 hold en vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand gate
@@ -20,7 +20,36 @@ XMsb in_b hold vh vss sg13_lv_nmos w=0.3u l=0.13u $ as XMsa
 XMpa pre_a hold vh vss sg13_lv_nmos w=0.3u l=0.13u $ as XMsa
 XMpb pre_b hold vh vss sg13_lv_nmos w=0.3u l=0.13u $ as XMsa
 
+* preamp output level
+* 0.7 uA drawn from each input flows from the output through Rf, so each output rests about 70 mV
+* above its input and the cascode gains that much room. The current follows the constant-gm
+* reference, so the shift is largest at ff_hot, where the input's Vgs is lowest.
+XMla in_a ib vss vss sg13_lv_nmos w=1u l=3.5u $ about 0.7 uA from the preamp's 10 uA master
+XMlb in_b ib vss vss sg13_lv_nmos w=1u l=2.5u $ as XMla
+
+* range sense
+* The input drain da sits near 0.25 V while the loop is closed and leaves for the rail once the
+* preamp output saturates, so a plain inverter near vdd/2 tells an overload at every corner.
+XMo1 ovb da vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XMo2 ovb da vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+* same gate load on db, so both input drains stay alike
+XMo3 ovd db vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMo1
+XMo4 ovd db vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMo2
+* over is high while running and overloaded
+XMo5 over ovb nv vdd sg13_lv_pmos w=2u l=0.13u $ nor gate, series pair
+XMo6 nv hold vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor gate, series pair
+XMo7 over ovb vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
+XMo8 over hold vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
+
+* overload reset
+* Shorting the feedback network lets the preamp's own output current clear the charge, about
+* 25 ns for 10 pC, where Rf alone takes microseconds and the output rests on the rail meanwhile.
+* Side B switches with side A, so the two charge injections meet the shaper as common mode.
+XMra pre_a over in_a vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 kohm at ss_cold against the preamp's 0.4 mA
+XMrb pre_b over in_b vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as XMra
+
 * estimated wire loads
 Xwvh vh vss cparasitic c=5f
 Xwho hold vss cparasitic c=5f
+Xwov over vss cparasitic c=10f
 .ends olotail_hold
