@@ -19,14 +19,22 @@ DESIGN_CODE = 14
 LSB_FC = 0.2
 TRIM_TEMP = 27
 CHECK_TEMPS = (-20, 85)
+
+# The transient carries no noise, so one pulse a point draws the whole S-curve
 PULSES = 1
 
-# Injector: 50 fF nominal, so each fC is 20 mV of fall on tp
-# Charges are converted with the nominal value, as the slow control does, so the injector's own
-# capacitance error stays inside the trimmed threshold.
-INJECTION_F = 50e-15
+# Injector drive and its calibration
+# The calibration falls 0.1 V, about 5 fC, as a 20 ns ramp. Its current is then nearly flat, so the
+# integral of the simulator's points does not depend on its time steps (0.1% against 0.01 ns steps).
 TP_REST = 0.6
 TP_LOWEST = 0.1
+INJECTOR_CURRENT = "@c.xchannel.xinject.xca.c1[i]"
+INJECTOR_RANGE_FF = (35.0, 70.0)
+CALIBRATION_STEP = 0.1
+CALIBRATION_START = 2e-9
+CALIBRATION_RAMP = 20e-9
+CALIBRATION_END = 30e-9
+CALIBRATION_MAX_STEP = "0.5n"
 
 # Pulse train timing
 # A slot of 500 ns lets the limiter's 100 ns coupling and the 200 ns hold-off recover, and tp
@@ -37,45 +45,81 @@ FALL = 1e-9
 LOW_TIME = 40e-9
 RETURN = 150e-9
 LAST_WAIT = 100e-9
+# Wire charge: 1 ns of current with 0.1 ns edges, as in the gain bench
+EDGE = 0.1e-9
 # The error control sets the step inside each pulse. Against a 1 ns or 0.2 ns limit the 50% point
 # moves by 0.03 fC at most, under the scan's 0.05 fC step.
 MAX_STEP = "10n"
 
-# Temperature must move this node's level by at least this much between the check temperatures
+# Scans
+# The design code's threshold is guessed from the bracket and the nominal step, and is wanted only for
+# its spread over the samples. On the wire, the kept code's threshold at 27 C lies within a scan step of
+# the injector's, and drift moves it by under 0.4 fC at the ends.
+DESIGN_STEP_FC = 0.1
+FINE_FC = 0.05
+END_WINDOW_FC = 0.2
+
+# Checks on every run
+# Temperature must move this node's level between the check temperatures, and runs of one sample at
+# one temperature must give it the same level, or the mismatch draw has changed between runs.
 TEMPERATURE_PROBE = "xchannel.lim_p"
 TEMPERATURE_MOVE = 2e-3
+SAME_SAMPLE = 1e-5
+
+# The first run keeps its operating point, and every later run starts from it as a nodeset. Without it
+# each operating point takes gmin stepping, about 3 s of a 6 to 15 s run, and ends at the same levels.
+OPERATING_POINT = "op.txt"
+NODESET = "nodeset.inc"
 
 
 def progress(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def train(charges, pulses):
-    """Pulse start times and the PWL points of tp for each charge repeated pulses times."""
-    starts = []
+def slot_starts(count):
+    starts = [FIRST_PULSE + index * SLOT for index in range(count)]
+    return starts, starts[-1] + LAST_WAIT
+
+
+def tp_train(steps, pulses):
+    """Pulse start times and the PWL points of tp for each fall in V, repeated pulses times."""
+    for step in steps:
+        if not 0 < step <= TP_REST - TP_LOWEST:
+            raise BenchFailure(f"a fall of {step * 1e3:.1f} mV on tp is outside the injector's range")
+    levels = [step for step in steps for _ in range(pulses)]
+    starts, stop = slot_starts(len(levels))
     points = [(0.0, TP_REST)]
+    for start, step in zip(starts, levels):
+        points += [(start, TP_REST), (start + FALL, TP_REST - step),
+                   (start + FALL + LOW_TIME, TP_REST - step), (start + FALL + LOW_TIME + RETURN, TP_REST)]
+    return starts, stop, " ".join(f"{time * 1e9:.4f}n {level:.6f}" for time, level in points)
+
+
+def wire_train(charges, pulses):
+    """Pulse start times and the PWL points of the wire current for each charge in fC, repeated pulses times."""
     for charge in charges:
-        fall = charge * 1e-15 / INJECTION_F
-        if not 0 < fall <= TP_REST - TP_LOWEST:
-            raise BenchFailure(f"{charge:g} fC is outside the injector's range")
-        for _ in range(pulses):
-            start = FIRST_PULSE + len(starts) * SLOT
-            starts.append(start)
-            points += [(start, TP_REST), (start + FALL, TP_REST - fall),
-                       (start + FALL + LOW_TIME, TP_REST - fall), (start + FALL + LOW_TIME + RETURN, TP_REST)]
-    stop = starts[-1] + LAST_WAIT
-    text = " ".join(f"{time * 1e9:.4f}n {level:.6f}" for time, level in points)
-    return starts, stop, text
+        if not 0 < charge <= 100:
+            raise BenchFailure(f"{charge:g} fC is outside the wire bench's range")
+    levels = [charge * 1e-15 / (FALL - EDGE) for charge in charges for _ in range(pulses)]
+    starts, stop = slot_starts(len(levels))
+    points = [(0.0, 0.0)]
+    for start, current in zip(starts, levels):
+        points += [(start, 0.0), (start + EDGE, current), (start + FALL - EDGE, current), (start + FALL, 0.0)]
+    return starts, stop, " ".join(f"{time * 1e9:.4f}n {level:.6e}" for time, level in points)
 
 
-def deck(header, netlist, code, temperature, tp_points, stop, vdd, vmid):
+def deck(header, netlist, code, temperature, stop, vdd, vmid, source, saves, title, max_step=MAX_STEP,
+         nodeset=None):
     pins = "".join(f"vthr{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}\nrthr{bit} code{bit} thr{bit} 1k\n"
                    for bit in range(routine.BITS))
-    return f"""* olotail threshold trim, code {code} at {temperature:g} C
+    start = f'.include "{nodeset}"' if nodeset else "* no operating point to start from yet"
+    keep = "" if nodeset else f"op\nprint all > {OPERATING_POINT}\n"
+    return f"""* olotail threshold trim, {title}, code {code} at {temperature:g} C
 .include "{header}"
 .include "{netlist}"
 .include "{CHANNEL}"
 .option method=gear
+{start}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -86,11 +130,8 @@ cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
 
-* test pulses into tp, injector enabled, all through 1 kohm
-vtp tpin 0 pwl({tp_points})
-rtp tpin tp 1k
-vinj injin 0 {vdd}
-rinj injin inj_en 1k
+{source}
+* enable through 1 kohm
 ven enable 0 {vdd}
 ren enable en 1k
 
@@ -106,13 +147,31 @@ cload_hit hit 0 50f
 .control
 set num_threads=1
 option temp={temperature}
-save v(hit) v({TEMPERATURE_PROBE})
-tran {MAX_STEP} {stop * 1e9:.4f}n 0 {MAX_STEP}
+{keep}save {" ".join(saves)} v({TEMPERATURE_PROBE})
+tran {max_step} {stop * 1e9:.4f}n 0 {max_step}
 let probe_level = v({TEMPERATURE_PROBE})[0]
 print probe_level
-wrdata hit.txt v(hit)
+wrdata wave.txt {" ".join(saves)}
 .endc
 .end
+"""
+
+
+def tp_source(tp_points, vdd):
+    return f"""* test pulses into tp, injector enabled, all through 1 kohm
+vtp tpin 0 pwl({tp_points})
+rtp tpin tp 1k
+vinj injin 0 {vdd}
+rinj injin inj_en 1k
+"""
+
+
+def wire_source(current_points):
+    return f"""* charge on the wire, injector disabled with tp at rest
+idet wire 0 pwl({current_points})
+vtp tpin 0 {TP_REST}
+rtp tpin tp 1k
+rinj inj_en 0 1k
 """
 
 
@@ -142,8 +201,50 @@ def count_hits(time, hit, starts, stop, level):
     return counts
 
 
-class ChannelPulser:
-    """Fires test pulses into the whole channel through its injector, one ngspice run per call."""
+def write_nodeset(operating_point, path):
+    """Nodeset lines for every node voltage of a printed operating point; device-internal nodes are left out."""
+    try:
+        text = operating_point.read_text()
+    except OSError as missing:
+        raise BenchFailure(f"no operating point to start from: {missing}")
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        name, equals, value = line.partition(" = ")
+        try:
+            level = float(value)
+        except ValueError:
+            level = None
+        if not equals or level is None or not np.isfinite(level):
+            raise BenchFailure(f"{operating_point}, line {number}: not a level, '{line}'")
+        if "#" not in name:
+            lines.append(f".nodeset v({name.strip()})={level:.10e}")
+    if len(lines) < 10:
+        raise BenchFailure(f"{operating_point} holds only {len(lines)} node levels")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def charge_per_volt(time, current, start, end, step):
+    """Charge in fF per V of fall that the injector current carries out of the input between start and end."""
+    if step <= 0:
+        raise BenchFailure(f"calibration step of {step} V is not a fall")
+    if time[0] > start or time[-1] < end * (1 - 1e-6):
+        raise BenchFailure(f"injector current covers {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns, "
+                           f"not {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(grid, time, current)
+    charge = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+    farads = charge / step * 1e15
+    low, high = INJECTOR_RANGE_FF
+    if not low <= farads <= high:
+        raise BenchFailure(f"the injector carries {farads:.2f} fF per V of fall out of the input, "
+                           f"outside {low:g} to {high:g} fF")
+    return farads
+
+
+class SpiceChannel:
+    """The whole channel in ngspice: one run for each call, at one code and one temperature."""
 
     def __init__(self):
         try:
@@ -157,64 +258,146 @@ class ChannelPulser:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
-        self.probe = {}
+        self.levels = {}
+        self.nodeset = None
 
-    def fire(self, code, charges, pulses, temperature):
+    def simulate(self, title, code, temperature, source, stop, saves, max_step=MAX_STEP):
+        """Run one deck; check its temperature, its sample and its length, and return its waveforms."""
         self.runs += 1
-        name = f"{self.runs:02d}_code{code}_{temperature:g}C"
-        starts, stop, tp_points = train(charges, pulses)
-        text = deck(self.header, self.netlist, code, temperature, tp_points, stop, self.vdd, self.vmid)
+        name = f"{self.runs:02d}_{title}_code{code}_{temperature:g}C"
+        text = deck(self.header, self.netlist, code, temperature, stop, self.vdd, self.vmid, source, saves, title,
+                    max_step, self.nodeset)
         output = simulate(name, text, self.folder)
+        if self.nodeset is None:
+            self.nodeset = write_nodeset(self.folder / OPERATING_POINT, self.folder / NODESET)
 
-        # Check the temperature and keep the probe level
         temps = read_temperatures(output)
         if temps != [float(temperature)]:
             raise BenchFailure(f"run {name} simulated at {temps} C instead of {temperature:g} C")
-        self.probe[(code, temperature)] = read_level(output, "probe_level", name)
+        self.check_sample(name, temperature, read_level(output, "probe_level", name))
 
-        # Count the hits of each pulse
-        waveform = self.folder / "hit.txt"
+        waveform = self.folder / "wave.txt"
         data = np.loadtxt(waveform, ndmin=2)
-        waveform.rename(self.folder / f"{name}.hit")
+        waveform.rename(self.folder / f"{name}.wave")
         if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
             raise BenchFailure(f"run {name} stopped before {stop * 1e9:.0f} ns")
+        return name, data
+
+    def check_sample(self, name, temperature, level):
+        first = self.levels.setdefault(temperature, level)
+        if abs(level - first) > SAME_SAMPLE:
+            raise BenchFailure(f"run {name} gives {TEMPERATURE_PROBE} {level:.6f} V where the first run at "
+                               f"{temperature:g} C gave {first:.6f} V, so its mismatch draw differs")
+
+    def check_temperatures(self):
+        levels = [self.levels[temp] for temp in CHECK_TEMPS]
+        progress("temperature probe " + ", ".join(f"{level:.4f} V at {temp} C" for level, temp in zip(levels, CHECK_TEMPS)))
+        if abs(levels[-1] - levels[0]) < TEMPERATURE_MOVE:
+            raise BenchFailure(f"{TEMPERATURE_PROBE} did not move with temperature, so the header's .temp still holds")
+
+    def injector_ff(self):
+        """The injector's charge per volt of fall on tp, from its current into the input."""
+        ramp_end = CALIBRATION_START + CALIBRATION_RAMP
+        points = (f"0n {TP_REST} {CALIBRATION_START * 1e9:g}n {TP_REST} "
+                  f"{ramp_end * 1e9:g}n {TP_REST - CALIBRATION_STEP:.6f}")
+        name, data = self.simulate("injector", DESIGN_CODE, TRIM_TEMP, tp_source(points, self.vdd), CALIBRATION_END,
+                                   [INJECTOR_CURRENT], CALIBRATION_MAX_STEP)
+        return charge_per_volt(data[:, 0], data[:, 1], 0.0, CALIBRATION_END, CALIBRATION_STEP)
+
+    def hits(self, name, data, starts, stop, count, pulses):
         counts = count_hits(data[:, 0], data[:, 1], starts, stop, self.vdd / 2)
-        hits = [sum(counts[index * pulses:(index + 1) * pulses]) for index in range(len(charges))]
+        return [sum(counts[index * pulses:(index + 1) * pulses]) for index in range(count)]
+
+    def fire_tp(self, code, steps, pulses, temperature):
+        starts, stop, points = tp_train(steps, pulses)
+        name, data = self.simulate("tp", code, temperature, tp_source(points, self.vdd), stop, ["v(hit)"])
+        hits = self.hits(name, data, starts, stop, len(steps), pulses)
+        progress(f"run {name}: " + ", ".join(f"{step * 1e3:.2f} mV {hit}/{pulses}" for step, hit in zip(steps, hits)))
+        return hits
+
+    def fire_wire(self, code, charges, pulses, temperature):
+        starts, stop, points = wire_train(charges, pulses)
+        name, data = self.simulate("wire", code, temperature, wire_source(points), stop, ["v(hit)"])
+        hits = self.hits(name, data, starts, stop, len(charges), pulses)
         progress(f"run {name}: " + ", ".join(f"{charge:g} fC {hit}/{pulses}" for charge, hit in zip(charges, hits)))
         return hits
 
 
-def main():
-    pulser = ChannelPulser()
-    note = f"olotail channel, tt sample {pulser.seed or 'none'}, {pulser.vdd:g} V"
-    progress(f"{note}, trimming at {TRIM_TEMP} C")
+class InjectorPulser:
+    """Detector charges sent through the injector, converted as the slow control does."""
+
+    def __init__(self, channel, injector_ff):
+        self.channel = channel
+        self.injector_ff = injector_ff
+
+    def fire(self, code, charges, pulses, temperature):
+        steps = [routine.tp_step(charge, self.injector_ff) for charge in charges]
+        return self.channel.fire_tp(code, steps, pulses, temperature)
+
+
+class WirePulser:
+    def __init__(self, channel):
+        self.channel = channel
+
+    def fire(self, code, charges, pulses, temperature):
+        return self.channel.fire_wire(code, charges, pulses, temperature)
+
+
+def run(channel, folder, note, log=progress):
+    """Trim through the injector at 27 C, then scan the kept code on the wire at 27 C and both ends."""
+    target = routine.TARGET_FC
+    folder = Path(folder)
+
+    # Measure the injector
+    injector = channel.injector_ff()
+    log(f"injector {injector:.3f} fF per V, {routine.tp_step(target, injector) * 1e3:.2f} mV of tp "
+        f"for {target:g} fC on the wire (collection {routine.collection():.4f})")
 
     # Trim at 27 C
-    result = routine.trim(pulser, pulser.folder, TRIM_TEMP, pulses=PULSES, comment=note, log=progress)
+    injected = InjectorPulser(channel, injector)
+    result = routine.trim(injected, folder, TRIM_TEMP, pulses=PULSES, comment=note, log=log)
     kept = result.kept
-    trimmed = result.thresholds[kept]
 
     # Untrimmed threshold of the design code
     if DESIGN_CODE in result.thresholds:
         untrimmed = result.thresholds[DESIGN_CODE]
     else:
-        guess = routine.TARGET_FC + (DESIGN_CODE - result.searched - 0.5) * LSB_FC
-        untrimmed = routine.scan(pulser, DESIGN_CODE, TRIM_TEMP, pulser.folder, guess, PULSES, fine=0.1,
-                                 comment=note, log=progress)
+        guess = target + (DESIGN_CODE - result.bracket[0] - 0.5) * LSB_FC
+        untrimmed = routine.scan(injected, DESIGN_CODE, TRIM_TEMP, folder, guess, pulses=PULSES,
+                                 coarse=DESIGN_STEP_FC, fine=DESIGN_STEP_FC, comment=note, log=log)
 
-    # Check the kept code at both temperature ends
-    ends = {temp: routine.scan(pulser, kept, temp, pulser.folder, trimmed, PULSES, comment=note, log=progress)
-            for temp in CHECK_TEMPS}
-    levels = [pulser.probe[(kept, temp)] for temp in CHECK_TEMPS]
-    progress("temperature probe " + ", ".join(f"{level:.4f} V at {temp} C" for level, temp in zip(levels, CHECK_TEMPS)))
-    if abs(levels[-1] - levels[0]) < TEMPERATURE_MOVE:
-        raise BenchFailure(f"{TEMPERATURE_PROBE} did not move with temperature, so the header's .temp still holds")
+    # Scan the kept code on the wire
+    wire_folder = folder / "wire"
+    wire_folder.mkdir(exist_ok=True)
+    wire = WirePulser(channel)
+    thresholds = {TRIM_TEMP: routine.scan(wire, kept, TRIM_TEMP, wire_folder, result.thresholds[kept], pulses=PULSES,
+                                          coarse=FINE_FC, fine=FINE_FC, comment=note, log=log)}
+    for temp in CHECK_TEMPS:
+        thresholds[temp] = routine.scan(wire, kept, temp, wire_folder, thresholds[TRIM_TEMP], pulses=PULSES,
+                                        coarse=END_WINDOW_FC, fine=FINE_FC, comment=note, log=log)
+    channel.check_temperatures()
 
-    error = max(abs(value - routine.TARGET_FC) for value in ends.values())
-    progress(f"code {kept}: {trimmed:.3f} fC at {TRIM_TEMP} C, "
-             + ", ".join(f"{ends[temp]:.3f} fC at {temp} C" for temp in CHECK_TEMPS) + f", {pulser.runs} ngspice runs")
-    print(f"error_fc = {error:.4f}")
-    print(f"untrimmed_fc = {untrimmed - routine.TARGET_FC:.4f}")
+    errors = {temp: value - target for temp, value in thresholds.items()}
+    log(f"code {kept}: {result.thresholds[kept]:.3f} fC through the injector at {TRIM_TEMP} C; on the wire "
+        + ", ".join(f"{thresholds[temp]:.3f} fC at {temp} C" for temp in (TRIM_TEMP, *CHECK_TEMPS))
+        + f"; {channel.runs} ngspice runs")
+    return {
+        "error_fc": max(abs(error) for error in errors.values()),
+        "error_cold_fc": errors[CHECK_TEMPS[0]],
+        "error_hot_fc": errors[CHECK_TEMPS[1]],
+        "residual_fc": errors[TRIM_TEMP],
+        "untrimmed_fc": untrimmed - target,
+        "injector_ff": injector,
+    }
+
+
+def main():
+    channel = SpiceChannel()
+    note = f"olotail channel, tt sample {channel.seed or 'none'}, {channel.vdd:g} V"
+    progress(f"{note}, trimming at {TRIM_TEMP} C")
+    figures = run(channel, channel.folder, note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -387,3 +387,28 @@ node en. The same deck runs through with a gmin of 1e-13 in place of the default
 with a largest step of 0.2 ns in place of 0.5 ns, and gives one hit for each pulse. The
 record's configuration now sets the smaller gmin. The wake testbench of the sign-off run
 keeps the default and runs through at every corner.
+
+Trim on detector charge
+-----------------------
+
+Three failures were met while the trim bench was moved to charge on the wire. The figures
+come from ``signoff sim signoff/olotail.toml trim --corner tt`` runs and from hand runs of
+their decks, at tt sample 1.
+
+The first injector measurement integrated the current through the injector's input plate
+over a 1 ns fall of tp and gave 49.39 fF, where the plates' own voltages gave 50.71 fF. The
+run took only 62 time points, a few of them across the edge, and the simulator's current
+samples do not integrate to the charge that its integration method moved. A largest step
+of 0.05 ns gave 50.65 fF but took 25 s. The bench now measures with a 20 ns ramp, whose
+current is nearly flat, with a largest step of 0.5 ns: 50.708 fF in 6 s.
+
+With the wire scans added, a sample took 16 ngspice runs and 3.6 minutes of one core. Each
+operating point started from zero and took gmin stepping, about 3 s of a 6 to 15 s run. The
+first run now prints its operating point and every later run starts from it with
+``.nodeset``. The levels agree within 1 uV, the figures of two samples were unchanged, and
+a sample of the four-sample check run took 2.1 minutes.
+
+The bracketing codes were first scanned in windows that stopped one scan step short of
+5 fC. A code whose threshold lay within that step of 5 fC, as the upper code did in sample
+1 (5.025 fC), moved its window and cost a run. The windows now end at 5 fC, where the
+binary search has already seen the lower code fire and the upper one stay quiet.

@@ -5,37 +5,101 @@ The discriminator threshold is set by the 5-bit DAC code on thr4 to thr0, where 
 code gives a higher threshold in steps of about 0.2 fC. Mismatch moves the threshold of a
 given code by several steps, so every channel is trimmed with its own test injector.
 The trim routine in ``trim/olotail_trim.py`` is written for the chip's slow control and
-knows nothing of the simulator. It fires test pulses through an object that you supply and
-reads back S-curve records that it writes itself.
+knows nothing of the simulator. It asks for detector charges, fires test pulses through an
+object that you supply, and reads back S-curve records that it writes itself.
 
 Trim procedure
 --------------
 
-The routine trims at a fixed injected charge of 5 fC in three steps:
+The routine trims at a detector charge of 5 fC in four steps:
 
 1. A binary search sets the bits from thr4 down. A bit stays set when the code fires at
    5 fC, because a code that fires has its threshold below 5 fC. The search ends on the
    highest code that fires, and the next code up does not.
-2. The found code and the next one up (when it is inside 0 to 31) are each scanned in
-   injected charge, and the 50% point of each S-curve is taken.
-3. The code whose 50% point is nearer 5 fC is kept. When both are equally near (within
-   1e-6 fC), the lower code is kept, whatever order the two records come in.
+2. The found code and the next one up are each scanned in charge, and the 50% point of
+   each S-curve is taken.
+3. The two 50% points must straddle 5 fC. When both lie above it, the pair moves one code
+   down, and when both lie below it, one code up, for at most three codes. Noise at the
+   search's single charge can end the search one code off, and the move corrects it.
+4. Of the two bracketing codes, the one whose 50% point is nearer 5 fC is kept. When both
+   are equally near (within 1e-6 fC), the lower code is kept, whatever order the two
+   records come in.
 
-The binary search alone can leave an error of up to one step. Scanning both bracketing
-codes halves that and also catches a step that is uneven, for example at the 15 to 16
-carry.
+The binary search alone can leave an error of up to one step. Keeping the nearer of the
+two bracketing codes halves that and also catches a step that is uneven, for example at
+the 15 to 16 carry, where a code can sit below the one before it.
 
-A scan starts with a coarse window of charges 0.4 fC apart. When the window holds no 50%
-crossing, it is moved up or down until it does, within 0.1 to 20 fC. The interval around
-the crossing is then split into quarters until it is one fine step wide (0.05 fC by
-default), so the 50% point is resolved to 0.025 fC on a noiseless S-curve. Each scan
-writes its record (for example ``code15_27C.scurve``) and then reads the record back to
-find the 50% point, so the same file can be checked later.
+The routine refuses to report a channel as trimmed when no pair brackets the target. It
+raises ``TrimRefused``, which carries the 50% points measured so far, in these cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - reason given
+   * - code 0 has its 50% point above 5 fC
+     - the threshold range ends above the target
+   * - code 31 has its 50% point below 5 fC
+     - the threshold range ends below the target
+   * - no bracketing pair within three codes of the searched one
+     - no adjacent codes bracket the target
+
+A code whose S-curve has no 50% point between 0.1 and 20 fC stops the trim with
+``ScanError``, of which ``TrimRefused`` is a kind.
+
+The bracketing codes are scanned in a window of five charges 0.05 fC apart that ends at
+5 fC, below it for the lower code and above it for the upper one. When the window holds no
+50% crossing, it is moved up or down until it does, within 0.1 to 20 fC. ``scan`` can also
+start with a coarser window and then split the interval around the crossing into quarters
+until it is one fine step wide. Each scan writes its record (for example
+``code15_27C.scurve``) and then reads the record back to find the 50% point, so the same
+file can be checked later.
 
 The 50% point is interpolated linearly between the last point below half the pulses and
 the point after it. A noiseless S-curve with one pulse a point gives its 50% point halfway
-between the last quiet charge and the first one that fires. A noisy S-curve with many
-pulses a point is interpolated on the fractions of hits.
+between the last quiet charge and the first one that fires, which is 0.025 fC from the true
+threshold at most. A noisy S-curve with many pulses a point is interpolated on the
+fractions of hits.
+
+Detector charge and the test pulse
+----------------------------------
+
+The routine works in charge on the wire. A charge Q on the wire reaches the preamplifier
+through the 470 pF blocking capacitor, against the 20 pF of the wire, while the injector
+puts its charge on the input pin directly. For the same charge at the preamplifier, the
+injector must therefore deliver Q x 470 / (470 + 20), 0.959 Q. The share does not depend
+on the preamplifier's input capacitance. ``tp_step`` gives the fall of tp for a detector
+charge:
+
+.. code-block:: python
+
+   step = olotail_trim.tp_step(charge, injector_ff)   # V, for charge in fC
+
+where ``injector_ff`` is the injector's charge per volt of fall on tp, in fF. Its design
+value is 50.7 fF (two 102 fF cmim plates in series), but the PDK's cap_cmim spreads by
+3.3% (one sigma) and by 10% at its corners, so you must use a measured value. A chamber
+with another wire capacitance or blocking capacitor is given with ``wire_pf`` and
+``blocking_pf``.
+
+Pulses a point
+--------------
+
+``pulses`` is a required argument of ``trim``, ``scan`` and ``search_code``. On silicon,
+use at least 125 pulses a point, for example 200.
+
+The number follows from the channel's ENC, about 2600 e rms (0.42 fC) at 27 C. Near its
+50% point an S-curve of noise sigma rises with a slope of 1/(sigma x 2.51) per fC, and the
+fraction of N pulses has an error of 0.5/sqrt(N) there, so each 50% point is known to
+1.25 sigma/sqrt(N). Noise does not move the kept code's threshold. It can only make the
+routine keep the farther of the two bracketing codes, and only when the two distances to
+5 fC differ by less than the sum of the two errors, so the extra error is at most that
+sum, 1.77 sigma/sqrt(N) rms. The sign-off run of revision 6e77893 found the error after
+trim at most 0.28 fC over 20 noiseless samples, half a step and the drift to -20 C and
+85 C together, which leaves about 0.2 fC of the 0.5 fC budget. Three times the sum stays
+within 0.2 fC at 0.42 fC when N is 125 or more. With 100 pulses the sum is 0.074 fC rms,
+and a single pulse a point gives no usable S-curve at all.
+
+The simulation bench is noiseless, so it passes one pulse a point.
 
 Connecting a test system
 ------------------------
@@ -45,21 +109,27 @@ You pass the routine an object with one method:
 .. code-block:: python
 
    def fire(self, code, charges, pulses, temperature):
-       """Send pulses test pulses of each charge (fC) at this code; return the hits of each charge."""
+       """Send pulses test pulses of each detector charge (fC) at this code; return the hits of each charge."""
 
 The list returned must hold one count for each charge, between 0 and ``pulses``. Any
-other result stops the trim with ``ScanError``. The temperature argument names the
-temperature of the measurement. It is written into the records, and the simulation
-bench uses it to set the simulator's temperature.
+other result stops the trim with ``ScanError``. The object converts each charge to a fall
+of tp with ``tp_step``. The temperature argument names the temperature of the
+measurement. It is written into the records, and the simulation bench uses it to set the
+simulator's temperature.
 
 .. code-block:: python
 
    import olotail_trim
-   result = olotail_trim.trim(pulser, folder, temperature=27, pulses=100)
-   print(result.kept, result.thresholds)
+   try:
+       result = olotail_trim.trim(pulser, folder, temperature=27, pulses=200)
+   except olotail_trim.TrimRefused as refusal:
+       print("not trimmed:", refusal, refusal.thresholds)
+   else:
+       print(result.kept, result.bracket, result.thresholds)
 
-``trim`` returns the code found by the search, the code kept, and the 50% point of each
-bracketing code. ``scan`` can be called alone to measure any code at any temperature.
+``trim`` returns the code found by the search, the code kept, the bracketing pair and the
+50% point of every code scanned. ``scan`` can be called alone to measure any code at any
+temperature.
 
 S-curve records
 ---------------
@@ -85,7 +155,7 @@ A record is a text file with one header line and one row for each charge:
    * - header
      - ``scurve`` followed by ``code=``, ``temperature=`` (C) and ``points=``, in any order
    * - row
-     - injected charge in fC, pulses sent and hits, separated by spaces
+     - detector charge in fC, pulses sent and hits, separated by spaces
 
 The file must end with a newline. Reading stops with ``TruncatedRecord`` or
 ``GarbledRecord``, both of which give the file and the line, in these cases:
@@ -106,10 +176,10 @@ The file must end with a newline. Reading stops with ``TruncatedRecord`` or
 Trim bench
 ----------
 
-``benches/trim.py`` is the command bench of the ``trim`` and ``trim_spread`` rows. It
-runs the routine on the whole channel, with the extracted preamplifier, once for each
-mismatch sample at tt. Each call to ``fire`` is one ngspice run of a pulse train at one
-code and one temperature. The channel is wired as follows:
+``benches/trim.py`` is the command bench of the ``trim``, ``trim_cold``, ``trim_hot`` and
+``trim_spread`` rows. It runs the routine on the whole channel, with the extracted
+preamplifier, once for each mismatch sample at tt. Each call is one ngspice run at one code
+and one temperature. The channel is wired as follows:
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +188,14 @@ code and one temperature. The channel is wired as follows:
      - drive or load
    * - in
      - detector: 20 pF wire to ground, 1 Mohm bias, 470 pF blocking capacitor
+   * - wire
+     - 1 ns current pulses with 0.1 ns edges, in the wire runs
    * - tp
-     - rests at 0.6 V through 1 kohm, falls 20 mV per fC in 1 ns, stays low for 40 ns and
-       returns over 150 ns
-   * - inj_en, en
+     - rests at 0.6 V through 1 kohm; in the injector runs it falls in 1 ns, stays low
+       for 40 ns and returns over 150 ns
+   * - inj_en
+     - vdd through 1 kohm in the injector runs, ground through 1 kohm in the wire runs
+   * - en
      - vdd through 1 kohm
    * - thr4 to thr0
      - vdd or ground through 1 kohm
@@ -130,18 +204,30 @@ code and one temperature. The channel is wired as follows:
    * - hit
      - 50 fF
 
-The charge is converted to a step on tp with the injector's nominal 50 fF. At tt the two
-cmim plates give 50.7 fF, so a 5 fC setting delivers 5.07 fC. The pulses of a
-train are 500 ns apart, so the limiter's input coupling and the discriminator's hold-off
-have recovered before the next pulse. A pulse counts as a hit when hit rises through
-vdd/2 inside its slot. The bench fails when hit is already high as a pulse starts or
-when one pulse gives two hits.
+A sample runs in four parts:
 
-The bench trims at 27 C, scans the design code 14 at 27 C unless it was one of the
-bracketing codes, and scans the kept code at -20 C and at 85 C. A temperature is set
-with ``option temp`` before each transient. The bench checks that ngspice reports that
-temperature and that the level of ``lim_p`` moves by at least 2 mV between -20 C and
-85 C. It prints two figures:
+1. The injector is measured at 27 C. tp falls by 0.1 V as a 20 ns ramp, and the current
+   through the injector's input plate is integrated. The ramp keeps the current nearly
+   flat, so the integral does not depend on the simulator's time steps (0.1% against
+   0.01 ns steps). The value must lie between 35 and 70 fF.
+2. The routine trims at 27 C through the injector, with ``tp_step`` and the measured value.
+3. The design code 14 is scanned at 27 C through the injector, unless it was one of the
+   codes already scanned, for the spread before trim.
+4. The kept code is scanned with charge on the wire at 27 C, -20 C and 85 C.
+
+The pulses of a train are 500 ns apart, so the limiter's input coupling and the
+discriminator's hold-off have recovered before the next pulse. A pulse counts as a hit
+when hit rises through vdd/2 inside its slot. The bench fails when hit is already high as
+a pulse starts or when one pulse gives two hits.
+
+A temperature is set with ``option temp`` before each transient. The bench checks that
+ngspice reports that temperature, that the level of ``lim_p`` moves by at least 2 mV
+between -20 C and 85 C, and that every run at one temperature gives the same level within
+10 uV, which would change if a run drew other mismatch. The first run prints its operating
+point, and every later run starts from it with ``.nodeset``. The operating points end at
+the same levels within 1 uV, and each run saves the 3 s of gmin stepping.
+
+The bench prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -149,20 +235,31 @@ temperature and that the level of ``lim_p`` moves by at least 2 mV between -20 C
    * - figure
      - meaning
    * - ``error_fc``
-     - the larger of the kept code's distances from 5 fC at -20 C and at 85 C
+     - the largest distance of the kept code's wire threshold from 5 fC at 27 C, -20 C
+       and 85 C
+   * - ``error_cold_fc``, ``error_hot_fc``
+     - the kept code's wire threshold minus 5 fC at -20 C and at 85 C, signed
+   * - ``residual_fc``
+     - the same at 27 C, signed
    * - ``untrimmed_fc``
-     - the 50% point of code 14 at 27 C minus 5 fC, signed
+     - code 14's threshold at 27 C minus 5 fC, signed, through the injector
+   * - ``injector_ff``
+     - the injector's charge per volt of fall on tp
 
-A sample takes 17 to 21 ngspice runs and about 2.3 minutes of one core. To run one sample
+A sample takes 14 to 16 ngspice runs and about 2.1 minutes of one core. To run two samples
 while you work on the channel, use ``signoff sim signoff/olotail.toml trim --corner tt
---samples 2 -j 2``. The records, decks, logs and hit waveforms of each run are left in its
-sample folder.
+--samples 2 -j 2``. The records, decks, logs and waveforms of each run are left in its
+sample folder, and the wire records in its ``wire`` folder.
 
 Unit tests
 ----------
 
 ``tests/test_trim.py`` feeds the routine records from ``tests/cases/scurves/`` and
-simulated channels with known thresholds. The noisy record ``erf_code14.scurve`` is
+simulated channels with known thresholds: ladders with and without noise, near ties in
+both orders, a ladder that steps back at the carry, searches misled by one code, and
+ladders beyond both ends of the code range. The noisy record ``erf_code14.scurve`` is
 written by ``generate.py`` in the same folder, and a test checks that the committed file
-matches its generator. ``tests/test_trim_bench.py`` covers the pulse train, the hit count
-and the failure handling of the bench without running ngspice.
+matches its generator. ``tests/test_trim_bench.py`` covers the pulse trains, the injector
+measurement, the hit count and the failure handling of the bench without running ngspice,
+and runs the bench's main part on a channel of known thresholds at each code and
+temperature.

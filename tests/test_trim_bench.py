@@ -18,8 +18,14 @@ def levels(text):
     return [(float(time.rstrip("n")) * 1e-9, float(level)) for time, level in zip(values[::2], values[1::2])]
 
 
-def test_train_falls_20_mv_per_fc_in_1_ns():
-    starts, stop, text = bench.train([5.0, 2.5], 1)
+def progress(text):
+    print(f"test_trim_bench: {text}", flush=True)
+
+
+# Pulse trains
+
+def test_tp_train_falls_by_each_step_in_1_ns():
+    starts, stop, text = bench.tp_train([0.1, 0.05], 1)
     points = np.array(levels(text))
     assert starts == pytest.approx([50e-9, 550e-9])
     assert stop == pytest.approx(650e-9)
@@ -27,17 +33,100 @@ def test_train_falls_20_mv_per_fc_in_1_ns():
     np.testing.assert_allclose(points[6], [551e-9, 0.55], atol=1e-12)
 
 
-def test_train_repeats_each_charge():
-    starts, _, _ = bench.train([4.0, 4.5], 3)
+def test_tp_train_repeats_each_step():
+    starts, _, _ = bench.tp_train([0.08, 0.09], 3)
     assert len(starts) == 6
 
 
-def test_train_refuses_a_charge_outside_the_injector():
-    with pytest.raises(bench.BenchFailure):
-        bench.train([30.0], 1)
-    with pytest.raises(bench.BenchFailure):
-        bench.train([-1.0], 1)
+def test_tp_train_refuses_a_step_outside_the_injector():
+    for step in (0.6, 0.0, -0.05):
+        with pytest.raises(bench.BenchFailure):
+            bench.tp_train([step], 1)
 
+
+def test_wire_train_carries_each_charge_in_1_ns():
+    starts, stop, text = bench.wire_train([5.0, 2.5], 2)
+    points = np.array(levels(text))
+    assert starts == pytest.approx([50e-9, 550e-9, 1050e-9, 1550e-9])
+    assert stop == pytest.approx(1650e-9)
+
+    # Charge of each pulse from its current, and its width at half height
+    for index, expected in enumerate([5.0, 5.0, 2.5, 2.5]):
+        start = starts[index]
+        inside = points[(points[:, 0] >= start) & (points[:, 0] <= start + 1e-9)]
+        charge = np.trapezoid(inside[:, 1], inside[:, 0]) * 1e15
+        assert charge == pytest.approx(expected, rel=1e-6)
+        assert inside[:, 1].max() == pytest.approx(expected * 1e-15 / 0.9e-9, rel=1e-6)
+        assert inside[0, 0] == pytest.approx(start, abs=1e-15)
+        assert inside[-1, 0] == pytest.approx(start + 1e-9, abs=1e-15)
+    assert points[:, 1].min() >= 0
+
+
+def test_wire_train_refuses_a_charge_outside_its_range():
+    for charge in (0.0, -1.0, 150.0):
+        with pytest.raises(bench.BenchFailure):
+            bench.wire_train([charge], 1)
+
+
+# Injector calibration
+
+def ramp_current(farads, step, start=2e-9, ramp=20e-9, end=30e-9, points=200):
+    """Current out of the input while tp falls by step as a ramp, sampled unevenly."""
+    time = np.unique(np.concatenate([np.linspace(0, end, points), [start, start + ramp]]))
+    current = np.where((time > start) & (time < start + ramp), farads * step / ramp, 0.0)
+    return time, current
+
+
+def test_charge_per_volt_of_a_known_ramp():
+    time, current = ramp_current(50.7e-15, 0.1)
+    value = bench.charge_per_volt(time, current, 0.0, 30e-9, 0.1)
+    progress(f"known ramp: {value:.3f} fF against 50.7 fF")
+    assert value == pytest.approx(50.7, rel=2e-2)
+    time, current = ramp_current(50.7e-15, 0.1, points=3000)
+    assert bench.charge_per_volt(time, current, 0.0, 30e-9, 0.1) == pytest.approx(50.7, rel=1e-3)
+
+
+def test_charge_per_volt_counts_only_its_window():
+    time, current = ramp_current(50.7e-15, 0.1, points=3000)
+    late = time > 25e-9
+    current = current + np.where(late, 1e-6, 0.0)
+    assert bench.charge_per_volt(time, current, 0.0, 25e-9, 0.1) == pytest.approx(50.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("farads, step", [
+    (-50.7e-15, 0.1),
+    (101.4e-15, 0.1),
+    (25.0e-15, 0.1),
+])
+def test_charge_per_volt_refuses_a_wrong_sign_or_size(farads, step):
+    time, current = ramp_current(farads, step, points=3000)
+    with pytest.raises(bench.BenchFailure):
+        bench.charge_per_volt(time, current, 0.0, 30e-9, step)
+
+
+def test_charge_per_volt_refuses_a_short_record_or_a_rise():
+    time, current = ramp_current(50.7e-15, 0.1, points=3000)
+    keep = time < 20e-9
+    with pytest.raises(bench.BenchFailure):
+        bench.charge_per_volt(time[keep], current[keep], 0.0, 30e-9, 0.1)
+    with pytest.raises(bench.BenchFailure):
+        bench.charge_per_volt(time, current, 0.0, 30e-9, -0.1)
+
+
+def test_injector_pulser_converts_with_the_measured_injector():
+    class Recorder:
+        def fire_tp(self, code, steps, pulses, temperature):
+            self.steps = steps
+            return [0] * len(steps)
+
+    channel = Recorder()
+    bench.InjectorPulser(channel, 50.7).fire(14, [5.0, 2.5], 1, 27)
+    assert channel.steps == pytest.approx([0.094594, 0.047297], rel=1e-4)
+    bench.InjectorPulser(channel, 55.0).fire(14, [5.0], 1, 27)
+    assert channel.steps == pytest.approx([5.0 * 470 / 490 / 55.0], rel=1e-9)
+
+
+# Hit counting
 
 def hit_wave(edges, stop, width=5e-9):
     time = np.linspace(0, stop, 20001)
@@ -105,4 +194,190 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VMID"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchFailure):
-        bench.ChannelPulser()
+        bench.SpiceChannel()
+
+
+# Checks on the runs of one sample
+
+def bare_channel(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VMID", "0.6")):
+        monkeypatch.setenv(name, value)
+    return bench.SpiceChannel()
+
+
+def test_a_changed_mismatch_draw_fails(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    channel.check_sample("one", 27, 0.961260)
+    channel.check_sample("two", 27, 0.961262)
+    channel.check_sample("three", -20, 0.995594)
+    with pytest.raises(bench.BenchFailure):
+        channel.check_sample("four", 27, 0.961300)
+
+
+def test_a_temperature_that_does_not_take_fails(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    channel.check_sample("cold", -20, 0.9613)
+    channel.check_sample("hot", 85, 0.9610)
+    with pytest.raises(bench.BenchFailure):
+        channel.check_temperatures()
+    channel.levels[85] = 0.9157
+    channel.check_temperatures()
+
+
+# Main run against a channel of known thresholds
+
+COLLECTION = 470 / 490
+
+
+class FakeChannel:
+    """Fires above known thresholds: through the injector in V of tp at 27 C, on the wire in fC at each temperature."""
+
+    def __init__(self, injector_ff, detector_thresholds, wire_thresholds):
+        self.injector = injector_ff
+        self.tp = {code: value * COLLECTION / injector_ff for code, value in detector_thresholds.items()}
+        self.wire = wire_thresholds
+        self.runs = 0
+        self.seen = []
+        self.checked = False
+
+    def injector_ff(self):
+        self.runs += 1
+        return self.injector
+
+    def fire_tp(self, code, steps, pulses, temperature):
+        self.runs += 1
+        self.seen.append(("tp", code, temperature))
+        assert temperature == 27
+        return [pulses if step > self.tp[code] else 0 for step in steps]
+
+    def fire_wire(self, code, charges, pulses, temperature):
+        self.runs += 1
+        self.seen.append(("wire", code, temperature))
+        return [pulses if charge > self.wire[(code, temperature)] else 0 for charge in charges]
+
+    def check_temperatures(self):
+        self.checked = True
+
+
+def ladder(lowest_code_below, below=0.125, step=0.2):
+    """Detector thresholds of every code, with the given code the last one below 5 fC."""
+    return {code: 5.0 - below + (code - lowest_code_below) * step for code in range(32)}
+
+
+# Thresholds sit halfway between the scan's 0.05 fC points, so each 50% point comes out exact.
+# The wire's 27 C residual and both ends are set so that a bench which drops one of them, swaps the
+# ends or loses a sign prints other figures.
+@pytest.mark.parametrize("residual, cold, hot, error", [
+    (0.075, -0.325, 0.125, 0.325),
+    (-0.025, 0.125, -0.375, 0.375),
+    (0.275, -0.125, 0.175, 0.275),
+    (-0.175, -0.075, -0.125, 0.175),
+])
+def test_main_run_reports_the_detector_error_at_both_ends(tmp_path, residual, cold, hot, error):
+    # Code 13 at 4.875 fC and code 14 at 5.075 fC, so code 14 is kept
+    # A bench that takes the design's 50 fF or leaves out the collection keeps code 16 or 15.
+    thresholds = ladder(13)
+    wire = {(14, 27): 5.0 + residual, (14, -20): 5.0 + cold, (14, 85): 5.0 + hot}
+    channel = FakeChannel(55.0, thresholds, wire)
+    figures = bench.run(channel, tmp_path, "fake channel", log=progress)
+    progress(f"figures {figures}")
+
+    assert figures["error_fc"] == pytest.approx(error, abs=1e-9)
+    assert figures["error_cold_fc"] == pytest.approx(cold, abs=1e-9)
+    assert figures["error_hot_fc"] == pytest.approx(hot, abs=1e-9)
+    assert figures["residual_fc"] == pytest.approx(residual, abs=1e-9)
+    assert figures["untrimmed_fc"] == pytest.approx(0.075, abs=1e-9)
+    assert figures["injector_ff"] == pytest.approx(55.0)
+    assert channel.checked
+    assert {entry for entry in channel.seen if entry[0] == "wire"} == {("wire", 14, 27), ("wire", 14, -20),
+                                                                        ("wire", 14, 85)}
+    assert (tmp_path / "code14_27C.scurve").exists()
+    assert sorted(path.name for path in (tmp_path / "wire").iterdir()) == [
+        "code14_-20C.scurve", "code14_27C.scurve", "code14_85C.scurve"]
+
+
+def test_main_run_scans_the_design_code_when_it_is_not_in_the_bracket(tmp_path):
+    thresholds = ladder(17)
+    wire = {(18, 27): 5.025, (18, -20): 4.875, (18, 85): 5.175}
+    channel = FakeChannel(48.0, thresholds, wire)
+    figures = bench.run(channel, tmp_path, "fake channel", log=progress)
+    assert ("tp", 14, 27) in channel.seen
+    assert figures["untrimmed_fc"] == pytest.approx(-0.725, abs=0.05 + 1e-9)
+    assert figures["error_fc"] == pytest.approx(0.175, abs=1e-9)
+
+
+def test_main_run_stops_on_a_channel_that_cannot_be_trimmed(tmp_path):
+    thresholds = {code: 6.0 + 0.2 * code for code in range(32)}
+    channel = FakeChannel(50.7, thresholds, {})
+    with pytest.raises(bench.routine.TrimRefused):
+        bench.run(channel, tmp_path, "fake channel", log=progress)
+
+
+# Operating point carried between runs
+
+CASES = Path(__file__).resolve().parent / "cases" / "trim"
+
+
+def test_nodeset_keeps_the_node_levels_alone(tmp_path):
+    path = bench.write_nodeset(CASES / "operating_point.txt", tmp_path / "nodeset.inc")
+    lines = path.read_text().splitlines()
+    assert len(lines) == 13
+    assert ".nodeset v(xchannel.lim_p)=9.6126030244e-01" in lines
+    assert ".nodeset v(in)=4.3553761333e-01" in lines
+    assert not any("#" in line for line in lines)
+
+
+@pytest.mark.parametrize("name", ["operating_point_nan.txt", "operating_point_cut.txt", "operating_point_short.txt", "no_such_file.txt"])
+def test_a_bad_operating_point_fails(tmp_path, name):
+    with pytest.raises(bench.BenchFailure) as failure:
+        bench.write_nodeset(CASES / name, tmp_path / "nodeset.inc")
+    progress(str(failure.value))
+
+
+def test_deck_prints_its_operating_point_only_without_a_nodeset():
+    arguments = ("header.spice", "cells.spice", 14, -20, 1e-6, 1.2, 0.6, "* source\n", ["v(hit)"], "wire")
+    first = bench.deck(*arguments)
+    later = bench.deck(*arguments, nodeset="nodeset.inc")
+    assert first.index("option temp=-20") < first.index("\nop\nprint all > op.txt") < first.index("\ntran ")
+    assert ".include \"nodeset.inc\"" not in first
+    assert ".include \"nodeset.inc\"" in later
+    assert "print all" not in later
+
+
+# One channel run with ngspice replaced
+
+def fake_run(tmp_path, edges, temperature, level=0.9613):
+    """A stand-in for simulate that writes hit edges and an operating point as ngspice would."""
+    decks = []
+
+    def run(name, text, folder):
+        decks.append(text)
+        time = np.linspace(0, 3e-6, 30001)
+        hit = np.zeros_like(time)
+        for edge in edges:
+            hit[(time >= edge) & (time < edge + 5e-9)] = 1.2
+        np.savetxt(folder / "wave.txt", np.column_stack([time, hit]))
+        (folder / "op.txt").write_text((CASES / "operating_point.txt").read_text())
+        return f"Doing analysis at TEMP = {temperature:.6f}\nprobe_level = {level}\n"
+
+    return decks, run
+
+
+def test_wire_run_counts_each_charge_and_carries_its_operating_point(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    decks, run = fake_run(tmp_path, [62e-9, 1063e-9], 85)
+    monkeypatch.setattr(bench, "simulate", run)
+    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85) == [1, 0, 1]
+    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85) == [1, 0, 1]
+    assert "idet wire 0 pwl(" in decks[0]
+    assert "print all > op.txt" in decks[0] and "nodeset.inc" in decks[1]
+    assert (tmp_path / "01_wire_code12_85C.wave").exists()
+
+
+def test_run_at_another_temperature_than_asked_fails(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    _, run = fake_run(tmp_path, [], 27)
+    monkeypatch.setattr(bench, "simulate", run)
+    with pytest.raises(bench.BenchFailure):
+        channel.fire_wire(12, [4.8], 1, 85)

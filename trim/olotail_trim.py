@@ -8,6 +8,13 @@ BITS = 5
 TOP_CODE = 2**BITS - 1
 TARGET_FC = 5.0
 
+# Detector on the input pin
+WIRE_PF = 20.0
+BLOCKING_PF = 470.0
+
+# Codes the routine may move from the searched one to find a bracketing pair
+WALK = 3
+
 # Distances to the target closer than this are a tie, because scans on one charge grid
 # give thresholds that differ only by rounding.
 TIE_FC = 1e-6
@@ -35,6 +42,14 @@ class ScanError(RuntimeError):
     pass
 
 
+class TrimRefused(ScanError):
+    """No pair of adjacent codes brackets the target, so the channel is not trimmed."""
+
+    def __init__(self, reason, thresholds):
+        super().__init__(reason)
+        self.thresholds = dict(thresholds)
+
+
 @dataclass(frozen=True)
 class Point:
     charge: float
@@ -56,11 +71,29 @@ class SCurve:
 class TrimResult:
     searched: int
     kept: int
+    bracket: tuple
     thresholds: dict
 
 
 def record_name(code, temperature):
     return f"code{code}_{temperature:g}C.scurve"
+
+
+def collection(wire_pf=WIRE_PF, blocking_pf=BLOCKING_PF):
+    """Share of the wire's charge that reaches the preamplifier, against charge injected at the input pin."""
+    return blocking_pf / (blocking_pf + wire_pf)
+
+
+def tp_step(charge, injector_ff, wire_pf=WIRE_PF, blocking_pf=BLOCKING_PF):
+    """Fall of tp in V that gives the preamplifier the same charge as charge fC on the wire."""
+    if not injector_ff > 0:
+        raise ValueError(f"injector of {injector_ff} fF per V")
+    return charge * collection(wire_pf, blocking_pf) / injector_ff
+
+
+def check_pulses(pulses):
+    if isinstance(pulses, bool) or not isinstance(pulses, int) or pulses < 1:
+        raise ValueError(f"pulses must be a whole number of at least 1, not {pulses!r}")
 
 
 def crossing(points):
@@ -209,8 +242,9 @@ def fire(pulser, code, charges, pulses, temperature):
     return [Point(charge, pulses, hit) for charge, hit in zip(charges, hits)]
 
 
-def search_code(pulser, temperature, target=TARGET_FC, pulses=1, log=None):
+def search_code(pulser, temperature, target=TARGET_FC, *, pulses, log=None):
     """Highest code that fires at the target charge, bit by bit from the top."""
+    check_pulses(pulses)
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
@@ -227,9 +261,10 @@ def grid(values, step):
     return sorted({round(round(value / step) * step, 4) for value in values})
 
 
-def scan(pulser, code, temperature, folder, center, pulses=1, coarse=0.4, fine=0.05, span=2,
+def scan(pulser, code, temperature, folder, center, *, pulses, coarse=0.4, fine=0.05, span=2,
          windows=6, lowest=0.1, highest=20.0, comment=None, log=None):
     """50% point of one code: a coarse window moved until it holds the crossing, then finer passes inside it."""
+    check_pulses(pulses)
     if coarse < fine or abs(coarse / fine - round(coarse / fine)) > 1e-9:
         raise ValueError("the coarse step must be a whole multiple of the fine step")
     points = {}
@@ -284,21 +319,46 @@ def scan(pulser, code, temperature, folder, center, pulses=1, coarse=0.4, fine=0
     return threshold
 
 
-def trim(pulser, folder, temperature, target=TARGET_FC, pulses=1, coarse=0.4, comment=None, log=None):
-    """Search the code at the target charge, then keep the nearer of the two bracketing codes."""
-    searched = search_code(pulser, temperature, target, pulses, log)
+def trim(pulser, folder, temperature, *, pulses, target=TARGET_FC, fine=0.05, walk=WALK, comment=None, log=None):
+    """Search the code at the target charge, then keep the nearer of two adjacent codes that bracket it."""
+    searched = search_code(pulser, temperature, target, pulses=pulses, log=log)
     if log:
         log(f"binary search at {target:g} fC gives code {searched}")
-
-    # Scan both bracketing codes
-    # The found code fires at the target, so its window ends there, and the code above is centred on it.
     thresholds = {}
-    for code, center in ((searched, target - coarse), (searched + 1, target)):
-        if code <= TOP_CODE:
-            thresholds[code] = scan(pulser, code, temperature, folder, center, pulses, coarse=coarse, span=1,
-                                    comment=comment, log=log)
 
-    kept = nearer_code(thresholds, target)
+    # Scan a code in a window of fine steps that ends at the target, below it or above it
+    def measure(code, above):
+        if code not in thresholds:
+            center = target + (2 if above else -2) * fine
+            thresholds[code] = scan(pulser, code, temperature, folder, center, pulses=pulses, coarse=fine,
+                                    fine=fine, comment=comment, log=log)
+        return thresholds[code]
+
+    def refuse(reason):
+        found = ", ".join(f"code {code} {value:.3f} fC" for code, value in sorted(thresholds.items()))
+        raise TrimRefused(f"not trimmed at {temperature:g} C: {reason} ({found})", thresholds)
+
+    # Move the pair towards the target until its 50% points straddle it
+    # Noise can end the search one code off, so a pair whose points lie on one side is moved, never kept.
+    lower = searched
+    for _ in range(walk + 1):
+        if measure(lower, above=False) > target:
+            if lower == 0:
+                refuse(f"code 0 is quiet below {target:g} fC, the threshold range ends above the target")
+            lower -= 1
+        elif lower == TOP_CODE:
+            refuse(f"code {TOP_CODE} still fires below {target:g} fC, the threshold range ends below the target")
+        elif measure(lower + 1, above=True) < target:
+            lower += 1
+        else:
+            break
+        if log:
+            log(f"codes {lower} and {lower + 1} are the next pair to try")
+    else:
+        refuse(f"no adjacent codes bracket {target:g} fC within {walk} codes of code {searched}")
+
+    bracket = (lower, lower + 1)
+    kept = nearer_code({code: thresholds[code] for code in bracket}, target)
     if log:
-        log(f"kept code {kept}")
-    return TrimResult(searched, kept, thresholds)
+        log(f"codes {lower} and {lower + 1} bracket {target:g} fC, kept code {kept}")
+    return TrimResult(searched, kept, bracket, thresholds)

@@ -135,19 +135,22 @@ keeps the review findings with the runs that cover them.
 
 ## Threshold trim
 
-`trim/olotail_trim.py` is the trim routine for the chip's slow control. It binary-searches
-the DAC code at an injected 5 fC, scans the injected charge at the found code and the next
-one up for the 50% point of each S-curve, and keeps the nearer code. It reads and writes
+`trim/olotail_trim.py` is the trim routine for the chip's slow control. It works in
+detector charge: it binary-searches the DAC code at 5 fC, scans the found code and the next
+one up for the 50% point of each S-curve, checks that the two straddle 5 fC, and keeps the
+nearer code. It refuses a channel whose codes cannot bracket 5 fC. It converts detector
+charge to a test-pulse step with a measured injector value and the share of the wire's
+charge that reaches the preamplifier (470 pF against the 20 pF wire). It reads and writes
 S-curve records and refuses truncated or garbled ones. `doc/trim.rst` describes the
-routine, its record format and its testbench. The trim row's command testbench,
-`benches/trim.py`, runs the routine on the whole channel with the extracted preamplifier,
-injecting through olotail_inject, once for each of 20 mismatch samples: it trims at 27 C and
-1.2 V, checks the kept code at -20 C and 85 C, and reports the spread of code 14 before
-trim.
+routine, the number of pulses a point it needs, its record format and its testbench. The
+trim row's command testbench, `benches/trim.py`, runs the routine on the whole channel with
+the extracted preamplifier once for each of 20 mismatch samples. It measures the injector,
+trims through it at 27 C and 1.2 V, scans the kept code with charge on the wire at 27 C,
+-20 C and 85 C, and reports the spread of code 14 before trim.
 
 ![Threshold S-curves](doc/trim_scurves.png)
 
-`doc/plot_trim.py` draws the share of the 20 samples that fire at each injected charge,
+`doc/plot_trim.py` draws the share of the 20 samples that fire at each detector charge,
 from the records that the trim testbench leaves in the sign-off run.
 
 ## Model

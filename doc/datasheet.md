@@ -123,22 +123,53 @@ by about 0.2 fC per code, and code 14 sits near 5 fC before trim.
 ## Threshold trim
 
 Trim each channel once at 27 C and 1.2 V with the test-charge injector. The routine in
-`trim/olotail_trim.py` binary-searches the code at an injected 5 fC, then scans the
-injected charge at the found code and the next one up for the 50% point of each S-curve,
-and keeps the code whose 50% point is nearer 5 fC. It reads S-curve records of charge,
-pulses sent and hits, and refuses a truncated or garbled record.
+`trim/olotail_trim.py` works in charge on the wire. It binary-searches the code at 5 fC,
+scans the found code and the next one up for the 50% point of each S-curve, checks that
+the two 50% points straddle 5 fC, and keeps the code whose 50% point is nearer. It refuses
+a channel whose codes cannot bracket 5 fC rather than report it trimmed. It reads S-curve
+records of charge, pulses sent and hits, and refuses a truncated or garbled record. Give it
+at least 125 pulses a point (for example 200), because the channel's ENC of 0.42 fC blurs
+each S-curve. `doc/trim.rst` gives the reasoning, the record format and how to connect the
+routine to a test system.
 
-To inject, set inj_en high and give tp a falling step. 50 fF couples the step to the
-input, so each 20 mV of step injects 1 fC. Bring tp back up slowly (100 ns or more), so the
-return injects no pulse that can reach the threshold. Space the pulses at least 500 ns
-apart, so the baseline, the limiter's coupling and the comparator's hold-off have
-recovered. `doc/trim.rst` describes the routine, its S-curve records and how to connect it
-to a test system.
+To inject, set inj_en high and give tp a falling step. Two cmim plates in series couple
+the step to the input, 50.7 fF at typical, so each 20 mV of step puts about 1 fC on the
+input pin. Charge on the wire reaches the preamplifier through the 470 pF blocking
+capacitor, against the 20 pF of the wire, so 1 fC on the wire matches 0.959 fC from the
+injector. The slow control therefore steps tp by Q x 0.959 / C for a detector charge Q,
+where C is the injector's value. Bring tp back up slowly (100 ns or more), so the return
+injects no pulse that can reach the threshold. Space the pulses at least 500 ns apart, so
+the baseline, the limiter's coupling and the comparator's hold-off have recovered.
+
+The trim is only as absolute as the injector's value. The PDK's cap_cmim has an area
+capacitance of 1.5 fF/um2 at typical, 0.9 and 1.1 times that at its best-case and
+worst-case corners, a statistical spread of 3.3% (one sigma) and a mismatch of 1% um over
+the square root of the area. The injector's capacitance moves by the same fraction, and a
+threshold set with the design value moves with it:
+
+| source | injector capacitance | threshold set at 5 fC |
+|---|---|---|
+| cap_cmim best-case corner | -10% | 0.5 fC low |
+| cap_cmim worst-case corner | +10% | 0.5 fC high |
+| cap_cmim process spread | 3.3% sigma | 0.17 fC sigma |
+| mismatch of the two 8.2 um plates | 0.09% sigma | under 0.01 fC sigma |
+
+A corner alone uses the whole 0.5 fC budget, so the slow control must not use the design
+value. Take the injector's value from a measurement of the MIM capacitance on the same
+wafer, or from a known charge on one channel. Each 1% of error in that value moves every
+trimmed threshold by 0.05 fC, in the same direction on every channel. Mismatch between
+channels is negligible. The trim testbench measures the injector's charge in the
+simulation itself, so its figures assume a measured injector.
 
 The DAC's threshold voltage falls by 30% from -20 to 85 C, as the pulse at the comparator
-does, so a code trimmed at 27 C holds at both ends. Over 20 mismatch samples at tt the
-trimmed threshold stays within 0.28 fC of 5 fC at -20 C and 85 C, where the spread of
-code 14 before trim is 0.49 fC (sigma).
+does, so a code trimmed at 27 C holds at both ends. In a check run of the trim testbench
+over four mismatch samples at tt (`signoff sim signoff/olotail.toml trim --corner tt
+--samples 4 -j 2`), the kept code's threshold on the wire stayed within 0.075 fC of 5 fC at
+27 C and within 0.225 fC at -20 C and 85 C. The signed errors were -0.175 to +0.075 fC at
+-20 C and -0.075 to +0.225 fC at 85 C, and the injector measured 50.71 to 50.86 fF. The
+trim rows of the table above come from the sign-off run of revision 6e77893, whose
+testbench referred the threshold to the injector's nominal 50 fF and checked both ends
+through the injector.
 
 ## Model
 
