@@ -12,7 +12,8 @@ cblock wire in 470p
 rbias wire 0 1meg
 idet wire 0 pwl(0 0 2200n 0 2200.1n 0.0001 2201n 0.0001 2201.1n 0 5200n 0 5200.1n 0.0001 5201n 0.0001 5201.1n 0)
 * static pins through 1 kohm, threshold code 14 for 5 fC
-ven enable 0 pwl(0 0 200n 0 201n {vdd})
+* en has a dc value of vdd for the enabled operating point, the settled reference, and rises at 200 ns in the transient
+ven enable 0 dc {vdd} pwl(0 0 200n 0 201n {vdd})
 ren enable en 1k
 vtp tpin 0 0
 rtp tpin tp 1k
@@ -32,12 +33,21 @@ cload_hit hit 0 50f
 
 
 .control
+* settled baseline: the enabled operating point, with the detector's 1 Mohm and 470 pF at rest
+op
+let base_op = v(outp) - v(outn)
+let preamp_op = v(xchannel.pre_a)
+print base_op preamp_op
+set base_op_v = $&base_op
+
 save v(outp) v(outn) v(hit) v(vdd)
 tran 0.5n 5.6u 0 0.5n
 let out = v(outp) - v(outn)
 meas tran base_wake avg out from=2150n to=2199n
 meas tran base_settled avg out from=5150n to=5199n
-let baseline_mv = abs(base_wake - base_settled) * 1e3
+let baseline_mv = abs(base_wake - $base_op_v) * 1e3
+let late_baseline_mv = abs(base_settled - $base_op_v) * 1e3
+print late_baseline_mv
 meas tran peak_wake max out from=2200n to=2300n
 meas tran peak_settled max out from=5200n to=5300n
 let peak_err_pct = 100 * abs((peak_wake - base_wake) - (peak_settled - base_settled)) / (peak_settled - base_settled)
