@@ -49,9 +49,10 @@ XMxa vcna da vss vss sg13_lv_nmos w=100u l=1u ng=10
 * output source, 0.42 mA, 28x the master
 XRsa vdd psa vss rppd w=7u l=6.7u
 XM3a pre_a pm psa vdd sg13_lv_pmos w=280u l=1u ng=28
-* feedback, tau_f = 100 ns: 100 kohm rppd parallel 1 pF cmim
+* feedback, tau_f = 100 ns: 100 kohm rppd parallel 1 pF cmim, the top plate on the feedback node
+* so that the bottom plate's capacitance to the substrate loads the output
 XRfa pre_a fb_a vss rppd w=0.5u l=192u
-XCfa pre_a fb_a cap_cmim w=25.8u l=25.8u
+XCfa fb_a pre_a cap_cmim w=25.8u l=25.8u
 
 * side B, dummy
 XM1b db in_b vss vss sg13_lv_nmos w=500u l=0.13u ng=50
@@ -62,6 +63,6 @@ XMxb vcnb db vss vss sg13_lv_nmos w=100u l=1u ng=10
 XRsb vdd psb vss rppd w=7u l=6.7u
 XM3b pre_b pm psb vdd sg13_lv_pmos w=280u l=1u ng=28
 XRfb pre_b fb_b vss rppd w=0.5u l=192u
-XCfb pre_b fb_b cap_cmim w=25.8u l=25.8u
+XCfb fb_b pre_b cap_cmim w=25.8u l=25.8u
 
 .ends olotail_dualpre

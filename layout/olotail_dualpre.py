@@ -1,5 +1,7 @@
 # olotail dual preamplifier layout
 
+import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -35,13 +37,35 @@ SIZES = {
     "cbm":        dict(w=20, l=20),             # XCbm
 }
 
-layout = db.Layout()
-layout.dbu = 0.001
+# Interconnect of the PDK's typical interconnect technology file: ohm per square, ohm per cut
+SHEET = {"poly": 7.0, 1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088}
+CONTACT_OHM, VIA_OHM = 15.0, 9.0
+
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 POLY, CONT, NWELL, TM1 = (5, 0), (6, 0), (31, 0), (126, 0)
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+VIA_SIZE, VIA_PITCH = 0.19, 0.41
+
+# Input gate rows, measured from the array's active edge outwards
+BAR_GAP, BAR_TOP = 0.11, 0.41        # poly bar over every finger pair
+CONTACT_LOW = 0.18                   # a contact per finger, clear of the source and drain Metal1
+INNER_BUS = (0.6, 1.6)               # Metal2 bus of the side's own top contacts
+OUTER_BUS = (2.0, 3.0)               # Metal2 bus of the other side's bottom contacts
+FEED_PAD_INNER = -1.0                # the feed's pad on the inner bus reaches back over the array to here
+FEED_PAD_OUTER = 5.0                 # and on the outer bus out to here
+FEED_X, FEED_WIDTH = 2.0, 3.0        # Metal3 feed joining a side's two buses, centred at +-FEED_X
+TAP_GAP = 5.4                        # substrate tie row above the buses
+
+MAX_ROW = 48.0                       # widest PMOS row (um) before a device is split into another row
+
+layout = db.Layout()
+layout.dbu = 0.001
 pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def pcell(name, **params):
@@ -57,95 +81,44 @@ def pcell(name, **params):
 
 
 def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
 def place(cell, child, x, y, turn=0):
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turn, False, x, y)))
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turn, False, snap(x), snap(y))))
+
+
+def via_array(cell, level, x1, y1, x2, y2):
+    """Fill a box with cuts of one via level, each wholly inside it; returns the number of cuts."""
+    columns = int((x2 - x1 - VIA_SIZE) / VIA_PITCH + 1e-6) + 1
+    rows = int((y2 - y1 - VIA_SIZE) / VIA_PITCH + 1e-6) + 1
+    row_pitch = VIA_PITCH
+    if columns > 3 and rows > 3:
+        # Arrays over 3 by 3 need the wider spacing in one direction (V1.b1, V2.b1)
+        row_pitch = VIA_SIZE + 0.29
+        rows = int((y2 - y1 - VIA_SIZE) / row_pitch + 1e-6) + 1
+    assert columns > 0 and rows > 0, f"no room for a via in {x1, y1, x2, y2}"
+    left = (x1 + x2) / 2 - VIA_PITCH * (columns - 1) / 2
+    bottom = (y1 + y2) / 2 - row_pitch * (rows - 1) / 2
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = snap(left + i * VIA_PITCH), snap(bottom + j * row_pitch)
+            rect(cell, VIA[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    return columns * rows
 
 
 def vias(cell, x, y, bottom, top, rows=1, columns=1):
     """Via stack centred at (x, y) from metal bottom to metal top."""
-    pitch = 0.41
-    half_x = 0.095 + 0.1 + pitch * (columns - 1) / 2
-    half_y = 0.095 + 0.1 + pitch * (rows - 1) / 2
+    half_x = 0.095 + 0.1 + VIA_PITCH * (columns - 1) / 2
+    half_y = 0.095 + 0.1 + VIA_PITCH * (rows - 1) / 2
     for level in range(bottom, top + 1):
         rect(cell, METAL[level], x - half_x, y - half_y, x + half_x, y + half_y)
     for level in range(bottom, top):
-        for i in range(columns):
-            for j in range(rows):
-                cx = x + pitch * (i - (columns - 1) / 2)
-                cy = y + pitch * (j - (rows - 1) / 2)
-                rect(cell, VIA[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        via_array(cell, level, x - half_x + 0.1, y - half_y + 0.1, x + half_x - 0.1, y + half_y - 0.1)
 
 
 def label(cell, text, level, x, y):
-    cell.shapes(layout.layer(*LABEL[level])).insert(db.DText(text, db.DTrans(x, y)))
-
-
-class Mos:
-    """A PCell transistor with its active's lower left corner at (x, y)."""
-
-    def __init__(self, cell, kind, size, x, y, ng=None):
-        ng = ng or size["ng"]
-        self.cell, self.x, self.y, self.l = cell, x, y, size["l"]
-        self.h = size["w"] / size["ng"]
-        self.pitch = self.l + 0.38
-        self.columns = [x + 0.15 + i * self.pitch for i in range(ng + 1)]
-        self.fingers = [x + 0.34 + i * self.pitch for i in range(ng)]
-        self.right = x + 0.3 + ng * self.pitch
-        place(cell, pcell(kind, w=self.h * ng, l=self.l, ng=ng), x, y)
-
-    def gate(self, fingers=None, top=True, cell=None):
-        """Poly bar over the chosen fingers, with contacts and a Metal1 bar; returns its extent and centre line."""
-        cell = cell or self.cell
-        fingers = self.fingers if fingers is None else fingers
-        sign, edge = (1, self.y + self.h) if top else (-1, self.y)
-        for left in fingers:
-            rect(cell, POLY, left, edge, left + self.l, edge + sign * 0.85)
-        left = min(fingers[0], (fingers[0] + fingers[-1] + self.l) / 2 - 0.25)
-        right = max(fingers[-1] + self.l, (fingers[0] + fingers[-1] + self.l) / 2 + 0.25)
-        rect(cell, POLY, left, edge + sign * 0.45, right, edge + sign * 0.85)
-        middle = edge + sign * 0.65
-        count = max(1, int((right - left - 0.24) / 0.5) + 1)
-        step = (right - left - 0.4) / max(count - 1, 1)
-        for i in range(count):
-            cx = round((left + 0.2 + i * step if count > 1 else (left + right) / 2) / 0.005) * 0.005
-            rect(cell, CONT, cx - 0.08, middle - 0.08, cx + 0.08, middle + 0.08)
-        rect(cell, METAL[1], left, middle - 0.15, right, middle + 0.15)
-        return left, right, middle
-
-    def rail(self, columns, height, vias_high=2, reach=(0.3, 0.3), cell=None):
-        """Metal2 rail across the device at local height, tied to the given contact columns."""
-        cell = cell or self.cell
-        y = self.y + height
-        half = 0.095 + 0.1 + 0.41 * (vias_high - 1) / 2
-        rect(cell, METAL[2], self.x - reach[0], y - half, self.right + reach[1], y + half)
-        for cx in columns:
-            rect(cell, METAL[1], cx - 0.145, y - half, cx + 0.145, y + half)
-            for j in range(vias_high):
-                cy = y + 0.41 * (j - (vias_high - 1) / 2)
-                rect(cell, VIA[1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        return y
-
-    def sources(self):
-        return self.columns[0::2]
-
-    def drains(self):
-        return self.columns[1::2]
-
-
-def resistor(cell, size, x, y, turn=0):
-    """rppd with its body's lower left corner at (x, y), or its upper right one when turned; returns its two heads."""
-    bends = size.get("b", 0)
-    # Shorten the legs by the kit model's allowance for each bend, so that the model sees the netlist's length
-    leg = (size["l"] - bends * (2 / 1.85 * (size["w"] + 0.006) + 0.18)) / (bends + 1)
-    device = pcell("rppd", w=size["w"], l=round(leg / 0.005) * 0.005, b=bends)
-    place(cell, device, x, y, turn)
-    to_top = db.DTrans(turn, False, x, y)
-    heads = [(to_top * it.shape().bbox().transformed(it.trans()).to_dtype(layout.dbu)).center()
-             for it in device.begin_shapes_rec(layout.layer(8, 2))]
-    return sorted((round(head.x, 3), round(head.y, 3)) for head in heads)
+    cell.shapes(layout.layer(*LABEL[level])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
 def wire(cell, level, x1, y1, x2, y2, width=0.5):
@@ -154,223 +127,523 @@ def wire(cell, level, x1, y1, x2, y2, width=0.5):
     rect(cell, METAL[level], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-top = layout.create_cell("olotail_dualpre")
-side = layout.create_cell("olotail_dualpre_side")
+class Mos:
+    """A PCell transistor with its active's lower left corner at (x, y)."""
 
-# Draw the input array, A and B finger pairs around shared drains in the order ABBA, a grounded dummy at each end
-pairs = ("ABBA" * 13)[:SIZES["input"]["ng"]]
-array_size = dict(w=2 * SIZES["input"]["w"] + 2 * SIZES["dummy"]["w"], l=SIZES["input"]["l"],
-                  ng=2 * SIZES["input"]["ng"] + 2 * SIZES["dummy"]["ng"])
-array_width = 0.3 + array_size["ng"] * (array_size["l"] + 0.38)
-array = Mos(top, "nmos", array_size, -array_width / 2, -5.0)
-ground_columns = array.columns[0:1] + array.columns[1::2] + array.columns[-1:]
-array.rail(ground_columns, 5.0, reach=(0.8, 0.8))
-print(f"input array: {array_size['ng']} fingers, {array_width:.2f} um wide")
+    def __init__(self, cell, kind, size, x, y, ng=None):
+        ng = ng or size["ng"]
+        self.cell, self.x, self.y, self.l, self.ng = cell, snap(x), snap(y), size["l"], ng
+        self.h = size["w"] / size["ng"]
+        self.pitch = self.l + 0.38
+        self.columns = [self.x + 0.15 + i * self.pitch for i in range(ng + 1)]
+        self.fingers = [self.x + 0.34 + i * self.pitch for i in range(ng)]
+        self.right = self.x + 0.3 + ng * self.pitch
+        self.top = self.y + self.h
+        self.gate_y = self.top + 0.65
+        place(cell, pcell(kind, w=self.h * ng, l=self.l, ng=ng), self.x, self.y)
 
-# Draw side A once. Side B is the same cell turned by 180 degrees about the array's centre, which the ABBA
-# order maps onto the B pairs, so both inputs, outputs and feedback networks are wired alike.
-a_pairs = [j for j, side_name in enumerate(pairs) if side_name == "A"]
-a_drains = [array.columns[2 + 2 * j] for j in a_pairs]
-array.rail(a_drains, 8.2, reach=(0.3, 0.3), cell=side)
-for j in a_pairs:
-    array.gate([array.fingers[1 + 2 * j], array.fingers[2 + 2 * j]], cell=side)
-rect(side, METAL[1], array.fingers[1], 5.5, 27.0, 6.3)
+    def gate(self, cell=None):
+        """Poly bar over every finger, with contacts and a Metal1 bar at gate_y; returns its extent."""
+        cell = cell or self.cell
+        for left in self.fingers:
+            rect(cell, POLY, left, self.top, left + self.l, self.top + 0.85)
+        left = min(self.fingers[0], (self.fingers[0] + self.fingers[-1] + self.l) / 2 - 0.25)
+        right = max(self.fingers[-1] + self.l, (self.fingers[0] + self.fingers[-1] + self.l) / 2 + 0.25)
+        rect(cell, POLY, left, self.top + 0.45, right, self.top + 0.85)
+        count = max(1, int((right - left - 0.24) / 0.5) + 1)
+        step = (right - left - 0.4) / max(count - 1, 1)
+        for i in range(count):
+            cx = snap(left + 0.2 + i * step if count > 1 else (left + right) / 2)
+            rect(cell, CONT, cx - 0.08, self.gate_y - 0.08, cx + 0.08, self.gate_y + 0.08)
+        rect(cell, METAL[1], left, self.gate_y - 0.15, right, self.gate_y + 0.15)
+        return left, right
 
-# Ground the left dummy
-dummy = array.fingers[0]
-rect(side, POLY, dummy, 5.0, dummy + array.l, 5.85)
-rect(side, POLY, -26.95, 5.45, dummy + array.l, 5.85)
-rect(side, CONT, -26.78, 5.57, -26.62, 5.73)
-rect(side, METAL[1], -26.9, -0.7, -26.5, 10.45)
-vias(side, -26.7, 0.0, 1, 2)
+    def rail(self, columns, height, vias_high=2, reach=(0.3, 0.3), cell=None):
+        """Metal2 rail across the device at local height, tied to the given contact columns; returns its y."""
+        cell = cell or self.cell
+        y = self.y + height
+        half = 0.095 + 0.1 + VIA_PITCH * (vias_high - 1) / 2
+        rect(cell, METAL[2], self.x - reach[0], y - half, self.right + reach[1], y + half)
+        for cx in columns:
+            rect(cell, METAL[1], cx - 0.145, y - half, cx + 0.145, y + half)
+            for j in range(vias_high):
+                cy = y + VIA_PITCH * (j - (vias_high - 1) / 2)
+                rect(cell, VIA[1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        return y
 
-# Tie the substrate
-place(side, pcell("ptap1", w=51.0, l=0.8), -25.5, 7.0)
-rect(side, METAL[1], -26.9, 7.1, -25.2, 7.7)
+    def low_rail(self):
+        return self.y + 1.0
 
-# Place the booster and cascode
-booster = Mos(side, "nmos", SIZES["booster"], -22.0, 9.0)
-booster.rail(booster.sources(), 1.0, reach=(4.9, 0.3))
-vias(side, -26.7, 10.0, 1, 2)
-booster.rail(booster.drains(), 8.0)
-booster.gate()
-cascode = Mos(side, "nmos", SIZES["cascode"], -3.0, 9.0)
-cascode.rail(cascode.sources(), 1.0)
-cascode.rail(cascode.drains(), 8.0)
-cascode.gate()
+    def high_rail(self):
+        return self.top - 2.0
 
-# Place the PMOS rows in one well
-rect(side, NWELL, -26.2, 21.0, 25.8, 61.2)
-for y in (21.6, 59.5):
-    place(side, pcell("ntap1", w=49.8, l=1.0), -25.5, y)
-    rect(side, METAL[1], 23.9, y, 25.3, y + 1.0)
-rect(side, METAL[1], 24.3, 21.6, 25.3, 86.0)
-bleed_lines = []
-for y in (23.5, 35.5):
-    bleed = Mos(side, "pmos", SIZES["bleed"], -24.0, y, ng=SIZES["bleed"]["ng"] // 2)
-    bleed.rail(bleed.drains(), 1.0)
-    bleed.rail(bleed.sources(), 8.0)
-    bleed_lines.append(bleed.gate())
-output = Mos(side, "pmos", SIZES["output"], -24.0, 47.5)
-output.rail(output.sources(), 1.0)
-output.rail(output.drains(), 8.0)
-load = Mos(side, "pmos", SIZES["load"], 17.0, 47.5)
-load.rail(load.drains(), 1.0)
-load.rail(load.sources(), 8.0)
-output.gate()
-load.gate()
-rect(side, METAL[1], output.fingers[0], 58.0, load.right - 0.3, 58.3)
+    def sources(self):
+        return self.columns[0::2]
 
-# Run the bias gate lines
-for (left, right, y), step in ((line, 3.0) for line in bleed_lines + [(output.fingers[0], load.right - 0.3, 58.15)]):
-    wire(side, 2, -28.8, y, 28.8, y, 0.4)
-    for i in range(int((right - left) / step) + 1):
-        vias(side, left + 0.5 + i * step, y, 1, 2)
+    def drains(self):
+        return self.columns[1::2]
 
-# Place the source resistors
-bleed_res = resistor(side, SIZES["bleed_res"], -24.0, 63.0)
-output_res = resistor(side, SIZES["output_res"], -8.0, 63.0)
-load_res = resistor(side, SIZES["load_res"], 18.0, 63.0)
-rect(side, METAL[1], -26.5, 84.0, 26.5, 86.0)
-for (x, _), (_, y) in ((bleed_res[1], bleed_res[1]), (output_res[1], output_res[1]), (load_res[1], load_res[1])):
-    rect(side, METAL[1], x - 0.4, y, x + 0.4, 84.5)
 
-# Wire da
-wire(side, 3, -12.0, 3.2, -12.0, 36.5)
-for y in (3.2, 24.5, 36.5):
-    vias(side, -12.0, y, 2, 3)
-vias(side, -12.0, 19.65, 1, 3)
-wire(side, 3, 1.0, 3.2, 1.0, 10.0)
-vias(side, 1.0, 3.2, 2, 3)
-vias(side, 1.0, 10.0, 2, 3)
+def mos_width(size, ng=None):
+    return 0.3 + (ng or size["ng"]) * (size["l"] + 0.38)
 
-# Wire vcna
-wire(side, 2, -9.2, 19.65, 20.2, 19.65, 0.4)
-for x in (-2.0, 0.0, 2.0, 4.0):
-    vias(side, x, 19.65, 1, 2)
-wire(side, 3, -9.0, 17.0, -9.0, 19.65)
-vias(side, -9.0, 17.0, 2, 3)
-vias(side, -9.0, 19.65, 2, 3)
-wire(side, 3, 20.0, 19.65, 20.0, 48.5)
-vias(side, 20.0, 19.65, 2, 3)
-vias(side, 20.0, 48.5, 2, 3)
 
-# Wire the PMOS sources
-for x, rows, head in ((-20.0, (31.5, 43.5), bleed_res[0]), (-5.0, (48.5,), output_res[0]), (18.5, (55.5,), load_res[0])):
-    wire(side, 3, x, rows[0], x, head[1])
-    for y in rows:
-        vias(side, x, y, 2, 3)
-    vias(side, x, head[1], 1, 3)
+def resistor_heads(size):
+    """rppd cell for a size, and its two heads' centres relative to the body's lower left corner."""
+    bends = size.get("b", 0)
+    # Shorten the legs by the kit model's allowance for each bend, so that the model sees the netlist's length
+    leg = (size["l"] - bends * (2 / 1.85 * (size["w"] + 0.006) + 0.18)) / (bends + 1)
+    device = pcell("rppd", w=size["w"], l=snap(leg), b=bends)
+    heads = [it.shape().dbbox().transformed(it.dtrans()).center() for it in device.begin_shapes_rec(layout.layer(8, 2))]
+    return device, heads
 
-# Wire pre_a and the feedback network
-wire(side, 3, 3.5, 17.0, 3.5, 55.5)
-vias(side, 3.5, 17.0, 2, 3)
-vias(side, 3.5, 55.5, 2, 4)
-rf = resistor(side, SIZES["rf"], 31.54, 55.0, turn=2)
-cf_x, cf_y = 33.2, 8.0
-place(side, pcell("cmim", w=SIZES["cf"]["w"], l=SIZES["cf"]["l"]), cf_x, cf_y)
-wire(side, 4, 3.5, 55.5, 50.0, 55.5, 0.8)
-vias(side, rf[0][0], rf[0][1], 1, 4)
-rect(side, TM1, 48.0, cf_y + SIZES["cf"]["l"] - 1.0, 52.0, 56.5)
-place(side, pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2), 50.0, 55.5)
 
-# Wire fb_a to the bottom plate
-fb_x = rf[1][0]
-vias(side, fb_x, rf[1][1], 1, 3)
-wire(side, 3, fb_x, rf[1][1], fb_x, 33.0)
-wire(side, 3, fb_x, 33.0, cf_x - 0.35, 33.0)
-vias(side, cf_x - 0.35, 33.0, 3, 5)
+def resistor(cell, size, x, y, turn=0):
+    """rppd with its body's lower left corner at (x, y), or its upper right one when turned; returns its two heads."""
+    device, heads = resistor_heads(size)
+    place(cell, device, x, y, turn)
+    to_top = db.DTrans(turn, False, snap(x), snap(y))
+    return sorted((round((to_top * head).x, 3), round((to_top * head).y, 3)) for head in heads)
 
-place(top, side, 0.0, 0.0)
-place(top, side, 0.0, 0.0, turn=2)
 
-# Draw the shared bias mirrors
-mirror_in = Mos(top, "nmos", SIZES["mirror_in"], -56.0, 9.0)
-mirror_pm = Mos(top, "nmos", SIZES["mirror"], -52.0, 9.0)
-mirror_bm = Mos(top, "nmos", SIZES["mirror"], -41.5, 9.0)
-for mirror in (mirror_in, mirror_pm, mirror_bm):
-    mirror.rail(mirror.sources(), 1.0)
-    mirror.rail(mirror.drains(), 3.0)
-    mirror.gate()
-wire(top, 2, -56.0, 10.0, -26.9, 10.0, 0.8)
-rect(top, METAL[1], -56.0, 13.5, mirror_bm.right, 13.8)
-wire(top, 2, -55.2, 12.0, -55.2, 13.65, 0.4)
-vias(top, -55.2, 13.65, 1, 2)
-place(top, pcell("ptap1", w=23.0, l=0.8), -56.0, 7.0)
-rect(top, METAL[1], -33.2, 7.1, -26.9, 7.7)
+def abba(pairs):
+    """Side of each finger pair in the input array: ABBA repeated, cut to the pair count."""
+    assert pairs % 4 == 2, f"{pairs} finger pairs: ABBA maps onto BAAB under the half turn only for 2 mod 4 pairs"
+    order = "".join("ABBA"[j % 4] for j in range(pairs))
+    assert order.count("A") == order.count("B") == pairs // 2
+    assert all(order[j] != order[pairs - 1 - j] for j in range(pairs)), "side B is not side A turned"
+    return order
 
-# Place the masters and clamps
-rect(top, NWELL, -51.5, 22.5, -31.8, 37.9)
-place(top, pcell("ntap1", w=18.0, l=1.0), -50.5, 36.0)
-master_pm = Mos(top, "pmos", SIZES["master"], -50.5, 23.5)
-master_bm = Mos(top, "pmos", SIZES["master"], -40.5, 23.5)
-for master in (master_pm, master_bm):
-    master.rail(master.drains(), 1.0)
-    master.rail(master.sources(), 8.0)
-    master.gate()
-clamp_pm = Mos(top, "pmos", SIZES["clamp"], -43.6, 27.5)
-clamp_bm = Mos(top, "pmos", SIZES["clamp"], -33.8, 27.5)
-clamp_pm.rail(clamp_pm.drains(), 1.5, 1, reach=(4.1, 0.3))
-clamp_bm.rail(clamp_bm.drains(), 1.5, 1, reach=(3.9, 0.3))
-for clamp in (clamp_pm, clamp_bm):
-    clamp.rail(clamp.sources(), 0.5, 1)
-    clamp.gate()
-    vias(top, (clamp.x + clamp.right) / 2, 30.15, 1, 2)
-wire(top, 2, -43.9, 28.0, -32.69, 28.0, 0.39)
-wire(top, 2, -43.9, 30.15, -32.5, 30.15, 0.4)
 
-# Run pm and bm to the trunks
-for x, ends in ((-47.5, (12.0, 24.5, 29.0, 58.15)), (-37.5, (12.0, 24.5, 29.0, 34.15))):
-    wire(top, 3, x, ends[0], x, ends[-1])
-    for y in ends:
-        vias(top, x, y, 2, 3)
-    vias(top, x, 34.15, 1, 3)
-wire(top, 2, -47.7, 58.15, -28.8, 58.15, 0.4)
-wire(top, 2, -37.7, 34.15, -28.8, 34.15, 0.4)
-for x, ends in ((-27.4, (34.15, 46.15)), (-28.4, (58.15,))):
-    wire(top, 3, x, -ends[-1], x, ends[-1])
-    for y in ends:
-        vias(top, x, y, 2, 3)
-        vias(top, x, -y, 2, 3)
+def split(size, parts_max):
+    """Finger counts of the parts a device is drawn in, each no wider than parts_max."""
+    parts = max(1, math.ceil(mos_width(size) / parts_max))
+    while mos_width(size, math.ceil(size["ng"] / parts)) > parts_max:
+        parts += 1
+    base, extra = divmod(size["ng"], parts)
+    return [base + (i < extra) for i in range(parts)]
 
-# Wire the master resistors and supply
-master_pm_res = resistor(top, SIZES["master_res"], -46.0, 40.0)
-master_bm_res = resistor(top, SIZES["bleed_master_res"], -36.0, 40.0)
-for x, res in ((-45.5, master_pm_res), (-35.5, master_bm_res)):
-    wire(top, 3, x, 31.5, x, res[0][1])
-    vias(top, x, 31.5, 2, 3)
-    vias(top, x, res[0][1], 1, 3)
-    rect(top, METAL[1], res[1][0] - 0.4, res[1][1], res[1][0] + 0.4, 84.5)
-wire(top, 3, -42.0, 28.0, -42.0, 85.0)
-vias(top, -42.0, 28.0, 2, 3)
-vias(top, -42.0, 36.5, 1, 3)
-vias(top, -42.0, 85.0, 1, 3)
-rect(top, METAL[1], -57.0, 84.0, -26.5, 86.0)
-rect(top, METAL[1], 26.5, 84.0, 63.0, 86.0)
-rect(top, METAL[1], 26.5, -86.0, 63.0, -84.0)
-wire(top, 3, 62.0, -85.0, 62.0, 85.0, 1.0)
-for y in (85.0, -85.0):
-    vias(top, 62.0, y, 1, 3, 2, 2)
 
-# Place the gate-line decoupling
-for name, x, y, line in (("cbm", 44.0, -40.0, -34.15), ("cpm", 34.0, -88.0, -58.15)):
-    size = SIZES[name]
-    place(top, pcell("cmim", w=size["w"], l=size["l"]), x, y)
-    # Overlap the strap 2 um into the plate, since the PCell insets its TopMetal1 from the MIM edge
-    rect(top, TM1, 30.0, line - 0.85, x + 2.0, line + 0.85)
-    place(top, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), 30.8, line)
-    wire(top, 2, 28.8, line, 31.2, line, 0.4)
-    vias(top, 62.0, y + size["l"] / 2, 3, 5, 2, 2)
+def gate_resistance(geometry, show=True):
+    """Series gate resistance of one input device, from the drawn poly, contacts, vias and metal."""
+    g = geometry
+    fingers = g["fingers"]
 
-# Label the ports
-for text, level, x, y in (("vdd", 1, 0.0, 85.0), ("vss", 2, -26.5, 0.0), ("ib", 2, -55.2, 12.0), ("en", 2, -38.0, 30.15),
-                          ("in_a", 1, 26.7, 5.9), ("fb_a", 3, fb_x, 40.0), ("pre_a", 4, 40.0, 55.5)):
-    label(top, text, level, x, y)
-    if text.endswith("_a"):
-        label(top, text[:-1] + "b", level, -x, -y)
+    # Distributed channel: R_poly/12 for a finger contacted at both ends
+    poly_finger = SHEET["poly"] * g["finger_w"] / g["l"]
 
-# Write the GDS
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-box = top.dbbox()
-print(f"wrote {OUT}: {box.width():.1f} x {box.height():.1f} um")
+    # One finger's end: the poly from the channel to its contact, the contact, half the pair's stub and vias
+    neck = SHEET["poly"] * CONTACT_LOW / g["l"]
+    stub = {end: SHEET[1] * length / g["stub_w"] for end, length in g["stubs"].items()}
+    end_ohm = {end: neck + CONTACT_OHM + 2 * (stub[end] + VIA_OHM / g["stub_vias"]) for end in stub}
+
+    # Bus fed at its middle: each half carries its taps' current spread along it, so R_half/3 and the halves in parallel
+    bus = SHEET[2] * g["bus_length"] / 2 / g["bus_w"] / 6
+
+    # Feed from the port to each bus, and the via field onto it
+    feed = {end: SHEET[3] * g["feed_length"][end] / g["feed_w"] + VIA_OHM / g["feed_vias"][end] for end in stub}
+
+    one = feed["top"] + bus + end_ohm["top"] / fingers
+    two = feed["bottom"] + bus + end_ohm["bottom"] / fingers
+    channel = poly_finger / fingers
+    # A line of resistance R fed through R1 and R2 at its ends: a (R1 + R/2) - R/6, with a = (R2 + R/2) / (R1 + R2 + R)
+    share = (two + channel / 2) / (one + two + channel)
+    total = share * (one + channel / 2) - channel / 6
+    if show:
+        print("input gate resistance per side:")
+        print(f"  poly finger {g['finger_w']:g} um / {g['l']:g} um x {SHEET['poly']:g} ohm = {poly_finger:.1f} ohm, "
+              f"R_poly/12 = {poly_finger / 12:.1f} ohm")
+        print(f"  finger end: neck {neck:.1f} + contact {CONTACT_OHM:g} + 2 x (stub {stub['top']:.2f} or "
+              f"{stub['bottom']:.2f} + {g['stub_vias']} vias {VIA_OHM / g['stub_vias']:.2f}) = {end_ohm['top']:.1f} top, "
+              f"{end_ohm['bottom']:.1f} bottom ohm")
+        print(f"  bus {bus:.2f} ohm, feed {feed['top']:.2f} top and {feed['bottom']:.2f} bottom ohm")
+        print(f"  {fingers} fingers: R1 {one:.3f}, R2 {two:.3f}, channel {channel:.3f} ohm")
+        print(f"  gate resistance = {total:.2f} ohm")
+    return total
+
+
+def draw(fingers_per_side, out):
+    top = layout.create_cell("olotail_dualpre")
+    side = layout.create_cell("olotail_dualpre_side")
+    inputs, dummy = SIZES["input"], SIZES["dummy"]
+    finger_w = inputs["w"] / inputs["ng"]
+    assert dummy["w"] / dummy["ng"] == finger_w and dummy["l"] == inputs["l"], "dummies must match the input fingers"
+    assert finger_w >= 5, "the drain rails need 5 um fingers"
+    assert fingers_per_side % 2 == 0, "input fingers come in pairs around a shared drain"
+
+    # Draw the input array, A and B finger pairs around shared drains in the order ABBA, a grounded dummy at each end
+    pairs = abba(fingers_per_side)
+    array_size = dict(w=finger_w * (2 * fingers_per_side + 2), l=inputs["l"], ng=2 * fingers_per_side + 2)
+    array_width = mos_width(array_size)
+    array = Mos(top, "nmos", array_size, -array_width / 2, -finger_w / 2)
+    edge = finger_w / 2
+    ground_columns = array.columns[0:1] + array.columns[1::2] + array.columns[-1:]
+    array.rail(ground_columns, edge, reach=(0.8, 0.8))
+    print(f"input array: {array_size['ng']} fingers, pairs {pairs}, {array_width:.2f} um wide")
+
+    # Draw side A once. Side B is the same cell turned by 180 degrees about the array's centre, which the ABBA
+    # order maps onto the B pairs, so both inputs, outputs and feedback networks are wired alike.
+    a_pairs = [j for j, name in enumerate(pairs) if name == "A"]
+    drain_rail = array.rail([array.columns[2 + 2 * j] for j in a_pairs], 2 * edge - 1.8, cell=side)
+    pair_w = array.pitch + array.l
+    stub_vias = 0
+    for j in a_pairs:
+        left = array.fingers[1 + 2 * j]
+        for sign, bus in ((1, INNER_BUS), (-1, OUTER_BUS)):
+            y0, middle = sign * edge, sign * (edge + sum(bus) / 2)
+            rect(side, POLY, left, y0 + sign * BAR_GAP, left + pair_w, y0 + sign * BAR_TOP)
+            for cx in (left + 0.15, left + pair_w - 0.15):
+                rect(side, CONT, cx - 0.08, y0 + sign * CONTACT_LOW, cx + 0.08, y0 + sign * (CONTACT_LOW + 0.16))
+            rect(side, METAL[1], left, y0 + sign * CONTACT_LOW, left + pair_w, middle + sign * 0.35)
+            stub_vias = via_array(side, 1, left + 0.02, middle - 0.3, left + pair_w - 0.02, middle + 0.3)
+    for sign, bus in ((1, INNER_BUS), (-1, OUTER_BUS)):
+        rect(side, METAL[2], array.x, sign * (edge + bus[0]), array.right, sign * (edge + bus[1]))
+
+    # Feed both buses from their middle with one Metal3 strap over the array
+    feed_left, feed_right = FEED_X - FEED_WIDTH / 2, FEED_X + FEED_WIDTH / 2
+    assert feed_left >= 0.25, "the two sides' feeds overlap"
+    inner_pad = (edge + FEED_PAD_INNER, edge + INNER_BUS[1])
+    outer_pad = (-(edge + FEED_PAD_OUTER), -(edge + OUTER_BUS[0]))
+    assert inner_pad[0] >= drain_rail + 0.395 + 0.4, "the inner feed pad runs into the drain rail"
+    feed_vias = {}
+    for name, (low, high) in (("top", inner_pad), ("bottom", outer_pad)):
+        rect(side, METAL[2], feed_left, low, feed_right, high)
+        feed_vias[name] = via_array(side, 2, feed_left + 0.1, low + 0.1, feed_right - 0.1, high - 0.1)
+    rect(side, METAL[3], feed_left, outer_pad[0], feed_right, inner_pad[1])
+    port_y = (sum(inner_pad) + sum(outer_pad)) / 4
+    geometry = dict(
+        fingers=fingers_per_side, finger_w=finger_w, l=inputs["l"], stub_w=pair_w, stub_vias=stub_vias,
+        stubs={"top": sum(INNER_BUS) / 2 - CONTACT_LOW, "bottom": sum(OUTER_BUS) / 2 - CONTACT_LOW},
+        bus_length=array.right - array.x, bus_w=INNER_BUS[1] - INNER_BUS[0], feed_w=FEED_WIDTH,
+        feed_length={"top": sum(inner_pad) / 2 - port_y, "bottom": port_y - sum(outer_pad) / 2}, feed_vias=feed_vias)
+    gate_ohm = gate_resistance(geometry)
+
+    # Ground the left dummy's gate to a Metal1 spine left of the array
+    spine = (array.x - 0.74, array.x - 0.34)
+    spine_x = sum(spine) / 2
+    dummy_left = array.fingers[0]
+    rect(side, POLY, spine[1] + 0.1, edge + BAR_GAP, dummy_left + array.l, edge + BAR_TOP)
+    contact_x = spine[1] + 0.3
+    rect(side, CONT, contact_x - 0.08, edge + CONTACT_LOW, contact_x + 0.08, edge + CONTACT_LOW + 0.16)
+    rect(side, METAL[1], spine[0], edge + CONTACT_LOW, contact_x + 0.15, edge + CONTACT_LOW + 0.16)
+    vias(side, spine_x, 0.0, 1, 2)
+
+    # Tie the substrate
+    tap_y = edge + TAP_GAP
+    place(side, pcell("ptap1", w=snap(array.right - spine[0]), l=0.8), spine[0], tap_y)
+
+    # Place the booster and cascode
+    row_y = tap_y + 2.0
+    booster = Mos(side, "nmos", SIZES["booster"], array.x, row_y)
+    cascode = Mos(side, "nmos", SIZES["cascode"], booster.right + 2.0, row_y)
+    booster_sources = booster.rail(booster.sources(), 1.0, reach=(booster.x - spine[0], 0.3))
+    vias(side, spine_x, booster_sources, 1, 2)
+    rect(side, METAL[1], spine[0], -0.6, spine[1], booster_sources + 0.4)
+    vcn_rail = booster.rail(booster.drains(), booster.h - 2.0)
+    booster.gate()
+    cascode_sources = cascode.rail(cascode.sources(), 1.0)
+    pre_rail = cascode.rail(cascode.drains(), cascode.h - 2.0)
+    cascode_bar = cascode.gate()
+
+    # Pack the PMOS devices into rows in one well, the bleed below, the output source and load above
+    well_y = max(booster.gate_y, cascode.gate_y) + 1.35
+    row_y = well_y + 2.5
+    x0 = array.x + 0.2
+    rows, parts = [], {"bleed": [], "output": [], "load": []}
+    for names in (("bleed",), ("output", "load")):
+        queue = [(name, ng) for name in names for ng in split(SIZES[name], MAX_ROW)]
+        while queue:
+            x, row = x0, []
+            while queue and (not row or x + mos_width(SIZES[queue[0][0]], queue[0][1]) <= x0 + MAX_ROW):
+                name, ng = queue.pop(0)
+                row.append(Mos(side, "pmos", SIZES[name], x, row_y, ng=ng))
+                parts[name].append(row[-1])
+                x = row[-1].right + 2.2
+            rows.append(row)
+            row_y = max(device.gate_y for device in row) + 1.35
+    well_top = row_y + 1.0 + 0.6
+    pmos_right = max(device.right for row in rows for device in row)
+
+    # Rails: bleed drains (da) low, sources high; output sources low, drains (pre_a) high; load drains (vcna) low
+    for device in parts["bleed"] + parts["load"]:
+        device.rail(device.drains(), 1.0)
+        device.rail(device.sources(), device.h - 2.0)
+    for device in parts["output"]:
+        device.rail(device.sources(), 1.0)
+        device.rail(device.drains(), device.h - 2.0)
+    lines = {"bm": [], "pm": []}
+    for row in rows:
+        net = "bm" if row[0] in parts["bleed"] else "pm"
+        lines[net].append(max(device.gate_y for device in row))
+        assert len({device.gate_y for device in row}) == 1, "devices in one row need one finger width"
+        for device in row:
+            device.gate()
+
+    # Well and its ties
+    well_left = array.x - 0.3
+    tie_x = pmos_right + 1.0
+    rect(side, NWELL, well_left, well_y, tie_x + 1.5, well_top)
+    for y in (well_y + 0.6, well_top - 1.6):
+        place(side, pcell("ntap1", w=snap(tie_x - array.x), l=1.0), array.x, y)
+        rect(side, METAL[1], tie_x - 0.4, y, tie_x + 1.0, y + 1.0)
+
+    # Run the bias gate lines across both sides
+    line_end = max(-(array.x - 2.0), pmos_right + 0.5, array.right + 2.0) + 2.4
+    for net, heights in lines.items():
+        for y in heights:
+            wire(side, 2, -line_end, y, line_end, y, 0.4)
+            for device in (d for row in rows for d in row if d.gate_y == y):
+                for i in range(int((device.right - device.x - 1.0) / 3.0) + 1):
+                    vias(side, device.x + 0.5 + i * 3.0, y, 1, 2)
+
+    # Choose the Metal3 risers inside the devices they join, clear of the feeds
+    def inside(devices, margin=1.0):
+        low, high = max(d.x for d in devices) + margin, min(d.right for d in devices) - margin
+        assert low <= high, "devices joined by one riser do not overlap"
+        return low, high
+
+    def free(low, high, taken, feeds=False, downward=False):
+        steps = int((high - low) / 0.1 + 1e-6) + 1
+        for k in range(steps):
+            x = snap(high - 0.1 * k if downward else low + 0.1 * k)
+            if all(abs(x - other) >= 1.2 - 1e-6 for other in taken) and \
+                    not (feeds and any(abs(x - feed) <= FEED_WIDTH / 2 + 1.0 for feed in (FEED_X, -FEED_X))):
+                return x
+        sys.exit(f"no room for a riser between {low:.2f} and {high:.2f}")
+
+    risers = {}
+    risers["da"] = free(*inside([booster] + parts["bleed"]), [], feeds=True)
+    risers["pba"] = free(risers["da"] + 2.0, inside(parts["bleed"])[1], risers.values())
+    low, high = inside([cascode] + parts["output"])
+    risers["pre"] = free(low, high, risers.values(), downward=True)
+    risers["da2"] = free(*inside([cascode]), risers.values(), feeds=True)
+    low, high = inside(parts["output"])
+    low, high = inside(parts["load"], 0.4)
+    risers["vcn"] = free(low, high, risers.values(), downward=True)
+    vcn_x = free(booster.x + 1.0, booster.right - 1.0, risers.values(), downward=True)
+
+    # Place the source resistors above the well from the left, each over the riser from its device
+    resistor_y = well_top + 1.8
+    heads, right = {}, x0 - 1.5
+    for name, size_name, devices in (("pba", "bleed_res", parts["bleed"]), ("psa", "output_res", parts["output"]),
+                                     ("pla", "load_res", parts["load"])):
+        width = SIZES[size_name]["w"]
+        edge_room = min(0.4, width / 2 - 0.1)
+        if name not in risers:
+            low, high = inside(devices, 0.4)
+            risers[name] = free(max(low, right + 1.5 + edge_room), high, list(risers.values()) + [vcn_x])
+        left = max(right + 1.5, risers[name] - width / 2)
+        assert left <= risers[name] - edge_room, f"no room for {size_name} over its riser"
+        heads[name] = resistor(side, SIZES[size_name], left, resistor_y)
+        right = left + width
+
+    # Keep the Metal3 risers apart
+    xs = sorted(list(risers.values()) + [vcn_x])
+    assert all(b - a >= 1.2 - 1e-6 for a, b in zip(xs, xs[1:])), f"Metal3 risers too close: {risers}"
+    for name in ("da", "da2"):
+        assert abs(abs(risers[name]) - FEED_X) > FEED_WIDTH / 2 + 0.9, f"riser {name} crosses a feed"
+
+    # Wire da: the array's drain rail to the bleed drains and booster gate, and to the cascode source
+    bleed_drains = [d.low_rail() for d in parts["bleed"]]
+    wire(side, 3, risers["da"], drain_rail, risers["da"], max(bleed_drains))
+    for y in [drain_rail] + bleed_drains:
+        vias(side, risers["da"], y, 2, 3)
+    vias(side, risers["da"], booster.gate_y, 1, 3)
+    wire(side, 3, risers["da2"], drain_rail, risers["da2"], cascode_sources)
+    for y in (drain_rail, cascode_sources):
+        vias(side, risers["da2"], y, 2, 3)
+
+    # Wire vcna: booster drains up to the cascode gate line, across to the load
+    wire(side, 3, vcn_x, vcn_rail, vcn_x, cascode.gate_y)
+    vias(side, vcn_x, vcn_rail, 2, 3)
+    vias(side, vcn_x, cascode.gate_y, 2, 3)
+    wire(side, 2, vcn_x, cascode.gate_y, risers["vcn"], cascode.gate_y, 0.4)
+    for i in range(int((cascode_bar[1] - cascode_bar[0] - 0.6) / 2.0) + 1):
+        vias(side, cascode_bar[0] + 0.3 + i * 2.0, cascode.gate_y, 1, 2)
+    load_drains = [d.low_rail() for d in parts["load"]]
+    wire(side, 3, risers["vcn"], cascode.gate_y, risers["vcn"], max(load_drains))
+    vias(side, risers["vcn"], cascode.gate_y, 2, 3)
+    for y in load_drains:
+        vias(side, risers["vcn"], y, 2, 3)
+
+    # Wire the PMOS sources to their resistors
+    for name, devices, rail in (("pba", parts["bleed"], "high"), ("psa", parts["output"], "low"),
+                                ("pla", parts["load"], "high")):
+        ys = [d.high_rail() if rail == "high" else d.low_rail() for d in devices]
+        head_y = heads[name][0][1]
+        wire(side, 3, risers[name], min(ys), risers[name], head_y)
+        for y in ys:
+            vias(side, risers[name], y, 2, 3)
+        vias(side, risers[name], head_y, 1, 3)
+
+    # Wire the supply to the resistors' top heads and the well ties
+    supply_y = max(head[1][1] for head in heads.values()) + 1.5
+    side_right = max(tie_x + 1.0, line_end)
+    rect(side, METAL[1], -line_end, supply_y - 1.0, side_right, supply_y + 1.0)
+    for head in heads.values():
+        x, y = head[1]
+        rect(side, METAL[1], x - 0.4, y, x + 0.4, supply_y)
+    rect(side, METAL[1], tie_x, well_y + 0.6, tie_x + 1.0, supply_y)
+
+    # Wire pre_a: the cascode drains to the output drains, and on Metal4 to the feedback network
+    out_rails = [d.high_rail() for d in parts["output"]]
+    pre_y = max(out_rails)
+    wire(side, 3, risers["pre"], pre_rail, risers["pre"], pre_y)
+    for y in [pre_rail] + [y for y in out_rails if y != pre_y]:
+        vias(side, risers["pre"], y, 2, 3)
+    vias(side, risers["pre"], pre_y, 2, 4)
+
+    # Place Rf right of the gate lines with its heads on the pre_a line, and Cf beside it
+    rf_device, rf_heads = resistor_heads(SIZES["rf"])
+    rf_box = rf_device.dbbox()
+    rf_right = line_end + 2.0 + rf_box.right
+    rf_top = pre_y + min(head.y for head in rf_heads)
+    rf = resistor(side, SIZES["rf"], rf_right, rf_top, turn=2)
+    assert abs(rf[0][1] - rf[1][1]) < 0.05, "Rf needs an even number of legs"
+    assert rf_top - rf_box.top > 1.0, "Rf reaches the other side"
+    cf_size = SIZES["cf"]
+    cf_x = rf_right + 2.5
+    cf_y = pre_y + 0.5 - cf_size["l"]
+    place(side, pcell("cmim", w=cf_size["w"], l=cf_size["l"]), cf_x, cf_y)
+    wire(side, 4, risers["pre"], pre_y, cf_x - 0.35, pre_y, 0.8)
+    vias(side, rf[0][0], rf[0][1], 1, 4)
+
+    # Bottom plate on pre_a, so its plate capacitance loads the output rather than the input
+    vias(side, cf_x - 0.35, pre_y, 4, 5)
+
+    # Top plate to fb_a through a TopMetal1 strap below the capacitor
+    fb_x = rf[1][0]
+    fb_y = cf_y - 2.5
+    stack_x = cf_x + 3.0
+    vias(side, fb_x, rf[1][1], 1, 3)
+    wire(side, 3, fb_x, rf[1][1], fb_x, fb_y)
+    wire(side, 3, fb_x, fb_y, stack_x, fb_y)
+    place(side, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2), stack_x, fb_y)
+    rect(side, TM1, stack_x - 1.0, fb_y - 0.82, stack_x + 1.0, cf_y + 2.0)
+    side_box = side.dbbox()
+
+    place(top, side, 0.0, 0.0)
+    place(top, side, 0.0, 0.0, turn=2)
+
+    # Bias block left of the trunks: the old placement, shifted to the side's rows
+    pm_trunk, bm_trunk = -line_end + 0.4, -line_end + 1.4
+    dx, dy = pm_trunk + 28.4, booster.y - 9.0
+    assert abs(tap_y - (7.0 + dy)) < 1e-6
+
+    def at(x, y=None):
+        return (x + dx) if y is None else (x + dx, y + dy)
+
+    # Draw the shared bias mirrors
+    mirror_in = Mos(top, "nmos", SIZES["mirror_in"], *at(-56.0, 9.0))
+    mirror_pm = Mos(top, "nmos", SIZES["mirror"], *at(-52.0, 9.0))
+    mirror_bm = Mos(top, "nmos", SIZES["mirror"], *at(-41.5, 9.0))
+    for mirror in (mirror_in, mirror_pm, mirror_bm):
+        mirror.rail(mirror.sources(), 1.0)
+        mirror.rail(mirror.drains(), 3.0)
+        mirror.gate()
+    wire(top, 2, mirror_in.x, booster_sources, spine[0], booster_sources, 0.8)
+    rect(top, METAL[1], mirror_in.x, mirror_in.gate_y - 0.15, mirror_bm.right, mirror_in.gate_y + 0.15)
+    wire(top, 2, mirror_in.x + 0.8, mirror_in.y + 3.0, mirror_in.x + 0.8, mirror_in.gate_y, 0.4)
+    vias(top, mirror_in.x + 0.8, mirror_in.gate_y, 1, 2)
+    place(top, pcell("ptap1", w=23.0, l=0.8), mirror_in.x, tap_y)
+    rect(top, METAL[1], mirror_in.x + 22.8, tap_y + 0.1, spine[0] + 0.1, tap_y + 0.7)
+
+    # Place the masters and clamps
+    rect(top, NWELL, *at(-51.5, 22.5), *at(-31.8, 37.9))
+    place(top, pcell("ntap1", w=18.0, l=1.0), *at(-50.5, 36.0))
+    master_pm = Mos(top, "pmos", SIZES["master"], *at(-50.5, 23.5))
+    master_bm = Mos(top, "pmos", SIZES["master"], *at(-40.5, 23.5))
+    for master in (master_pm, master_bm):
+        master.rail(master.drains(), 1.0)
+        master.rail(master.sources(), 8.0)
+        master.gate()
+    clamp_pm = Mos(top, "pmos", SIZES["clamp"], *at(-43.6, 27.5))
+    clamp_bm = Mos(top, "pmos", SIZES["clamp"], *at(-33.8, 27.5))
+    clamp_pm.rail(clamp_pm.drains(), 1.5, 1, reach=(4.1, 0.3))
+    clamp_bm.rail(clamp_bm.drains(), 1.5, 1, reach=(3.9, 0.3))
+    for clamp in (clamp_pm, clamp_bm):
+        clamp.rail(clamp.sources(), 0.5, 1)
+        clamp.gate()
+        vias(top, (clamp.x + clamp.right) / 2, clamp.gate_y, 1, 2)
+    wire(top, 2, *at(-43.9, 28.0), *at(-32.69, 28.0), 0.39)
+    wire(top, 2, *at(-43.9, 30.15), *at(-32.5, 30.15), 0.4)
+
+    # Run pm and bm to the trunks, which join both sides' gate lines
+    for x, line, ends in ((at(-47.5), max(lines["pm"]), (12.0, 24.5, 29.0)), (at(-37.5), lines["bm"][0], (12.0, 24.5, 29.0))):
+        wire(top, 3, x, ends[0] + dy, x, line)
+        for y in ends:
+            vias(top, x, y + dy, 2, 3)
+        vias(top, x, line, 2, 3)
+        wire(top, 2, x - 0.2, line, -line_end, line, 0.4)
+    vias(top, at(-37.5), 34.15 + dy, 1, 3)
+    vias(top, at(-47.5), 34.15 + dy, 1, 3)
+    for x, heights in ((bm_trunk, lines["bm"]), (pm_trunk, lines["pm"])):
+        wire(top, 3, x, -max(heights), x, max(heights))
+        for y in heights:
+            vias(top, x, y, 2, 3)
+            vias(top, x, -y, 2, 3)
+
+    # Wire the master resistors and supply
+    master_pm_res = resistor(top, SIZES["master_res"], *at(-46.0, 40.0))
+    master_bm_res = resistor(top, SIZES["bleed_master_res"], *at(-36.0, 40.0))
+    for x, res in ((at(-45.5), master_pm_res), (at(-35.5), master_bm_res)):
+        wire(top, 3, x, 31.5 + dy, x, res[0][1])
+        vias(top, x, 31.5 + dy, 2, 3)
+        vias(top, x, res[0][1], 1, 3)
+        rect(top, METAL[1], res[1][0] - 0.4, res[1][1], res[1][0] + 0.4, supply_y)
+    wire(top, 3, at(-42.0), 28.0 + dy, at(-42.0), supply_y)
+    vias(top, at(-42.0), 28.0 + dy, 2, 3)
+    vias(top, at(-42.0), 36.5 + dy, 1, 3)
+    vias(top, at(-42.0), supply_y, 1, 3)
+    rect(top, METAL[1], mirror_in.x - 1.0, supply_y - 1.0, -line_end, supply_y + 1.0)
+
+    # Place the gate-line decoupling right of the lines, on side B's line ends
+    stack_x = line_end + 2.0
+    cap_x = stack_x + 3.0
+    cap_top = 0.0
+    caps = []
+    for name, line in (("cbm", lines["bm"][0]), ("cpm", max(lines["pm"]))):
+        size = SIZES[name]
+        y = min(-line - size["l"] / 2, cap_top - 2.0 - size["l"])
+        assert y + 1.0 <= -line <= y + size["l"] - 1.0, f"{name} cannot reach its gate line"
+        place(top, pcell("cmim", w=size["w"], l=size["l"]), cap_x, y)
+        # Overlap the strap 2 um into the plate, since the PCell insets its TopMetal1 from the MIM edge
+        rect(top, TM1, stack_x - 0.82, -line - 0.85, cap_x + 2.0, -line + 0.85)
+        place(top, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), stack_x, -line)
+        wire(top, 2, line_end, -line, stack_x + 0.4, -line, 0.4)
+        caps.append((y, size))
+        cap_top = y - 0.6
+
+    # Tie the decoupling's bottom plates and both sides' supply rails together on the right
+    supply_x = max(cap_x + min(size["w"] for _, size in caps) - 2.0, cf_x + 3.0 + 2.0)
+    assert all(supply_x <= cap_x + size["w"] - 1.0 for _, size in caps)
+    for y, size in caps:
+        vias(top, supply_x, y + size["l"] / 2, 3, 5, 2, 2)
+    rect(top, METAL[1], side_right, supply_y - 1.0, supply_x + 1.0, supply_y + 1.0)
+    rect(top, METAL[1], line_end, -supply_y - 1.0, supply_x + 1.0, -supply_y + 1.0)
+    wire(top, 3, supply_x, -supply_y, supply_x, supply_y, 1.0)
+    for y in (supply_y, -supply_y):
+        vias(top, supply_x, y, 1, 3, 2, 2)
+
+    # Label the ports
+    for text, level, x, y in (("vdd", 1, 0.0, supply_y), ("vss", 2, spine_x, 0.0), ("ib", 2, mirror_in.x + 0.8, mirror_in.y + 3.0),
+                              ("en", 2, at(-38.0), 30.15 + dy), ("in_a", 3, FEED_X, port_y),
+                              ("fb_a", 3, fb_x, fb_y + 2.0), ("pre_a", 4, cf_x - 4.0, pre_y)):
+        label(top, text, level, x, y)
+        if text.endswith("_a"):
+            label(top, text[:-1] + "b", level, -x, -y)
+
+    # Write the GDS
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = top.dbbox()
+    print(f"wrote {out}: {box.width():.1f} x {box.height():.1f} um")
+    return gate_ohm
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Draw olotail_dualpre")
+    parser.add_argument("--fingers", type=int, default=SIZES["input"]["ng"], help="input fingers per side")
+    parser.add_argument("--out", type=Path, default=OUT)
+    arguments = parser.parse_args()
+    draw(arguments.fingers, arguments.out)
