@@ -171,6 +171,11 @@ class Mos:
                 rect(cell, VIA[1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         return y
 
+    def tie_sources(self, tap_top):
+        """Metal1 from each source column down onto a substrate tie whose top is at tap_top."""
+        for cx in self.sources():
+            rect(self.cell, METAL[1], cx - 0.08, tap_top - 0.5, cx + 0.08, self.y + 0.5)
+
     def low_rail(self):
         return self.y + 1.0
 
@@ -332,13 +337,14 @@ def draw(fingers_per_side, out):
     tap_y = edge + TAP_GAP
     place(side, pcell("ptap1", w=snap(array.right - spine[0]), l=0.8), spine[0], tap_y)
 
-    # Place the booster and cascode
-    row_y = tap_y + 2.0
-    booster = Mos(side, "nmos", SIZES["booster"], array.x, row_y)
-    cascode = Mos(side, "nmos", SIZES["cascode"], booster.right + 2.0, row_y)
-    booster_sources = booster.rail(booster.sources(), 1.0, reach=(booster.x - spine[0], 0.3))
-    vias(side, spine_x, booster_sources, 1, 2)
-    rect(side, METAL[1], spine[0], -0.6, spine[1], booster_sources + 0.4)
+    # Place the cascode, then the booster, with their tops aligned so that their gate bars share one line.
+    # The booster's sources reach the substrate tie below it directly.
+    row_top = tap_y + 2.0 + max(SIZES[name]["w"] / SIZES[name]["ng"] for name in ("booster", "cascode"))
+    cascode = Mos(side, "nmos", SIZES["cascode"], array.x, row_top - SIZES["cascode"]["w"] / SIZES["cascode"]["ng"])
+    booster = Mos(side, "nmos", SIZES["booster"], cascode.right + 2.0, row_top - SIZES["booster"]["w"] / SIZES["booster"]["ng"])
+    booster.rail(booster.sources(), 1.0)
+    booster.tie_sources(tap_y + 0.8)
+    rect(side, METAL[1], spine[0], -0.6, spine[1], tap_y + 0.6)
     vcn_rail = booster.rail(booster.drains(), booster.h - 2.0)
     booster.gate()
     cascode_sources = cascode.rail(cascode.sources(), 1.0)
@@ -349,18 +355,30 @@ def draw(fingers_per_side, out):
     well_y = max(booster.gate_y, cascode.gate_y) + 1.35
     row_y = well_y + 2.5
     x0 = array.x + 0.2
-    rows, parts = [], {"bleed": [], "output": [], "load": []}
+    rows, parts, taps = [], {"bleed": [], "output": [], "load": []}, [well_y + 0.6]
     for names in (("bleed",), ("output", "load")):
         queue = [(name, ng) for name in names for ng in split(SIZES[name], MAX_ROW)]
         while queue:
+            # Add a well tie row after every two PMOS rows, for the latch-up rule's 20 um to a tie
+            if len(rows) >= 2 and len(rows) % 2 == 0 and row_y - taps[-1] > 20.0:
+                taps.append(row_y)
+                row_y += 1.9
             x, row = x0, []
             while queue and (not row or x + mos_width(SIZES[queue[0][0]], queue[0][1]) <= x0 + MAX_ROW):
-                name, ng = queue.pop(0)
-                row.append(Mos(side, "pmos", SIZES[name], x, row_y, ng=ng))
-                parts[name].append(row[-1])
-                x = row[-1].right + 2.2
+                row.append(queue.pop(0))
+                x += mos_width(SIZES[row[-1][0]], row[-1][1]) + 2.2
+
+            # Align the tops in a row, so that its gate bars share one line
+            row_top = row_y + max(SIZES[name]["w"] / SIZES[name]["ng"] for name, _ in row)
+            x = x0
+            for index, (name, ng) in enumerate(row):
+                size = SIZES[name]
+                row[index] = Mos(side, "pmos", size, x, row_top - size["w"] / size["ng"], ng=ng)
+                parts[name].append(row[index])
+                x = row[index].right + 2.2
             rows.append(row)
             row_y = max(device.gate_y for device in row) + 1.35
+    taps.append(row_y)
     well_top = row_y + 1.0 + 0.6
     pmos_right = max(device.right for row in rows for device in row)
 
@@ -375,26 +393,8 @@ def draw(fingers_per_side, out):
     for row in rows:
         net = "bm" if row[0] in parts["bleed"] else "pm"
         lines[net].append(max(device.gate_y for device in row))
-        assert len({device.gate_y for device in row}) == 1, "devices in one row need one finger width"
         for device in row:
             device.gate()
-
-    # Well and its ties
-    well_left = array.x - 0.3
-    tie_x = pmos_right + 1.0
-    rect(side, NWELL, well_left, well_y, tie_x + 1.5, well_top)
-    for y in (well_y + 0.6, well_top - 1.6):
-        place(side, pcell("ntap1", w=snap(tie_x - array.x), l=1.0), array.x, y)
-        rect(side, METAL[1], tie_x - 0.4, y, tie_x + 1.0, y + 1.0)
-
-    # Run the bias gate lines across both sides
-    line_end = max(-(array.x - 2.0), pmos_right + 0.5, array.right + 2.0) + 2.4
-    for net, heights in lines.items():
-        for y in heights:
-            wire(side, 2, -line_end, y, line_end, y, 0.4)
-            for device in (d for row in rows for d in row if d.gate_y == y):
-                for i in range(int((device.right - device.x - 1.0) / 3.0) + 1):
-                    vias(side, device.x + 0.5 + i * 3.0, y, 1, 2)
 
     # Choose the Metal3 risers inside the devices they join, clear of the feeds
     def inside(devices, margin=1.0):
@@ -413,29 +413,47 @@ def draw(fingers_per_side, out):
 
     risers = {}
     risers["da"] = free(*inside([booster] + parts["bleed"]), [], feeds=True)
-    risers["pba"] = free(risers["da"] + 2.0, inside(parts["bleed"])[1], risers.values())
     low, high = inside([cascode] + parts["output"])
     risers["pre"] = free(low, high, risers.values(), downward=True)
-    risers["da2"] = free(*inside([cascode]), risers.values(), feeds=True)
+    low, high = inside([cascode])
+    risers["da2"] = free(max(low, array.x + 1.0), min(high, array.right - 1.0), risers.values(), feeds=True)
     low, high = inside(parts["output"])
     low, high = inside(parts["load"], 0.4)
     risers["vcn"] = free(low, high, risers.values(), downward=True)
     vcn_x = free(booster.x + 1.0, booster.right - 1.0, risers.values(), downward=True)
 
-    # Place the source resistors above the well from the left, each over the riser from its device
+    # Place the source resistors above the well from the left, each over a riser from its device, taking the
+    # device whose span ends first before the others
     resistor_y = well_top + 1.8
     heads, right = {}, x0 - 1.5
-    for name, size_name, devices in (("pba", "bleed_res", parts["bleed"]), ("psa", "output_res", parts["output"]),
-                                     ("pla", "load_res", parts["load"])):
+    order = sorted((("pba", "bleed_res", parts["bleed"]), ("psa", "output_res", parts["output"]),
+                    ("pla", "load_res", parts["load"])), key=lambda item: inside(item[2], 0.4)[1])
+    for name, size_name, devices in order:
         width = SIZES[size_name]["w"]
         edge_room = min(0.4, width / 2 - 0.1)
-        if name not in risers:
-            low, high = inside(devices, 0.4)
-            risers[name] = free(max(low, right + 1.5 + edge_room), high, list(risers.values()) + [vcn_x])
+        low, high = inside(devices, 0.4)
+        risers[name] = free(max(low, right + 1.5 + edge_room), high, list(risers.values()) + [vcn_x])
         left = max(right + 1.5, risers[name] - width / 2)
-        assert left <= risers[name] - edge_room, f"no room for {size_name} over its riser"
+        assert left <= risers[name] - edge_room + 1e-6, f"no room for {size_name} over its riser"
         heads[name] = resistor(side, SIZES[size_name], left, resistor_y)
         right = left + width
+
+    # Well and its ties
+    well_left = array.x - 0.3
+    tie_x = max(pmos_right, right) + 1.0
+    rect(side, NWELL, well_left, well_y, tie_x + 1.5, well_top)
+    for y in taps:
+        place(side, pcell("ntap1", w=snap(tie_x - array.x), l=1.0), array.x, y)
+        rect(side, METAL[1], tie_x - 0.4, y, tie_x + 1.0, y + 1.0)
+
+    # Run the bias gate lines across both sides
+    line_end = max(-(array.x - 2.0), tie_x + 1.5, array.right + 2.0, booster.right + 1.0) + 2.4
+    for net, heights in lines.items():
+        for y in heights:
+            wire(side, 2, -line_end, y, line_end, y, 0.4)
+            for device in (d for row in rows for d in row if d.gate_y == y):
+                for i in range(int((device.right - device.x - 1.0) / 3.0) + 1):
+                    vias(side, device.x + 0.5 + i * 3.0, y, 1, 2)
 
     # Keep the Metal3 risers apart
     xs = sorted(list(risers.values()) + [vcn_x])
@@ -448,7 +466,9 @@ def draw(fingers_per_side, out):
     wire(side, 3, risers["da"], drain_rail, risers["da"], max(bleed_drains))
     for y in [drain_rail] + bleed_drains:
         vias(side, risers["da"], y, 2, 3)
-    vias(side, risers["da"], booster.gate_y, 1, 3)
+    # Land da on the booster gate above the vcna line, which runs along the gate bars
+    rect(side, METAL[1], risers["da"] - 0.195, booster.gate_y, risers["da"] + 0.195, booster.gate_y + 1.0)
+    vias(side, risers["da"], booster.gate_y + 0.8, 1, 3)
     wire(side, 3, risers["da2"], drain_rail, risers["da2"], cascode_sources)
     for y in (drain_rail, cascode_sources):
         vias(side, risers["da2"], y, 2, 3)
@@ -457,7 +477,8 @@ def draw(fingers_per_side, out):
     wire(side, 3, vcn_x, vcn_rail, vcn_x, cascode.gate_y)
     vias(side, vcn_x, vcn_rail, 2, 3)
     vias(side, vcn_x, cascode.gate_y, 2, 3)
-    wire(side, 2, vcn_x, cascode.gate_y, risers["vcn"], cascode.gate_y, 0.4)
+    vcn_span = (min(vcn_x, risers["vcn"], cascode_bar[0]), max(vcn_x, risers["vcn"], cascode_bar[1]))
+    wire(side, 2, vcn_span[0], cascode.gate_y, vcn_span[1], cascode.gate_y, 0.4)
     for i in range(int((cascode_bar[1] - cascode_bar[0] - 0.6) / 2.0) + 1):
         vias(side, cascode_bar[0] + 0.3 + i * 2.0, cascode.gate_y, 1, 2)
     load_drains = [d.low_rail() for d in parts["load"]]
@@ -527,8 +548,7 @@ def draw(fingers_per_side, out):
 
     # Bias block left of the trunks: the old placement, shifted to the side's rows
     pm_trunk, bm_trunk = -line_end + 0.4, -line_end + 1.4
-    dx, dy = pm_trunk + 28.4, booster.y - 9.0
-    assert abs(tap_y - (7.0 + dy)) < 1e-6
+    dx, dy = pm_trunk + 28.4, tap_y - 7.0
 
     def at(x, y=None):
         return (x + dx) if y is None else (x + dx, y + dy)
@@ -541,7 +561,8 @@ def draw(fingers_per_side, out):
         mirror.rail(mirror.sources(), 1.0)
         mirror.rail(mirror.drains(), 3.0)
         mirror.gate()
-    wire(top, 2, mirror_in.x, booster_sources, spine[0], booster_sources, 0.8)
+    for mirror in (mirror_in, mirror_pm, mirror_bm):
+        mirror.tie_sources(tap_y + 0.8)
     rect(top, METAL[1], mirror_in.x, mirror_in.gate_y - 0.15, mirror_bm.right, mirror_in.gate_y + 0.15)
     wire(top, 2, mirror_in.x + 0.8, mirror_in.y + 3.0, mirror_in.x + 0.8, mirror_in.gate_y, 0.4)
     vias(top, mirror_in.x + 0.8, mirror_in.gate_y, 1, 2)
