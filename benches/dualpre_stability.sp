@@ -24,7 +24,13 @@ xcd2 in_b 0 cap_cmim w=56.5u l=56.5u
 xcd3 in_b 0 cap_cmim w=56.5u l=56.5u
 xcd4 in_b 0 cap_cmim w=56.5u l=56.5u
 
-xpre vdd 0 ib en in_a in_b fb_a fb_b pre_a pre_b olotail_dualpre
+* input gate resistance of the drawn preamplifier, one per side, from its layout: 50 fingers of
+* 10 um / 0.13 um at 7 ohm/sq contacted at both ends give R_poly/12 / 50 = 0.90 ohm; with the
+* contacts, vias, buses and feed 1.61 ohm (layout/olotail_dualpre.py prints the sum). As rsil
+* (7 ohm/sq, 4.5 ohm um per head): 7 x 3.32 / 20.01 + 2 x 4.5 / 20 = 1.61 ohm
+xrga in_a gate_a 0 rsil w=20u l=3.32u
+xrgb in_b gate_b 0 rsil w=20u l=3.32u
+xpre vdd 0 ib en gate_a gate_b fb_a fb_b pre_a pre_b olotail_dualpre
 
 * shaper input network on each output: C1 parallel Rz1 into the gate node, Rg1 to the gate bias
 vgb vgb 0 0.65

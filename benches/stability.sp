@@ -18,7 +18,13 @@ idet wire 0 pwl(0 0 300n 0 300.1n 2u 301n 2u 301.1n 0)
 xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
 xhold vdd 0 en rdy in_a in_b pre_a pre_b olotail_hold
 xinject vdd 0 0 0 in_a olotail_inject
-xpre vdd 0 ib_pre en in_a in_b fb_a fb_b pre_a pre_b olotail_dualpre
+* input gate resistance of the drawn preamplifier, one per side, from its layout: 50 fingers of
+* 10 um / 0.13 um at 7 ohm/sq contacted at both ends give R_poly/12 / 50 = 0.90 ohm; with the
+* contacts, vias, buses and feed 1.61 ohm (layout/olotail_dualpre.py prints the sum). As rsil
+* (7 ohm/sq, 4.5 ohm um per head): 7 x 3.32 / 20.01 + 2 x 4.5 / 20 = 1.61 ohm
+xrga in_a gate_a 0 rsil w=20u l=3.32u
+xrgb in_b gate_b 0 rsil w=20u l=3.32u
+xpre vdd 0 ib_pre en gate_a gate_b fb_a fb_b pre_a pre_b olotail_dualpre
 xdummy in_b 0 olotail_cdummy
 xshaper vdd 0 ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
 xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver

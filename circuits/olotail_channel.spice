@@ -8,7 +8,13 @@ xhold vdd vss en rdy in in_b pre_a pre_b olotail_hold
 
 * front end
 xinject vdd vss inj_en tp in olotail_inject
-xpre vdd vss ib_pre en in in_b in in_b pre_a pre_b olotail_dualpre
+* input gate resistance of the drawn preamplifier, one per side, from its layout: 50 fingers of
+* 10 um / 0.13 um at 7 ohm/sq contacted at both ends give R_poly/12 / 50 = 0.90 ohm; with the
+* contacts, vias, buses and feed 1.61 ohm (layout/olotail_dualpre.py prints the sum). As rsil
+* (7 ohm/sq, 4.5 ohm um per head): 7 x 3.32 / 20.01 + 2 x 4.5 / 20 = 1.61 ohm
+xrga in gate_a vss rsil w=20u l=3.32u
+xrgb in_b gate_b vss rsil w=20u l=3.32u
+xpre vdd vss ib_pre en gate_a gate_b in in_b pre_a pre_b olotail_dualpre
 xdummy in_b vss olotail_cdummy
 xshaper vdd vss ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
 
