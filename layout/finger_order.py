@@ -1,6 +1,8 @@
 # Drawn finger order of the dual preamplifier's input array
 
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -134,6 +136,8 @@ def measure(path, cell_name=CELL):
         "fingers": len(array),
         "fingers_a": len(centres["A"]),
         "fingers_b": len(centres["B"]),
+        "width_a_um": sum(box.height() for box, name in array if name == SIDES["A"]),
+        "width_b_um": sum(box.height() for box, name in array if name == SIDES["B"]),
         "wrong_fingers": wrong,
         "centroid_distance_um": abs(centroid["A"] - centroid["B"]),
         "direction_a": direction["A"],
@@ -143,14 +147,49 @@ def measure(path, cell_name=CELL):
                for _, name in array)
 
 
+def netlist_widths(path, cell_name=CELL):
+    """Total NMOS channel width (um) on each input net in the cell's extracted netlist."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{cell_name}\s.*?^\.ends", text)
+    if body is None:
+        raise MeasurementError(f"{path} holds no subcircuit {cell_name}")
+    widths = {side: 0.0 for side in SIDES}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0][0] in "xXmM" or "sg13_lv_nmos" not in words:
+            continue
+        width = re.search(r"\bw=([\d.]+)(u?)", line)
+        if width is None:
+            raise MeasurementError(f"no width in {line.strip()}")
+        for side, net in SIDES.items():
+            if words[2] == net:
+                widths[side] += float(width.group(1)) * (1.0 if width.group(2) else 1e6)
+    return widths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the drawn finger order of olotail_dualpre's input array")
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist whose input widths must agree with the GDS (default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
     print(f"reading {arguments.gds}")
     try:
         figures, order = measure(arguments.gds, arguments.cell)
+
+        # The extracted netlist must hold the same input devices as the measured GDS
+        if arguments.netlist:
+            print(f"reading {arguments.netlist}")
+            widths = netlist_widths(Path(arguments.netlist), arguments.cell)
+            for side, width in widths.items():
+                drawn = figures[f"width_{side.lower()}_um"]
+                if abs(width - drawn) > 0.01 * drawn:
+                    raise MeasurementError(f"the netlist has {width:g} um on {SIDES[side]}, the GDS {drawn:g} um")
+        else:
+            print("no extracted netlist given: the GDS is not compared with one")
     except MeasurementError as error:
         print(f"finger order: {error}", file=sys.stderr)
         return 1

@@ -229,6 +229,14 @@ def split(size, parts_max):
     return [base + (i < extra) for i in range(parts)]
 
 
+def line_resistance(one, two, line):
+    """Series resistance of a uniformly loaded line of resistance line, fed through one and two at its ends."""
+    if math.isinf(two):
+        return one + line / 3
+    share = (two + line / 2) / (one + two + line)
+    return share * (one + line / 2) - line / 6
+
+
 def gate_resistance(geometry, show=True):
     """Series gate resistance of one input device, from the drawn poly, contacts, vias and metal."""
     g = geometry
@@ -252,8 +260,7 @@ def gate_resistance(geometry, show=True):
     two = feed["bottom"] + bus + end_ohm["bottom"] / fingers
     channel = poly_finger / fingers
     # A line of resistance R fed through R1 and R2 at its ends: a (R1 + R/2) - R/6, with a = (R2 + R/2) / (R1 + R2 + R)
-    share = (two + channel / 2) / (one + two + channel)
-    total = share * (one + channel / 2) - channel / 6
+    total = line_resistance(one, two, channel)
     if show:
         print("input gate resistance per side:")
         print(f"  poly finger {g['finger_w']:g} um / {g['l']:g} um x {SHEET['poly']:g} ohm = {poly_finger:.1f} ohm, "

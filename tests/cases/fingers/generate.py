@@ -56,6 +56,15 @@ def draw(name, gates, columns=None, islands=None, cell_name="olotail_dualpre"):
     print(f"wrote {name}")
 
 
+def netlist(name, fingers_a, fingers_b, cell_name="olotail_dualpre"):
+    """Extracted-style netlist with one 2 um device a finger on each input."""
+    lines = [f"* {name}", f".subckt {cell_name} vdd vss in_a in_b"]
+    for net, count, drain in (("in_a", fingers_a, "da"), ("in_b", fingers_b, "db"), ("vss", 2, "vss")):
+        lines += [f"X{net}{i} {drain} {net} vss vss sg13_lv_nmos w=2u l=0.2u" for i in range(count)]
+    (HERE / name).write_text("\n".join(lines + [f".ends {cell_name}", ""]))
+    print(f"wrote {name}")
+
+
 def pairs_array(order, left_dummy="vss", right_dummy="vss"):
     """Gates and shared columns of finger pairs around shared drains, with a dummy at each end."""
     gates = [left_dummy] + [NETS[side][0] for side in order for _ in range(2)] + [right_dummy]
@@ -93,6 +102,10 @@ if __name__ == "__main__":
     # The other order: every B finger and two A fingers with the source right (a = -2, b = -6)
     gates, islands = island_array(abba(6), "RRRRRRLRLRRR")
     draw("islands_b_right.gds", gates, islands=islands)
+
+    # Extracted netlists beside abba_6pairs.gds: one that agrees, one a finger short on in_b
+    netlist("abba_6pairs.spice", 6, 6)
+    netlist("short_b_6pairs.spice", 6, 5)
 
     # Unreadable files
     text = (HERE / "abba_6pairs.gds").read_bytes()

@@ -1,0 +1,106 @@
+"""Finger-order measurement tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "fingers"
+MEASURE = ROOT / "layout" / "finger_order.py"
+
+
+def klayout_python():
+    """A Python with the klayout module: $PYTHON_EXE, this one, or python3. A missing module fails the test."""
+    for candidate in (os.environ.get("PYTHON_EXE"), sys.executable, "python3"):
+        if candidate and subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True).returncode == 0:
+            return candidate
+    pytest.fail("no Python with the klayout module: set PYTHON_EXE or install klayout")
+
+
+def run(gds):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
+    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(gds)], capture_output=True, text=True, cwd=ROOT,
+                          env=environment)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done, figures
+
+
+def measured(gds):
+    done, figures = run(gds)
+    assert done.returncode == 0, done.stderr
+    return figures
+
+
+def test_abba_array_has_no_wrong_finger():
+    figures = measured(CASES / "abba_6pairs.gds")
+    assert figures["fingers"] == 14
+    assert figures["fingers_a"] == figures["fingers_b"] == 6
+    assert figures["wrong_fingers"] == 0
+
+
+def test_abba_centroids_are_a_third_of_a_pair_pitch_apart_with_six_pairs():
+    # A fingers at 1, 2, 7, 8, 9, 10 um and B at 3, 4, 5, 6, 11, 12 um
+    assert measured(CASES / "abba_6pairs.gds")["centroid_distance_um"] == pytest.approx(2 / 3, abs=1e-3)
+
+
+def test_abba_continues_past_four_pairs():
+    figures = measured(CASES / "abba_10pairs.gds")
+    assert figures["fingers"] == 22
+    assert figures["wrong_fingers"] == 0
+    assert figures["centroid_distance_um"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_split_array_is_caught():
+    figures = measured(CASES / "split_6pairs.gds")
+    assert figures["wrong_fingers"] == 8
+    assert figures["centroid_distance_um"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_dummy_on_an_input_counts_as_wrong():
+    figures = measured(CASES / "dummy_on_b_6pairs.gds")
+    assert figures["wrong_fingers"] == 1
+    assert figures["fingers_b"] == 7
+    assert figures["centroid_distance_um"] == pytest.approx(37 / 6 - 41 / 7, abs=1e-3)
+
+
+def test_shared_drains_balance_the_current_direction():
+    figures = measured(CASES / "abba_6pairs.gds")
+    assert figures["direction_a"] == figures["direction_b"] == figures["direction_imbalance"] == 0
+
+
+def test_current_direction_signs_and_worse_side_in_both_orders():
+    figures = measured(CASES / "islands_a_left.gds")
+    assert (figures["direction_a"], figures["direction_b"], figures["direction_imbalance"]) == (6, 2, 6)
+    figures = measured(CASES / "islands_b_right.gds")
+    assert (figures["direction_a"], figures["direction_b"], figures["direction_imbalance"]) == (-2, -6, 6)
+
+
+@pytest.mark.parametrize("name", ["missing.gds", "garbled.gds", "truncated.gds", "other_cell.gds", "no_b_gates.gds",
+                                  "odd_array.gds"])
+def test_unusable_layout_fails(name):
+    done, figures = run(CASES / name)
+    assert done.returncode != 0
+    assert "wrong_fingers" not in figures
+    assert done.stderr.strip()
+
+
+def test_agreeing_netlist_passes():
+    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(CASES / "abba_6pairs.gds"),
+                           "--netlist", str(CASES / "abba_6pairs.spice")], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "width_b_um = 12" in done.stdout
+
+
+@pytest.mark.parametrize("name", ["short_b_6pairs.spice", "missing.spice", "garbled.gds"])
+def test_netlist_that_disagrees_or_is_unusable_fails(name):
+    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(CASES / "abba_6pairs.gds"),
+                           "--netlist", str(CASES / name)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert "wrong_fingers" not in done.stdout
