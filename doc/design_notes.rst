@@ -387,3 +387,31 @@ node en. The same deck runs through with a gmin of 1e-13 in place of the default
 with a largest step of 0.2 ns in place of 0.5 ns, and gives one hit for each pulse. The
 record's configuration now sets the smaller gmin. The wake testbench of the sign-off run
 keeps the default and runs through at every corner.
+
+Drawn preamplifier at other sizes
+---------------------------------
+
+The layout script was rewritten so that positions follow the device sizes, and it was
+drawn with other sizes of the booster, bleed, cascode and output source and with 30, 46 and
+54 input fingers a side, each run through DRC and ``signoff extract``. Each failure below was
+met there and fixed in the script.
+
+- Via fields larger than 3 by 3 under the input feed broke V2.b1, which asks for 0.29 um
+  between vias in one direction. Large fields now use that spacing between rows.
+- With the output source split over two rows, the well tie's Metal1 riser crossed the bleed
+  resistor and shorted it to vdd (LVS). The riser now runs right of the source resistors.
+- Four PMOS rows left their middle more than 20 um from a well tie (LU.a). A tie row now
+  follows every two PMOS rows.
+- A 200 um booster pushed the cascode past the output source, so no riser could join the
+  cascode drains to the output drains. The cascode is now placed first, and the booster's
+  sources reach the substrate tie below it directly, because its source rail can no longer
+  run under the cascode to the ground spine.
+- With the load moved into a row of its own on the left, the vcna line no longer crossed the
+  cascode's gate bar, which was left open (LVS). The line now spans the gate bar too.
+- An NMOS row wider than the array ran into Rf. The gate lines, and Rf beyond them, now end
+  right of the booster.
+
+The finger-order testbench was first refused by the sign-off run, because a command bench
+that names a cell must read ``$SIGNOFF_NETLIST``. It now compares the input width of the
+extracted netlist with the measured GDS, so it also fails when the two are not the same
+layout.

@@ -15,7 +15,7 @@ OUT = Path("build/gds/olotail_dualpre.gds")
 
 # Device sizes (um), as in circuits/olotail_dualpre.spice
 SIZES = {
-    "input":      dict(w=500, l=0.13, ng=50),   # XM1a, XM1b
+    "input":      dict(w=500, l=0.13, ng=50),   # XM1a, XM1b; ng 2 mod 4 and at least 6
     "dummy":      dict(w=10, l=0.13, ng=1),     # one at each end of the input array
     "bleed":      dict(w=520, l=1, ng=52),      # XMba, XMbb
     "bleed_res":  dict(w=13, l=19.2),           # XRba, XRbb
@@ -212,8 +212,13 @@ def resistor(cell, size, x, y, turn=0):
 
 
 def abba(pairs):
-    """Side of each finger pair in the input array: ABBA repeated, cut to the pair count."""
-    assert pairs % 4 == 2, f"{pairs} finger pairs: ABBA maps onto BAAB under the half turn only for 2 mod 4 pairs"
+    """Side of each finger pair in the input array: ABBA repeated, cut to the pair count.
+
+    The pair count, which equals the input's finger count per side, must be 2 mod 4 and at least 6, so that the
+    half turn that draws side B maps every A pair onto a B pair.
+    """
+    assert pairs % 4 == 2 and pairs >= 6, \
+        f"{pairs} finger pairs: ABBA maps onto BAAB under the half turn only for 2 mod 4 pairs, and at least 6"
     order = "".join("ABBA"[j % 4] for j in range(pairs))
     assert order.count("A") == order.count("B") == pairs // 2
     assert all(order[j] != order[pairs - 1 - j] for j in range(pairs)), "side B is not side A turned"

@@ -174,49 +174,94 @@ with the klayout Python module and writes `build/gds/olotail_dualpre.gds`:
     make layout
 
 Every device size is in the table `SIZES` at the top of the script. When you change a size
-in `circuits/olotail_dualpre.spice`, change the same entry there. The feedback resistor is
-given by its length in the netlist, and the script folds it into b + 1 legs, each
-shortened by the PDK model's allowance for a bend, so that the extracted resistor
-simulates at the netlist's length.
+in `circuits/olotail_dualpre.spice`, change the same entry there, and a unit test compares
+the two. The placement follows the sizes, so a new width or finger count of the booster,
+bleed, cascode, output source or load draws without other edits. The PMOS devices are
+packed into rows no wider than 48 um, a device too wide for one row is split into parts of
+equal finger width, which LVS joins again, and a well tie row follows every two PMOS rows.
+Each net between rows runs on a Metal3 riser chosen inside the devices it joins, and the
+script stops with a message when no such place exists. The feedback resistor is given by
+its length in the netlist, and the script folds it into b + 1 legs, each shortened by the
+PDK model's allowance for a bend, so that the extracted resistor simulates at the netlist's
+length.
 
 The two input devices share one array of 102 fingers of 10 um. Their 50 finger pairs sit
 around shared drains in the order ABBA, with a grounded dummy finger at each end (XMd1 and
 XMd2 in the schematic, which LVS drops as shorted). Side A (the A gates and drains, the
 cascode, booster, bleed, output source, their resistors and the feedback network) is drawn
 once as a cell of its own, and side B is the same cell turned by 180 degrees about the
-centre of the array. The turn maps the A finger pairs onto the B pairs, so both inputs,
-outputs and feedback networks are wired alike. The bias masters and power-down clamps are
-placed top left and the gate-line decoupling capacitors bottom right. Two Metal3 trunks
-carry pm and bm to both sides. `layout/plot_layout.py` draws the picture above
-(`klayout -zz -r layout/plot_layout.py`).
+centre of the array. The turn maps the A finger pairs onto the B pairs only when the pair
+count is 2 mod 4, so the input finger count per side must be 2 mod 4 and at least 6 (6, 10,
+..., 46, 50, 54). The script builds the pattern from the pair count and refuses any other
+count. Every finger is contacted at both ends. Each side has a Metal2 bus above the array for
+its top contacts and one below for its bottom contacts, and a Metal3 strap over the middle of
+the array joins the two buses at their middle and carries the port label. The bias masters and
+power-down clamps are placed top left and the gate-line decoupling capacitors bottom right. Two
+Metal3 trunks carry pm and bm to both sides. Cf's Metal5 bottom plate is on pre_a (pre_b) and
+its top plate on fb_a (fb_b), so the bottom plate's capacitance to the substrate loads the
+output. `layout/plot_layout.py` draws the picture above (`klayout -zz -r layout/plot_layout.py`).
+
+The capacitance-only extraction leaves out the input gate resistance, so the script computes
+it from the drawing and prints it. A distributed gate contacted at both ends through end
+resistances R1 and R2 presents a (R1 + R/2) - R/6 in series, with a = (R2 + R/2) / (R1 +
+R2 + R), which is R/12 for ideal ends. One finger of 10 um by 0.13 um has R = 538.5 ohm of
+poly at 7 ohm per square (the PDK's typical interconnect technology file), so R/12 is 44.9
+ohm. Each finger end adds 9.7 ohm of poly between the channel and its contact, 15 ohm for its
+contact and its share of the pair's Metal1 stub and four vias, 29.5 ohm at the top and 30.0
+ohm at the bottom. With 50 fingers in parallel, the buses (0.38 ohm each) and the strap with
+its via fields (0.46 and 0.42 ohm), R1 and R2 are 1.43 and 1.40 ohm and R is 10.8 ohm, for
+1.61 ohm per side. The channel and both stability testbenches model it as an rsil of 20 um
+by 3.32 um in series with each gate (7 ohm per square and 4.5 ohm um per head, 1.61 ohm at
+27 C). With it, `signoff sim signoff/olotail.toml noise --corner ff_hot` gives an ENC of
+2858 e against the 3000 e limit. The table below comes from the sign-off run named further
+down and its extraction.
 
 | check | result |
 |---|---|
-| size | 134.2 x 174.6 um (23,431 um2) |
+| size | 140.4 x 180.9 um (25,395 um2) |
 | DRC, PDK's KLayout deck | no violation |
 | LVS, Magic and netgen | match |
-| extraction | capacitance only, 1.05 pF of wiring |
-| wiring on in_a, in_b | 24.6 fF, 24.6 fF |
-| wiring on fb_a, fb_b | 12.6 fF, 12.3 fF |
-| wiring on pre_a, pre_b | 57.3 fF, 57.4 fF |
+| extraction | capacitance only, 1.10 pF of wiring |
+| input gate resistance, from the drawing | 1.61 ohm a side |
+| wiring on in_a, in_b | 58.3 fF, 58.3 fF |
+| wiring on fb_a, fb_b | 9.0 fF, 8.8 fF |
+| wiring on pre_a, pre_b | 62.0 fF, 60.5 fF |
 
-`signoff/olotail_dualpre.toml` signs off the drawn block with one row, the phase margin of
-both preamplifier loops. Its testbench, `benches/dualpre_stability.sp`, loads in_a with the
-detector model, in_b with the four cmims of the dummy load and each output with the
-shaper's first pole-zero network. It feeds 10 uA into ib from a current source with
-10 Mohm and 0.2 pF, and en through 1 kohm. The figures below come from
-`signoff run signoff/olotail_dualpre.toml` on the extracted block, which ends in SIGNOFF
-PASS.
+`layout/finger_order.py` measures the drawn input array. It extracts the GDS with KLayout's
+LayoutToNetlist, reads the gate net of every channel in the input fingers' row and the net
+on each side of it, and prints the number of fingers whose gate differs from the ABBA order
+with grounded end dummies, the distance between the A and B gate centroids, and the current
+direction on each side (fingers with the source left of the drain less those with the
+source right of it). In a sign-off run it also checks that the extracted netlist
+($SIGNOFF_NETLIST) holds the same input width as the GDS. You can run it on its own after
+`make layout`:
+
+    python3 layout/finger_order.py
+
+`signoff/olotail_dualpre.toml` signs off the drawn block with the phase margin of both
+preamplifier loops and the three finger-order rows. The stability testbench,
+`benches/dualpre_stability.sp`, loads in_a with the detector model through the gate
+resistance, in_b with the four cmims of the dummy load and each output with the shaper's
+first pole-zero network. It feeds 10 uA into ib from a current source with 10 Mohm and
+0.2 pF, and en through 1 kohm. The figures below come from
+`signoff run signoff/olotail_dualpre.toml -j 2` on the extracted block, which ends in
+SIGNOFF PASS.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | phase margin, worse side (deg) | 45 | 88.3 | 88.2 | 87.6 |
 | open-loop gain | | 780 | 600 | 703 |
-| loop gain at 10 MHz (dB) | | 18.1 | 17.7 | 17.2 |
-| share of Q/Cf at the peak (%) | | 85.8 | 86.4 | 84.2 |
+| loop gain at 10 MHz (dB) | | 18.1 | 17.7 | 17.1 |
+| share of Q/Cf at the peak (%) | | 85.8 | 86.4 | 84.1 |
+| wrongly connected input fingers | 0 | 0 | | |
+| distance of the A and B gate centroids (um) | 0.1 | 0.041 | | |
+| current direction, worse side | 0 | 0 | | |
 
-The planted layout fault, `tests/faults/rf_via_missing.patch`, leaves out the via stack at
-the input end of Rf. The LVS check catches it.
+The finger-order rows measure geometry, which no corner changes. Two planted layout faults
+are run by the sign-off. `tests/faults/rf_via_missing.patch` leaves out the via stack at the
+input end of Rf, and LVS catches it. `tests/faults/fingers_split.patch` draws the input
+array split (all A pairs left of all B pairs), which DRC and LVS accept, and the
+finger_order row catches it with 48 wrong fingers.
 
 ## Commands
 
@@ -263,10 +308,10 @@ crossings, and every wake row in all 60 mismatch samples.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the channel |
 | benches/ | one ngspice testbench per specification row, and the trim command bench |
-| layout/ | the dual preamplifier's layout script and its picture script |
+| layout/ | the dual preamplifier's layout script, its finger-order measurement and its picture script |
 | model/ | the channel model, its parameter testbench, its records and the ion-tail doublet fit |
 | trim/ | the threshold trim routine |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | records/ | configurations of the records run outside CI, and the script that writes them |
-| tests/ | unit tests of the model, its testbench, the fit, the trim routine and the record scripts; planted faults |
+| tests/ | unit tests of the model, its testbench, the fit, the trim routine, the record scripts, the layout script and the finger-order measurement; planted faults |
 | doc/ | datasheet, design review table, design notes, trim guide, pictures, their scripts and the generated records |
