@@ -553,7 +553,6 @@ def draw(fingers_per_side, out):
     wire(side, 3, fb_x, fb_y, stack_x, fb_y)
     place(side, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2), stack_x, fb_y)
     rect(side, TM1, stack_x - 1.0, fb_y - 0.82, stack_x + 1.0, cf_y + 2.0)
-    side_box = side.dbbox()
 
     place(top, side, 0.0, 0.0)
     place(top, side, 0.0, 0.0, turn=2)

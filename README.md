@@ -213,7 +213,8 @@ its via fields (0.46 and 0.42 ohm), R1 and R2 are 1.43 and 1.40 ohm and R is 10.
 1.61 ohm per side. The channel and both stability testbenches model it as an rsil of 20 um
 by 3.32 um in series with each gate (7 ohm per square and 4.5 ohm um per head, 1.61 ohm at
 27 C). With it, `signoff sim signoff/olotail.toml noise --corner ff_hot` gives an ENC of
-2858 e against the 3000 e limit. The table below comes from the sign-off run named further
+2858 e against the 3000 e limit, and 2834 e in the same run with the two resistors replaced
+by shorts. The table below comes from the sign-off run named further
 down and its extraction.
 
 | check | result |
