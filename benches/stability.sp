@@ -15,7 +15,7 @@ rbias wire 0 1meg
 idet wire 0 pwl(0 0 300n 0 300.1n 2u 301n 2u 301.1n 0)
 
 * front end as in the channel, with each feedback loop opened by a probe
-xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
+xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3 olotail_bias
 xhold vdd 0 en rdy ib_pre in_a in_b pre_a pre_b da db over olotail_hold
 xinject vdd 0 0 0 in_a olotail_inject
 * input gate resistance of the drawn preamplifier, one per side, from its layout: 50 fingers of
@@ -26,7 +26,7 @@ xrga in_a gate_a 0 rsil w=20u l=3.32u
 xrgb in_b gate_b 0 rsil w=20u l=3.32u
 xpre vdd 0 ib_pre en gate_a gate_b fb_a fb_b pre_a pre_b da db olotail_dualpre
 xdummy in_b 0 olotail_cdummy
-xshaper vdd 0 ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
+xshaper vdd 0 ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
 xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver
 xlimiter vdd 0 ib_lim shp_p shp_n lim_p lim_n olotail_limiter
 cload_p outp 0 3p

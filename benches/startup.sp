@@ -8,8 +8,8 @@ Vens ens 0 pwl(0 0 2u 0 2.001u {vdd})
 Rena ens ena 1k
 Renb vddb enb 1k
 
-Xa vdda 0 ena rdya pa sa da la ca ta olotail_bias
-Xb vddb 0 enb rdyb pb sb db lb cb tb olotail_bias
+Xa vdda 0 ena rdya pa sa da la ca ta ha olotail_bias
+Xb vddb 0 enb rdyb pb sb db lb cb tb hb olotail_bias
 
 * consumer masters, ib_pre through a sense source
 Vsa pa pam 0
@@ -20,12 +20,14 @@ XMda da da 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMla la la 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMca ca ca 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMta ta ta 0 0 sg13_lv_nmos w=4u l=2u ng=2
+XMha ha ha 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMpb pbm pbm 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMsb sb sb 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMdb db db 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMlb lb lb 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMcb cb cb 0 0 sg13_lv_nmos w=4u l=2u ng=2
 XMtb tb tb 0 0 sg13_lv_nmos w=4u l=2u ng=2
+XMhb hb hb 0 0 sg13_lv_nmos w=4u l=2u ng=2
 
 * gate loads of the consumers' copies and the bias lines
 XCpa pam 0 cparasitic c=0.5p
@@ -34,12 +36,14 @@ XCda da 0 cparasitic c=0.5p
 XCla la 0 cparasitic c=0.5p
 XCca ca 0 cparasitic c=0.5p
 XCta ta 0 cparasitic c=0.5p
+XCha ha 0 cparasitic c=0.5p
 XCpb pbm 0 cparasitic c=0.5p
 XCsb sb 0 cparasitic c=0.5p
 XCdb db 0 cparasitic c=0.5p
 XClb lb 0 cparasitic c=0.5p
 XCcb cb 0 cparasitic c=0.5p
 XCtb tb 0 cparasitic c=0.5p
+XChb hb 0 cparasitic c=0.5p
 XCra rdya 0 cparasitic c=20f
 XCrb rdyb 0 cparasitic c=20f
 

@@ -1,5 +1,5 @@
 * olotail bias
-.subckt olotail_bias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac
+.subckt olotail_bias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3
 
 * enable
 XMe1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
@@ -45,6 +45,13 @@ XMo7 a7 pv vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ copy of the Vgs/R current
 XMk7 ib_drv pc a7 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the driver's bias
 XMo8 a8 pv vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ as XMo7
 XMk8 ib_shp pc a8 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1, sums into the shaper's bias
+* The shaper's last stage sets the level at the driver's input with its load drop. Three
+* quarters of Vgs/R hold that drop nearly flat, where the half share leaves it 0.12 V
+* larger at ff_hot than at ss_cold, against the last pair at ff_hot and the driver at ss_cold.
+XMo9 a9 pv vdd vdd sg13_lv_pmos w=24u l=2u ng=3 $ 15 uA of the Vgs/R current
+XMk9 ib_sh3 pc a9 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1
+XMo10 a10 pg vdd vdd sg13_lv_pmos w=4u l=2u $ half a finger of the core mirror, 5 uA
+XMk10 ib_sh3 pc a10 vdd sg13_lv_pmos w=8u l=0.5u $ as XMk1
 
 * outputs, 10 uA each
 XMo1 a1 pg vdd vdd sg13_lv_pmos w=8u l=2u $ one finger of the core mirror

@@ -3,7 +3,7 @@
 .subckt olotail_channel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd vss
 
 * bias and power-down
-xbias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac olotail_bias
+xbias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3 olotail_bias
 xhold vdd vss en rdy ib_pre in in_b pre_a pre_b da db over olotail_hold
 
 * front end
@@ -16,7 +16,7 @@ xrga in gate_a vss rsil w=20u l=3.32u
 xrgb in_b gate_b vss rsil w=20u l=3.32u
 xpre vdd vss ib_pre en gate_a gate_b in in_b pre_a pre_b da db olotail_dualpre
 xdummy in_b vss olotail_cdummy
-xshaper vdd vss ib_shp en pre_a pre_b shp_p shp_n olotail_shaper
+xshaper vdd vss ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
 
 * analog output
 xdriver vdd vss ib_drv en shp_p shp_n outp outn vmid olotail_driver

@@ -1,11 +1,13 @@
 * olotail tail-cancelling shaper
 
-.subckt olotail_shaper vdd vss ib en pre_a pre_b outp outn
+.subckt olotail_shaper vdd vss ib ib3 en pre_a pre_b outp outn
 
 * bias masters
 * 20 uA from the bias block, half of it from its Vgs/R branch, on two 4 um fingers; stages 2
 * and 3 copy it plain, since their single tails only add common-mode noise
 XMn0 ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2
+* stage 3's own 20 uA, three quarters of it Vgs/R, so its load drop holds over the corners
+XMn4 ib3 ib3 vss vss sg13_lv_nmos w=8u l=1u ng=2
 * a half copy, 10 uA, feeds a second master with 0.15 V of degeneration for the split tails of stage 1
 XMn1 pg ib vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMp0 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -18,6 +20,7 @@ XEi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XEi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XEc1 ib enb vss vss sg13_lv_nmos w=1u l=0.13u
 XEc2 ibt enb vss vss sg13_lv_nmos w=1u l=0.13u
+XEc3 ib3 enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * stage 1 gate bias
 * 30 uA through about 0.4 V over a replica of the stage 1 input device at its current density,
@@ -80,7 +83,7 @@ XM3p y3n y2p s3p vss sg13_lv_nmos w=160u l=0.2u ng=16
 XM3n y3p y2n s3n vss sg13_lv_nmos w=160u l=0.2u ng=16
 XRs3p s3p t3 vss rppd w=2u l=2.46u
 XRs3n s3n t3 vss rppd w=2u l=2.46u
-XT3 t3 ib vss vss sg13_lv_nmos w=240u l=1u ng=60
+XT3 t3 ib3 vss vss sg13_lv_nmos w=240u l=1u ng=60
 XRl3p vdd y3p vss rppd w=1u l=4.23u
 XRl3n vdd y3n vss rppd w=1u l=4.23u
 XCl3 y3p y3n cap_cmim w=12u l=12u
