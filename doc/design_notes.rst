@@ -440,3 +440,73 @@ The finger-order testbench was first refused by the sign-off run, because a comm
 that names a cell must read ``$SIGNOFF_NETLIST``. It now compares the input width of the
 extracted netlist with the measured GDS, so it also fails when the two are not the same
 layout.
+
+Second hit after large charges
+------------------------------
+
+Charges of 1 to 10 pC on the wire fired the discriminator two or three times (exploratory
+``signoff sim`` runs of a 300 fC, 1, 3 and 10 pC train on the schematics). At tt, 3 pC fired
+at 4 ns and again at 370 ns, and 10 pC at 5, 764 and 1025 ns. The preamplifier output rested
+on the rail for 0.36 us after 3 pC and 1 us after 10 pC, because only the 100 kohm of Rf
+returns the charge once the loop has opened. While it rested there, the first pole-zero
+network passed a steady level to the shaper, and the end of that level left the limiter's
+100 ns coupling charged, so its recovery crossed the threshold after the 200 ns hold-off.
+
+An overload now resets the preamplifier. The input drain da sits near 0.25 V while the loop
+is closed and moves to the rail once the output saturates, for either sign of charge, so a
+minimum inverter on da flags it at every corner. The flag closes a switch across each
+feedback network, and the preamplifier's own output current clears the charge in about
+25 ns for 10 pC. The flag also fires the hit, so an overload gives one hit whose hold-off
+runs from its end. With the reset, tt gave one hit for each charge, but ff_hot still fired
+twice for 1 and 3 pC. At 1 pC the preamplifier does not saturate, yet the shaper's 12%
+undershoot drives the limiter into saturation, and the limiter's 100 ns input coupling
+recovers about 175 ns after the hit, which is after the hold-off of 150 ns at ff_hot
+(0.8 pF discharged by a constant-gm current). A firing, or an overload, during the hold-off
+now lifts its timing node again, so the hold-off ends only after the discriminator has been
+quiet for its whole length. Normal charges fire once and see the same dead time as before.
+The channel testbench now sends 1, 3 and 10 pC as well and prints the dead time after 300 fC
+and after 10 pC.
+
+Saturation margins at 1.08 V
+----------------------------
+
+The new margins testbench prints, for a 300 fC charge, the worst Vds - Vdsat of the
+preamplifier, shaper and driver devices of the signal path, of the bias block's output
+devices and of the discriminator's bias devices. Its first run on the schematics showed
+the driver's input pair at -30 mV and the bias block's outputs at -51 mV at ss_cold, the
+discriminator's tail at -37 mV at ss_cold, and at ff_hot the preamplifier's input device
+and cascode at 21 and 16 mV and the shaper's last pair at -75 mV. The repairs, in the order
+they were made:
+
+- The bias block's cascode gate came from 10 uA on 15.6 kohm, which falls with the
+  constant-gm current at ss_cold. It now comes from one PMOS diode of a sixth of the outputs'
+  W/L, whose extra overdrive tracks theirs. A first choice of a sixteenth put the gate at
+  50 mV at ff_hot and left the cascodes in triode. The Vgs/R copies were also run at twice
+  the width, since they carry 1.7 times the core's current at ss_cold.
+- The discriminator's input level came from 5 uA on 50 kohm. It now drops 75 kohm, and the
+  tail devices are 1 um long, so the tail keeps 63 mV at ss_cold.
+- The preamplifier's output rested at its input's level, one Vgs, which at ff_hot is 0.37 V
+  for an input device and a cascode that each need 0.17 V. About 0.7 uA drawn from each input
+  by a small mirror of the preamplifier's bias now flows through Rf, so each output rests
+  80 to 110 mV higher, most at ff_hot, where the constant-gm current is largest. The cascode
+  is 250 um wide and the booster 60 um, which lifts its set point. The booster loads then had
+  17 mV at ss_cold, so the output source's master and copies carry 50 mV of degeneration in
+  place of 0.1 V. This costs about 2% of ENC at ff_hot and lowers the open-loop gain to
+  544 at ss_cold.
+- The driver's PMOS masters and copies are 1.5 times wider, which lowers their Vsg and gives
+  the input pair's drain 30 mV more.
+- The shaper's last stage took half Vgs/R and half constant-gm current like the others, so
+  its load drop was 0.12 V larger at ff_hot than at ss_cold. The last pair needs a small
+  drop at ff_hot and the driver a large one at ss_cold, so stage 3 now takes three quarters
+  of Vgs/R. This moved the last pair from -68 to -38 mV at ff_hot and the driver from 12 to
+  36 mV at ss_cold.
+
+The shaper's last pair is still short of the 50 mV aim at ff_hot. A resistively loaded NMOS
+stage fed from another keeps about Vgs + D_in - D_out across it, where D is a load drop,
+and the driver keeps D3 + Vgs - Vsg. The drops trade room between the stages and the driver
+and cannot add it, and Vgs is lowest at ff_hot. At 300 fC the last pair uses about 240 mV of
+its rest margin at every corner. A DC current through the last RC pole, from matched PMOS
+and NMOS sources, would shift the driver's input without touching stage 3, but at the
+80 uA needed its noise would take the ENC at ff_hot past 3000 e, which is 2912 e with the
+repairs. PMOS current-source loads with a common-mode loop in the last stage are the
+remaining route, and they are not built.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation. The first
 table keeps each finding with its fix and the run that covers it. The second table keeps
-the cases found by a second reading of the plan, and the third the findings of the review
-of the first cut. "signoff run" is ``signoff run signoff/olotail.toml`` on this revision,
+the cases found by a second reading of the plan, the third the findings of the review of
+the first cut, the fourth those of the review of the signed-off channel, and the fifth the
+review of the plan for its repairs and the cathode-strip mode. "signoff run" is ``signoff run signoff/olotail.toml`` on this revision,
 over tt, ss_cold and ff_hot, with the extracted dual preamplifier and every other block as
 schematics; its figures are in ``build/signoff/olotail/spec/table.md`` after the run.
 
@@ -185,3 +186,185 @@ simulates the extracted dual preamplifier. Its figures are in the README.
        at the preamplifier's peak and the decay time constant against the replica Rf Cf
        (signoff run). The drawn block's own configuration,
        ``signoff/olotail_dualpre.toml``, prints the same on the extracted block.
+
+Findings of the review of the signed-off channel
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A 3 pC charge fires twice, because the preamplifier rests on the rail longer than
+       the fixed 200 ns hold-off.
+     - high
+     - A range sense on the preamplifier's input drain resets the preamplifier through a
+       switch across each feedback network and fires the hit, and a firing during the
+       hold-off restarts it (design notes). Both serve either sign of charge.
+     - Channel bench with 1, 3 and 10 pC at every corner, exactly one hit each, rows
+       function_tt and function; dead time after 300 fC and 10 pC reported (signoff run).
+   * - 16
+     - The model's large-signal peaks are the whole-channel transistor sweep.
+     - high
+     - The model takes each stage's and the driver's transfer and the preamplifier's swing
+       from their own block simulations, placed where they occur in its chain. The channel
+       run at 100 and 300 fC is only compared.
+     - Model row against an independent channel run; tests that the judged figures follow
+       the block parameters and not the compared peak.
+   * - 17
+     - The model's noise is the channel's measured output spectrum.
+     - high
+     - Series and parallel input noise from the preamplifier's own .noise, the shaper's and
+       driver's from theirs, combined through the detector capacitance, each share printed.
+     - Model bench prints its ENC at 20 pF and 40 pF beside the noise bench's (design
+       notes).
+   * - 18
+     - The circuit fault that must move a model figure is caught only by the gain row.
+     - medium
+     - New row model_gain on a gain made from the block fits alone, from a short bench of
+       its own.
+     - Named fault entry for ``tests/faults/stage2_load_wide.patch`` with fails
+       spec:model_gain (signoff run).
+   * - 19
+     - The trim error is referred to the injector's nominal 50 fF, not to charge on the
+       wire.
+     - high
+     - The trim bench measures the injector in the same run and converts with it and the
+       collection ratio 470/490; the kept code is scanned with charge on the wire at 27,
+       -20 and 85 C. The datasheet states the cmim tolerance.
+     - Trim row on detector charge over 20 samples; tests with a fake pulser whose injector
+       is 55 fF (signoff run, ``tests/test_trim_bench.py``).
+   * - 20
+     - The trim routine is untried on noisy S-curves.
+     - medium
+     - pulses is a required argument, and the routine checks that the kept codes bracket
+       5 fC; ``doc/trim.rst`` gives the number of pulses that the ENC needs.
+     - Noisy-ladder test with fixed seeds (``tests/test_trim.py``).
+   * - 21
+     - Out-of-range channels are reported trimmed.
+     - medium
+     - A search that ends at either code end without a bracket is refused.
+     - Tests with ladders beyond both code ends.
+   * - 22
+     - Nothing tests the trim bench's own figures.
+     - medium
+     - The bench's main runs in a test on a fake channel of known thresholds per code and
+       temperature; near ties and a non-monotonic ladder are tested.
+     - ``tests/test_trim_bench.py``, ``tests/test_trim.py``.
+   * - 23
+     - The 27 C residual is left out of the trim error.
+     - medium
+     - error_fc is the worst of the three temperatures; the signed errors at both ends are
+       reported rows.
+     - Rows trim, trim_cold and trim_hot (signoff run).
+   * - 24
+     - The driver's input pair enters triode at 300 fC at ss_cold.
+     - high
+     - Wider driver masters, and the shaper's last stage on a flatter current; the driver
+       keeps 36 mV at ss_cold. The shaper's last pair stays short of 50 mV at ff_hot, and
+       300 fC stays 4 to 6% short of linear (design notes).
+     - Margins bench at every corner, rows margin_signal (aim) and linearity (stretch),
+       listed open in ``signoff/pending``.
+   * - 25
+     - The bias block's output devices run in triode at ss_cold; the discriminator's tail
+       has no room.
+     - medium
+     - The cascode gate comes from a diode of a sixth of the outputs' W/L; the
+       discriminator's input level drops 75 kohm and its tails are 1 um long.
+     - Rows margin_bias and margin_disc_bias (aim 50 mV) at every corner (signoff run).
+   * - 26
+     - The output common mode rests below vmid and the output offset has no servo.
+     - medium
+     - Not repaired here; it belongs to the baseline loops, built next.
+     - Output offset reported (row output_offset); listed in ``signoff/pending``.
+   * - 27
+     - The preamplifier's input device and cascode keep 17 to 21 mV at ff_hot.
+     - medium
+     - About 0.7 uA drawn from each input lifts each output 80 to 110 mV above its input;
+       a wider cascode and a narrower booster; half the degeneration on the output source
+       and booster loads.
+     - Row margin_preamp at every corner (signoff run).
+   * - 28
+     - Nothing checks the interdigitation of the input array.
+     - medium
+     - The finger-order bench reads the GDS: each finger's gate net, the centroid distance
+       and the current direction.
+     - Rows of ``signoff/olotail_dualpre.toml``; fault ``tests/faults/fingers_split.patch``.
+   * - 29
+     - The layout script draws wrong at other finger counts.
+     - low
+     - Positions follow the device sizes; the ABBA pattern is built from the pair count with
+       asserts; counts of 2 mod 4 and at least 6 a side are accepted.
+     - ``tests/test_layout.py`` draws 30 fingers a side and checks its order.
+   * - 30
+     - Cf's bottom plate hangs on the input node.
+     - low
+     - Bottom plate on the output.
+     - LVS and the stability row of the drawn block.
+   * - 31
+     - The input gate resistance is left out of the ENC.
+     - high
+     - The gate buses are fed from their middle and strapped and every finger is contacted
+       at both ends; the remaining 1.61 ohm a side, computed by the layout script, is an
+       rsil in series with each gate in the channel and the stability benches.
+     - ENC row at every corner (signoff run).
+   * - 32
+     - The pile-up record's spread comes from few pulses and no pulse reaches the
+       compression.
+     - low
+     - Baseline shift, percentiles and the double-pulse share with its counting error, on a
+       spectrum that reaches the compression.
+     - ``doc/pileup.md`` from ``make model-records``.
+   * - 33
+     - The model's fit tests build their truth with the fit's own chain functions.
+     - medium
+     - Independent closed forms as truth.
+     - ``tests/test_model_bench.py``.
+   * - 34
+     - The wake bench's settled reference lies inside the detector's 470 us recovery.
+     - low
+     - The settled baseline is the enabled operating point; the value 5 us after enable
+       is printed beside it.
+     - Row wake_baseline at every corner (signoff run).
+
+Review of the plan for the repairs and the cathode-strip mode
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A strip's positive charge makes the preamplifier output fall, and its cascode keeps
+       little margin at ff_hot.
+     - The overload repair senses either sign; the output level shift gives the cascode
+       98 mV at ff_hot before the strip mode takes 60 mV of it.
+     - Row margin_preamp; the strip mode is not built yet (``signoff/pending``).
+   * - P2
+     - A binding 3% row at 60 fC in strip mode would fail by construction.
+     - The 60 fC row will be stretch, like the 300 fC row.
+     - Not built yet.
+   * - P3
+     - A separate 5x stage does not fit the 11 mW.
+     - The strip mode must reuse an existing stage; active power is 10.5 mW at tt with the
+       repairs.
+     - Power row; strip mode not built yet.
+   * - P4
+     - The offset servo and common-mode loop have no stability rows, and wake runs
+       without mismatch.
+     - Phase-margin rows and a short mismatch run of the wake rows come with the loops.
+     - Not built yet (``signoff/pending``).
+   * - P5
+     - CI time with both sets of work.
+     - Scans, sweeps and settling waits shortened; the wake reference from the operating
+       point; model_gain on a short bench.
+     - CI time of the clean-clone run (README).

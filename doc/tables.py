@@ -35,6 +35,12 @@ README_ROWS = [
     ("linearity_100", "100 fC short of the 10 fC gain (%)", "at most 1", 2),
     ("linearity", "300 fC short of 3x the 100 fC peak (%)", "at most 1, stretch", 2),
     ("function", "channel function, errors", "none", 0),
+    ("dead_time_300", "dead time after 300 fC (ns)", "reported", 0),
+    ("dead_time_10p", "dead time after 10 pC (ns)", "reported", 0),
+    ("margin_signal", "worst Vds - Vdsat, signal path, 300 fC (mV)", "at least 50, aim", 0),
+    ("margin_preamp", "worst Vds - Vdsat, preamp, 300 fC (mV)", "at least 50, aim", 0),
+    ("margin_bias", "worst Vds - Vdsat, bias outputs (mV)", "at least 50, aim", 0),
+    ("margin_disc_bias", "worst Vds - Vdsat, discriminator bias (mV)", "at least 50, aim", 0),
     ("stability", "preamp loop phase margin (deg)", "at least 45", 1),
     ("startup", "bias start-up (us)", "at most 1", 3),
     ("model", "model peak against transistors (%)", "at most 3", 2),
@@ -63,6 +69,8 @@ DATASHEET_ROWS = [
     ("wake_peak", "100 fC peak 2 us after enable", "from settled", 3, EXTRACTED),
     ("startup", "Bias start-up", "to 1% of the final current", 3, EXTRACTED),
     ("stability", "Preamp loop phase margin", "detector and dummy sides", 1, EXTRACTED),
+    ("dead_time_300", "Dead time", "after 300 fC in 1 ns", 0, EXTRACTED),
+    ("dead_time_10p", "Dead time", "after 10 pC in 1 ns", 0, EXTRACTED),
     ("model", "Model peak against transistors", "100 fC, same corner", 2, MODEL),
 ]
 

@@ -25,15 +25,15 @@ user guide to the macro.
 
 | block | file | what it does |
 |---|---|---|
-| dual preamplifier | circuits/olotail_dualpre.spice | NMOS input 500 um / 0.13 um at 1.2 mA, of which 0.78 mA comes from a degenerated PMOS bleed source into its drain; regulated NMOS cascode and one degenerated PMOS output source at 0.42 mA; Rf 100 kohm parallel Cf 1 pF |
+| dual preamplifier | circuits/olotail_dualpre.spice | NMOS input 500 um / 0.13 um at 1.2 mA, of which 0.78 mA comes from a degenerated PMOS bleed source into its drain; regulated NMOS cascode and one degenerated PMOS output source at 0.42 mA; Rf 100 kohm parallel Cf 1 pF; the input drains da and db are brought out for the range sense |
 | dummy load | circuits/olotail_cdummy.spice | 19.2 pF of cap_cmim on the second preamp input |
 | shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole |
 | line driver | circuits/olotail_driver.spice | degenerated NMOS pair, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
 | limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9 |
-| discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer, 200 ns hold-off after each hit |
+| discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a 200 ns hold-off follows each hit and restarts on any firing inside it |
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step |
-| bias | circuits/olotail_bias.spice | constant-gm reference with start-up, power-down and a ready flag; a Vgs/R branch adds a nearly flat share to the shaper's and driver's bias |
-| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down |
+| bias | circuits/olotail_bias.spice | constant-gm reference with start-up, power-down and a ready flag; a Vgs/R branch adds a nearly flat share to the shaper's and driver's bias, and three quarters of the shaper's last stage; cascode gates from a diode replica |
+| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense on the input drains, which resets both preamps through switches across their feedback networks on an overload; 0.7 uA drawn from each input, so each preamp output rests about 0.1 V above its input |
 | injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
 | channel | circuits/olotail_channel.spice | the blocks wired together with the pins below |
 
