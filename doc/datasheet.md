@@ -117,8 +117,21 @@ ion tail that such a charge does not have. An avalanche charge with its ion tail
 within 4% of its peak from 40 ns after the peak on.
 
 The comparator fires once for each pulse above its threshold, and then holds hit low for
-about 200 ns, so the undershoot of a large pulse cannot fire it again. The threshold rises
-by about 0.2 fC per code, and code 14 sits near 5 fC before trim.
+about 200 ns. A firing inside that time restarts it, so the undershoot of a large pulse and
+the slow recovery of the limiter's coupling after it cannot fire it again. The threshold
+rises by about 0.2 fC per code, and code 14 sits near 5 fC before trim.
+
+Charges far above the 300 fC range, such as the 1 to 10 pC that a chamber gives now and
+then, fire exactly one hit. Once the preamplifier's output saturates, a range sense on its
+input drain asserts, fires the hit and closes a switch across each feedback network, so
+the preamplifier clears the charge with its own output current (about 25 ns for 10 pC)
+instead of through Rf over microseconds. The analog output shows a clipped pulse, for
+10 pC preceded by a short pulse of the wrong sign while the switch closes. The dead time,
+from the charge until a new hit can fire, is listed in the table above for 300 fC and
+10 pC.
+
+Each preamplifier output rests about 0.1 V above its input, because 0.7 uA is drawn from
+each input through Rf. This gives the input device and cascode their room at ff_hot.
 
 ## Threshold trim
 
