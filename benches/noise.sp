@@ -46,5 +46,16 @@ print enc_e
 let vnoise_uv = vnoise * 1e6
 print vnoise_uv
 
+* the same with 40 pF on the wire
+alter cwire = 40p
+tran 0.1n 400n 0 0.1n
+let out = v(outp) - v(outn)
+meas tran base_40 avg out from=250n to=299n
+let sig = out - base_40
+meas tran peak_40 max sig from=300n to=400n
+noise v(outp, outn) idet dec 20 1k 3g
+setplot noise4
+let enc_40pf_e = onoise_total / (tran2.peak_40 / 100e-15) / 1.602e-19
+print enc_40pf_e
 .endc
 .end

@@ -29,13 +29,10 @@ def main():
         print(f"plot: reading {path}", file=sys.stderr)
         channel = model.load(path)
 
-        # Rebuild the output density that the model integrates
-        noise = channel.params["noise"]
-        frequency = model.refine_log(noise["frequency_hz"], model.NOISE_REFINE)
-        input_a2 = model.interpolate_log(noise["frequency_hz"], noise["input_a2_hz"], frequency)
-        output_v2 = model.interpolate_log(noise["frequency_hz"], noise["output_v2_hz"], frequency)
-        total = input_a2 * np.abs(channel.to_output.at(frequency)) ** 2 + output_v2
-        per_electron = channel.unit_peak[1] * model.ELECTRON / model.FEMTO
+        # Add up the output density of every block's share, as the model integrates it
+        frequency, densities = channel.noise_densities()
+        total = sum(densities.values())
+        per_electron = channel.electron_v()
 
         # Accumulate the ENC up to each frequency
         cumulative = [np.sqrt(model.integrate_log(frequency[:index + 2], total[:index + 2])) / per_electron

@@ -36,6 +36,7 @@ README_ROWS = [
     ("stability", "preamp loop phase margin (deg)", "at least 45", 1),
     ("startup", "bias start-up (us)", "at most 1", 3),
     ("model", "model peak against transistors (%)", "at most 3", 2),
+    ("model_gain", "model gain from the block fits (mV/fC)", "1.7 to 2.3", 3),
     ("inl", "INL over 0 to 300 fC, model (%)", "at most 1, stretch", 2),
 ]
 
@@ -60,19 +61,31 @@ DATASHEET_ROWS = [
     ("startup", "Bias start-up", "to 1% of the final current", 3, EXTRACTED),
     ("stability", "Preamp loop phase margin", "detector and dummy sides", 1, EXTRACTED),
     ("model", "Model peak against transistors", "100 fC, same corner", 2, MODEL),
+    ("model_gain", "Model gain", "linear chain of the block fits", 3, MODEL),
 ]
 
 MODEL_FIGURES = [
-    ("gain_mv_fc", "gain (mV/fC)", 3),
+    ("gain_mv_fc", "gain at 100 fC (mV/fC)", 3),
+    ("linear_gain_mv_fc", "small-signal gain (mV/fC)", 3),
     ("tpeak_ns", "peaking time (ns)", 2),
     ("residue_pct", "ion-tail residue (%)", 2),
-    ("enc_e", "ENC (e rms)", 0),
+    ("enc_e", "ENC at 20 pF (e rms)", 0),
+    ("enc_series_e", "of it series noise (e rms)", 0),
+    ("enc_parallel_e", "of it parallel noise (e rms)", 0),
+    ("enc_shaper_e", "of it shaper noise (e rms)", 0),
+    ("enc_driver_e", "of it driver noise (e rms)", 0),
+    ("transistor_enc_e", "transistor ENC at 20 pF (e rms)", 0),
+    ("enc_40pf_e", "ENC at 40 pF (e rms)", 0),
+    ("transistor_enc_40pf_e", "transistor ENC at 40 pF (e rms)", 0),
     ("lsb_fc", "threshold step (fC)", 3),
     ("threshold_code14_fc", "static threshold of code 14 (fC)", 2),
+    ("compression_pct", "300 fC short of 3x the 100 fC peak (%)", 2),
     ("inl_pct", "INL over 0 to 300 fC (%)", 2),
     ("transistor_peak_mv", "transistor 100 fC peak (mV)", 1),
     ("model_peak_mv", "model 100 fC peak (mV)", 1),
     ("peak_err_pct", "difference at 100 fC (%)", 2),
+    ("transistor_peak_300_mv", "transistor 300 fC peak (mV)", 1),
+    ("model_peak_300_mv", "model 300 fC peak (mV)", 1),
     ("peak_err_300_pct", "difference at 300 fC (%)", 2),
 ]
 

@@ -104,9 +104,8 @@ def linearity_record(channels, arguments):
             continue
         sweeps[corner] = (charges, peaks, deviation)
         worst = int(np.argmax(np.abs(deviation)))
-        table = ", ".join(f"{charge:g}" for charge in channel.compression.charge_fc)
-        rows.append(f"| {corner} | {gain:.3f} | {peaks[-1]:.4f} | {inl:.3f} | "
-                    f"{100 * np.max(np.abs(deviation)) / peaks[-1]:.3f} | {charges[worst]:g} | {table} |")
+        rows.append(f"| {corner} | {gain:.3f} | {peaks[-1]:.4f} | {channel.compression_pct():.2f} | {inl:.3f} | "
+                    f"{100 * np.max(np.abs(deviation)) / peaks[-1]:.3f} | {charges[worst]:g} |")
 
     lines = header("Model linearity", arguments, time.monotonic() - start)
     lines += [
@@ -123,8 +122,8 @@ def linearity_record(channels, arguments):
         "",
     ]
     lines += status_lines(channels)
-    lines += ["| corner | gain at 100 fC (mV/fC) | peak at 300 fC (V) | INL, 1 fC steps (%) | "
-              f"INL, {arguments.step_fc:g} fC steps (%) | largest deviation at (fC) | swept charges (fC) |",
+    lines += ["| corner | gain at 100 fC (mV/fC) | peak at 300 fC (V) | compression at 300 fC (%) | "
+              f"INL, 1 fC steps (%) | INL, {arguments.step_fc:g} fC steps (%) | largest deviation at (fC) |",
               "|---|---|---|---|---|---|---|"]
     lines += rows + [""]
 
@@ -149,56 +148,73 @@ def linearity_record(channels, arguments):
 
 def pileup_record(channels, arguments):
     start = time.monotonic()
-    rows = []
+    rows, errors = [], []
     for corner, channel in channels.items():
         if isinstance(channel, str):
-            rows.append(f"| {corner} | {channel} | | | | | |")
+            rows.append(f"| {corner} | {channel} | | | | | | |")
             continue
-        settle = model.SETTLE_TIME_CONSTANTS * channel.to_output.slowest_time_constant()
         progress(f"{corner}: pile-up over {arguments.duration_ms:g} ms")
         try:
             result = channel.pileup(rate_hz=arguments.rate_hz, duration_s=arguments.duration_ms * 1e-3,
-                                    seed=arguments.seed, charge_fc=arguments.charge_fc,
+                                    seed=arguments.seed, mean_fc=arguments.mean_fc, shape=arguments.shape,
                                     step_s=arguments.step_ns * 1e-9)
         except ValueError as error:
             channels[corner] = f"failed, {error}"
-            rows.append(f"| {corner} | {channels[corner]} | | | | | |")
+            rows.append(f"| {corner} | {channels[corner]} | | | | | | |")
             progress(f"{corner}: {error}")
             continue
-        rows.append(f"| {corner} | {result.pulses} | {settle * 1e3:.2f} | {result.nominal_peak_v * 1e3:.2f} | "
-                    f"{result.baseline_shift_v * 1e3:+.3f} | {result.peak_spread * 100:.2f} | "
-                    f"{result.piled_up_share * 100:.2f} |")
+        expected = 1 - np.exp(-2 * arguments.rate_hz * result.double_window_s)
+        rows.append(f"| {corner} | {result.pulses} | {result.mean_charge_fc:.1f} | {result.above_300fc} | "
+                    f"{result.baseline_shift_v * 1e3:+.3f} | "
+                    f"{100 * result.double_share:.2f} +- {100 * result.double_error:.2f} ({100 * expected:.2f}) | "
+                    f"{100 * result.piled_up_share:.2f} +- {100 * result.piled_up_error:.2f} | "
+                    f"{result.settle_s * 1e3:.2f} |")
+        errors.append(f"| {corner} | " + " | ".join(f"{result.error_fc[point]:+.3f}" for point in model.PILEUP_PERCENTILES)
+                      + " | " + " | ".join(f"{result.error_pct[point]:+.2f}" for point in model.PILEUP_PERCENTILES) + " |")
 
     lines = header("Model pile-up", arguments, time.monotonic() - start)
     lines += [
         "## Method",
         "",
-        f"A train of {arguments.charge_fc:g} fC avalanche pulses, each with its ion tail (I0/(1 + t/t0),",
-        f"t0 = 1 ns, cut at 1 us), arrives at {arguments.rate_hz / 1e3:g} kHz with Poisson statistics over",
-        f"{arguments.duration_ms:g} ms (numpy generator, seed {arguments.seed}). The train passes the linear",
-        "chain from the wire to the driver output, and the static compression is then applied to the",
-        "sum as a map of the instantaneous level. Pulses that arrive within five times the chain's",
+        f"Avalanche pulses with their ion tail (I0/(1 + t/t0), t0 = 1 ns, cut at 1 us) arrive at",
+        f"{arguments.rate_hz / 1e3:g} kHz with Poisson statistics over {arguments.duration_ms:g} ms (numpy generator,",
+        f"seed {arguments.seed}). Their charges follow a Polya (gamma) spectrum with a mean of",
+        f"{arguments.mean_fc:g} fC and a shape parameter of {arguments.shape:g}, so a few percent of the pulses",
+        "lie beyond 300 fC, in the compression. The train passes the model's whole chain with its",
+        "static transfers, sampled every {:g} ns. Pulses that arrive within five times the chain's".format(arguments.step_ns),
         "slowest time constant, that of the blocking capacitor and bias resistor, are not measured,",
-        f"so that the baseline has settled. The train is sampled every {arguments.step_ns:g} ns.",
+        "so that the baseline has settled.",
         "",
         "| figure | definition |",
         "|---|---|",
-        "| nominal peak | peak of one pulse alone, after the static compression |",
         "| baseline shift | median output over the measured span, sampled every ns |",
-        "| peak spread | rms of the measured peaks' deviation from the nominal peak, over the nominal peak |",
-        "| piled-up share | share of the measured pulses whose peak is more than 5% off the nominal peak |",
+        "| peak error | measured peak less the peak of the same charge alone, in fC at the small-signal gain |",
+        "| relative peak error | the same as a share of the peak alone, for charges of 10 fC and more |",
+        "| double pulses | measured pulses with another arrival within the double-pulse window before or after |",
+        "| piled-up share | pulses of 10 fC and more whose peak is more than 5% off the peak alone |",
         "",
-        "A pulse's measured peak is the largest output from its arrival to twice the nominal peak",
-        "time, taken from 0 V, so the baseline shift is part of it.",
+        "A measured peak is the largest output from the pulse's arrival to twice the peak time of a",
+        "pulse alone (the double-pulse window), taken from 0 V, so the baseline shift is part of it.",
+        "Each share is given with its counting error (binomial, one standard deviation), and the",
+        "share of double pulses also with the Poisson expectation 1 - exp(-2 r w) in parentheses.",
         "",
         "## Results",
         "",
     ]
     lines += status_lines(channels)
-    lines += ["| corner | measured pulses | settling (ms) | nominal peak (mV) | baseline shift (mV) | "
-              "peak spread (%) | piled-up share (%) |",
-              "|---|---|---|---|---|---|---|"]
-    return lines + rows + [""]
+    lines += ["| corner | measured pulses | mean charge (fC) | pulses above 300 fC | baseline shift (mV) | "
+              "double pulses (%) | piled-up share (%) | settling (ms) |",
+              "|---|---|---|---|---|---|---|---|"]
+    lines += rows + [""]
+    if errors:
+        columns = ([f"{point}% (fC)" for point in model.PILEUP_PERCENTILES]
+                   + [f"{point}% (relative, %)" for point in model.PILEUP_PERCENTILES])
+        lines += ["## Peak error percentiles", "",
+                  "Percentiles of the peak error over the measured pulses, in fC, and as a share of the peak",
+                  "alone for charges of 10 fC and more.", "",
+                  "| corner | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
+        lines += errors + [""]
+    return lines
 
 
 def main():
@@ -210,9 +226,10 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--step-fc", type=float, default=0.1, help="charge step of the linearity sweep")
     parser.add_argument("--rate-hz", type=float, default=300e3)
-    parser.add_argument("--duration-ms", type=float, default=10.0)
+    parser.add_argument("--duration-ms", type=float, default=20.0)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--charge-fc", type=float, default=model.TAIL_CHARGE_FC)
+    parser.add_argument("--mean-fc", type=float, default=model.TAIL_CHARGE_FC, help="mean of the charge spectrum")
+    parser.add_argument("--shape", type=float, default=model.PILEUP_SHAPE, help="shape of the charge spectrum")
     parser.add_argument("--step-ns", type=float, default=model.PILEUP_STEP * 1e9)
     arguments = parser.parse_args()
 

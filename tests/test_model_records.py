@@ -45,10 +45,13 @@ def test_every_corner_is_written(tmp_path):
         assert "Every corner was run." in text
     channel = model.load(tmp_path / "run" / "spec" / "model" / "tt" / "params.json")
     assert linearity.splitlines()[0] == "# Model linearity"
-    assert f"| tt | {channel.gain_mv_fc():.3f} | {channel.peak_v(300):.4f} | {channel.inl_pct():.3f} |" in linearity
+    assert (f"| tt | {channel.gain_mv_fc():.3f} | {channel.peak_v(300):.4f} | {channel.compression_pct():.2f} | "
+            f"{channel.inl_pct():.3f} |") in linearity
     assert f"| 300 | {channel.peak_v(300):.4f} |" in linearity
     assert pileup.splitlines()[0] == "# Model pile-up"
-    assert len([line for line in pileup.splitlines() if line.startswith("| ff_hot | ")]) == 1
+    assert len([line for line in pileup.splitlines() if line.startswith("| ff_hot | ")]) == 2
+    assert "## Peak error percentiles" in pileup
+    assert " +- " in pileup
 
 
 def test_missing_and_garbled_corners_are_written_and_fail(tmp_path):

@@ -93,12 +93,10 @@ Every locked row is met. The stretch rows for the compression at 300 fC and the 
 INL miss their 1% aim and are listed in `signoff/pending` with the other open items. Two
 planted circuit faults are caught: `tests/faults/pz1_zero_short.patch` by the tail row, and
 `tests/faults/stage2_load_wide.patch`, which halves the second shaper stage's loads, by the
-gain row. The second also moves the model, whose parameters follow the circuit. In an
-exploratory run at tt (`signoff sim` of the gain and model testbenches on a patched copy)
-the charge gain fell to 1.07 mV/fC, the model's gain from 2.01 to 1.08 mV/fC and its
-threshold step rose from 0.18 to 0.34 fC, while the model still matched the transistors
-within 0.9%. The
-channel holds no logic, so it has no logic fault.
+gain row and, in a second entry, by the model_gain row, whose figure is made from the block
+fits alone. In an exploratory run at tt (`signoff sim` of the model_gain testbench on a
+patched copy) the model's gain fell from 2.02 to 1.09 mV/fC. The channel holds no logic, so
+it has no logic fault.
 
 The stability testbench also prints how the preamplifier settles. The decay time constant
 is compared with Rf Cf taken from replicas of the two parts at the same corner:
@@ -153,16 +151,39 @@ from the records that the trim testbench leaves in the sign-off run.
 ## Model
 
 `model/olotail_model.py` is the channel's model: the detector, the preamplifier with its
-open-loop gain, Rf and Cf, the shaper's two doublets and four poles, the driver, a static
-transfer for large charges, the noise, and the threshold of each DAC code. The model
-testbench, `model/bench.py`, takes its parameters from block simulations at each corner
-(block transfers, the preamplifier's open loop, .noise, the threshold of every code and
-transistor peaks from 5 to 300 fC), writes them to `params.json` in its run folder, and
-prints the model's figures beside the transistors'. The model row holds its 100 fC peak
-within 3% of the transistors, and the stretch row inl takes its integral nonlinearity.
-The datasheet lists the model's figures at each corner. `make model-records` runs the
-records too long for CI from the last sign-off run: the linearity in 1 fC steps
-(`doc/model_linearity.md`) and pile-up at 300 kHz over a 10 ms train (`doc/pileup.md`).
+open-loop gain, Rf and Cf, the shaper's first pole-zero network, its three stages and its
+passive output pole, the driver, a static transfer after the preamplifier and at each stage,
+the noise of each block, and the threshold of each DAC code. Every parameter comes from a
+simulation of the blocks at the corner. The model testbench, `model/bench.py`, runs these
+simulations and writes the parameters to `params.json` in its run folder:
+
+| simulation | parameters taken from it |
+|---|---|
+| front end, AC from the detector current | each section's transfer, fitted to the ratio at its two ends; Rf, Cf and the dummy load from replicas; the impedance at the preamplifier output |
+| preamplifier with its loop opened for AC | open-loop gain and input capacitance; series noise of each side and the noise that both sides share through their bias lines |
+| preamplifier alone, no wire capacitance | parallel noise (both Rf and the 1 Mohm bias resistor), DC output swing |
+| shaper alone, driven from the preamplifier's output impedance, driver and limiter as its load | output noise, and each stage's transfer on a train of preamplifier pulses of 5 to 500 fC of both signs |
+| driver alone, driven from the shaper's output impedance | output noise, DC transfer |
+| timing path alone | threshold of every code |
+
+The large-signal transfers sit where they occur in the chain, so the model's compression and
+its integral nonlinearity (stretch row inl) come from the blocks. The shaper stages are
+measured on pulses, because the first stage's degeneration holds the ion-tail doublet and
+the third stage drives the output RC, so neither sees at signal frequencies what it sees at
+DC. The noise of each block is carried through the model's own transfers with the detector
+capacitance, and the testbench prints each share (series, parallel, shaper, driver) and the
+ENC at 20 pF and at 40 pF.
+
+The testbench then runs the whole channel on transistors at the same corner (100 and 300 fC,
+and .noise at 20 and 40 pF) and prints the model's figures beside it. Nothing of that run
+feeds a parameter. The model row holds the model's 100 fC peak within 3% of it. The row
+model_gain takes the gain of the model's linear chain from the first two simulations alone,
+in its own short testbench `model/gain_bench.py`. The datasheet lists the model's figures at
+each corner. A parameter file names its gain mode and the sign of the input charge, and holds
+the shaper as a list of sections, so another gain mode is another parameter file from the same
+simulations of that mode. `make model-records` runs the records too long for CI from the last sign-off
+run: the linearity in 0.1 fC steps (`doc/model_linearity.md`) and pile-up at 300 kHz with a
+Polya charge spectrum over a 20 ms train (`doc/pileup.md`).
 
 ## Dual preamplifier layout
 
