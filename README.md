@@ -159,8 +159,8 @@ simulations and writes the parameters to `params.json` in its run folder:
 
 | simulation | parameters taken from it |
 |---|---|
-| front end, AC from the detector current | each section's transfer, fitted to the ratio at its two ends; Rf, Cf and the dummy load from replicas; the impedance at the preamplifier output |
-| preamplifier with its loop opened for AC | open-loop gain and input capacitance; series noise of each side and the noise that both sides share through their bias lines |
+| front end, AC from the detector current | each section's transfer fitted to the ratio at its two ends, Rf, Cf and the dummy load from replicas, the impedance at the preamplifier output |
+| preamplifier with its loop opened for AC | open-loop gain, input capacitance, each side's series noise and the noise that both sides share through their bias lines |
 | preamplifier alone, no wire capacitance | parallel noise (both Rf and the 1 Mohm bias resistor), DC output swing |
 | shaper alone, driven from the preamplifier's output impedance, driver and limiter as its load | output noise, and each stage's transfer on a train of preamplifier pulses of 5 to 500 fC of both signs |
 | driver alone, driven from the shaper's output impedance | output noise, DC transfer |
@@ -174,16 +174,16 @@ DC. The noise of each block is carried through the model's own transfers with th
 capacitance, and the testbench prints each share (series, parallel, shaper, driver) and the
 ENC at 20 pF and at 40 pF.
 
-The testbench then runs the whole channel on transistors at the same corner (100 and 300 fC,
-and .noise at 20 and 40 pF) and prints the model's figures beside it. Nothing of that run
-feeds a parameter. The model row holds the model's 100 fC peak within 3% of it. The row
+The testbench then runs the whole channel on transistors at the same corner (100 and 300
+fC, and .noise at 20 and 40 pF) and prints the model's figures beside it. Nothing of that
+run feeds a parameter. The model row holds the model's 100 fC peak within 3% of it. The row
 model_gain takes the gain of the model's linear chain from the first two simulations alone,
-in its own short testbench `model/gain_bench.py`. The datasheet lists the model's figures at
-each corner. A parameter file names its gain mode and the sign of the input charge, and holds
-the shaper as a list of sections, so another gain mode is another parameter file from the same
-simulations of that mode. `make model-records` runs the records too long for CI from the last sign-off
-run: the linearity in 0.1 fC steps (`doc/model_linearity.md`) and pile-up at 300 kHz with a
-Polya charge spectrum over a 20 ms train (`doc/pileup.md`).
+in its own short testbench `model/gain_bench.py`. The datasheet lists the model's figures
+at each corner. A parameter file names its gain mode and the sign of the input charge, and
+holds the shaper as a list of sections, so another gain mode is another parameter file from
+the same simulations of that mode. `make model-records` runs the records too long for CI
+from the last sign-off run: the linearity in 0.1 fC steps (`doc/model_linearity.md`) and
+pile-up at 300 kHz with a Polya charge spectrum over a 20 ms train (`doc/pileup.md`).
 
 ## Dual preamplifier layout
 

@@ -172,11 +172,12 @@ none of its parameters.
 <!-- end model -->
 
 The static threshold of a code leaves out the comparator's overdrive and delay, so it
-differs from the threshold on transistors: code 14 gives about 4.1 fC in the model at tt,
+differs from the threshold on transistors: code 14 gives about 4 fC in the model at tt,
 where the trim testbench finds about 5 fC. The model gives the step size of the trim, not the
 trimmed code. The model's gain from its linear chain has a row of its own (model_gain, 1.7 to
 2.3 mV/fC). With the second planted fault applied (the second shaper stage's loads at half
-their value) it falls with the circuit's, from 2.02 to 1.09 mV/fC at tt.
+their value) it falls with the circuit's, from 2.02 to 1.09 mV/fC at tt in an exploratory
+`signoff sim` of the model_gain testbench on a patched copy.
 
 `make model-records` runs the model over longer records, which CI does not run: the
 linearity over 0 to 300 fC in fine steps (`doc/model_linearity.md`) and pile-up at
