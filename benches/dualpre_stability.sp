@@ -32,9 +32,9 @@ xrga in_a gate_a 0 rsil w=20u l=3.32u
 xrgb in_b gate_b 0 rsil w=20u l=3.32u
 xpre vdd 0 ib en gate_a gate_b fb_a fb_b pre_a pre_b da db olotail_dualpre
 
-* the hold block's level-shift sinks, which set each output about 70 mV above its input
-xsink_a in_a ib 0 0 sg13_lv_nmos w=1u l=3.5u
-xsink_b in_b ib 0 0 sg13_lv_nmos w=1u l=3.5u
+* the hold block's level-shift resistors, which set each output 21% above its input
+xrl_a in_a 0 0 rppd w=0.5u l=940u
+xrl_b in_b 0 0 rppd w=0.5u l=940u
 
 * shaper input network on each output: C1 parallel Rz1 into the gate node, Rg1 to the gate bias
 vgb vgb 0 0.65

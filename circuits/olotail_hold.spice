@@ -1,5 +1,5 @@
 * olotail hold
-.subckt olotail_hold vdd vss en rdy ib in_a in_b pre_a pre_b da db over
+.subckt olotail_hold vdd vss en rdy in_a in_b pre_a pre_b da db over
 
 * release only once en and rdy are both high
 XMa1 hold en vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand gate
@@ -21,11 +21,11 @@ XMpa pre_a hold vh vss sg13_lv_nmos w=0.3u l=0.13u $ as XMsa
 XMpb pre_b hold vh vss sg13_lv_nmos w=0.3u l=0.13u $ as XMsa
 
 * preamp output level
-* 0.7 uA drawn from each input flows from the output through Rf, so each output rests about 70 mV
-* above its input and the cascode gains that much room. The current follows the constant-gm
-* reference, so the shift is largest at ff_hot, where the input's Vgs is lowest.
-XMla in_a ib vss vss sg13_lv_nmos w=1u l=3.5u $ about 0.7 uA from the preamp's 10 uA master
-XMlb in_b ib vss vss sg13_lv_nmos w=1u l=2.5u $ as XMla
+* 480 kohm from each input to vss draws its current from the output through Rf, so each output
+* rests 21% above its input and the cascode gains that much room. A resistor's noise current is
+* a fifth of Rf's, where a MOS sink of the same current doubled the parallel noise.
+XRla in_a vss vss rppd w=0.5u l=940u $ 4.8 times Rf
+XRlb in_b vss vss rppd w=0.5u l=940u $ as XRla
 
 * range sense
 * The input drain da sits near 0.25 V while the loop is closed and leaves for the rail once the

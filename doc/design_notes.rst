@@ -486,13 +486,16 @@ they were made:
 - The discriminator's input level came from 5 uA on 50 kohm. It now drops 75 kohm, and the
   tail devices are 1 um long, so the tail keeps 63 mV at ss_cold.
 - The preamplifier's output rested at its input's level, one Vgs, which at ff_hot is 0.37 V
-  for an input device and a cascode that each need 0.17 V. About 0.7 uA drawn from each input
-  by a small mirror of the preamplifier's bias now flows through Rf, so each output rests
-  80 to 110 mV higher, most at ff_hot, where the constant-gm current is largest. The cascode
-  is 250 um wide and the booster 60 um, which lifts its set point. The booster loads then had
-  17 mV at ss_cold, so the output source's master and copies carry 50 mV of degeneration in
-  place of 0.1 V. This costs about 2% of ENC at ff_hot and lowers the open-loop gain to
-  544 at ss_cold.
+  for an input device and a cascode that each need 0.17 V. A resistor from each input to vss
+  now draws its current from the output through Rf, so each output rests higher than its
+  input by the ratio of Rf to it. A first version drew 0.7 uA from each input through a small
+  NMOS mirror of the preamplifier's bias, which lifted the output most at ff_hot, but its
+  noise current more than doubled the parallel noise (ENC share 656 e against 259 e at tt in
+  the model testbench). A 480 kohm rppd gives 21% (77 to 104 mV over the corners) with a
+  noise current of a fifth of Rf's. The cascode is 250 um wide and the booster 63 um, which
+  lifts its set point. The booster loads then had 17 mV at ss_cold, so the output source's
+  master and copies carry 50 mV of degeneration in place of 0.1 V, which costs about 2% of
+  ENC at ff_hot and lowers the open-loop gain at ss_cold.
 - The driver's PMOS masters and copies are 1.5 times wider, which lowers their Vsg and gives
   the input pair's drain 30 mV more.
 - The shaper's last stage took half Vgs/R and half constant-gm current like the others, so

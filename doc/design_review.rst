@@ -285,7 +285,7 @@ Findings of the review of the signed-off channel
    * - 27
      - The preamplifier's input device and cascode keep 17 to 21 mV at ff_hot.
      - medium
-     - About 0.7 uA drawn from each input lifts each output 80 to 110 mV above its input;
+     - 480 kohm from each input to vss lifts each output 21% above its input through Rf;
        a wider cascode and a narrower booster; half the degeneration on the output source
        and booster loads.
      - Row margin_preamp at every corner (signoff run).

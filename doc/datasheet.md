@@ -130,8 +130,9 @@ instead of through Rf over microseconds. The analog output shows a clipped pulse
 from the charge until a new hit can fire, is listed in the table above for 300 fC and
 10 pC.
 
-Each preamplifier output rests about 0.1 V above its input, because 0.7 uA is drawn from
-each input through Rf. This gives the input device and cascode their room at ff_hot.
+Each preamplifier output rests 21% above its input (80 to 100 mV), because 480 kohm from each
+input to vss draws its current through Rf. This gives the input device and cascode their
+room at ff_hot.
 
 ## Threshold trim
 
