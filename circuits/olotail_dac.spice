@@ -14,8 +14,8 @@ XPG d1 pf vdd vdd sg13_lv_pmos w=2u l=2u
 XM1 d1 g1 vss vss sg13_lv_nmos w=10u l=1u
 * follower that holds Vgs across XRB
 XM2 pu d1 g1 vss sg13_lv_nmos w=4u l=1u
-* 63 kohm, same rppd as the coupling resistor
-XRB g1 vss vss rppd w=0.5u l=120u
+* 56 kohm, same rppd as the coupling resistor
+XRB g1 vss vss rppd w=0.5u l=107u
 
 * constant-gm shares
 * The pulse at the comparator falls 28% from -20 to 85 C, since the shaper's and limiter's
@@ -23,8 +23,9 @@ XRB g1 vss vss rppd w=0.5u l=120u
 * which rises with temperature, is taken off the Vgs/R current, so the threshold voltage
 * falls 30% and the threshold in fC holds.
 XNA pu ib vss vss sg13_lv_nmos w=0.15u l=12u
-* 0.9 uA back into the unit diode, about a third of the unit current
-XPS pu pf vdd vdd sg13_lv_pmos w=0.35u l=2u
+* 1.3 uA back into the unit diode, about half the unit current; with a third, the threshold on
+* the wire still rose about 0.3 fC from -20 to 85 C
+XPS pu pf vdd vdd sg13_lv_pmos w=0.52u l=2u
 
 * scale to the unit array
 * sum of the shares, about 2.8 uA

@@ -46,7 +46,7 @@ XM2a pre_a vcna da vss sg13_lv_nmos w=250u l=0.13u ng=25
 * unity above the preamp loop's crossover, so the output settles with no slow term.
 * Its noise reaches the output through the input device's 0.5 kohm ro, at 60 uA about a
 * seventh of the input device's
-XMxa vcna da vss vss sg13_lv_nmos w=63u l=1u ng=7
+XMxa vcna da vss vss sg13_lv_nmos w=66.5u l=1u ng=7
 * output source, 0.42 mA, 28x the master
 XRsa vdd psa vss rppd w=7u l=3.35u
 XM3a pre_a pm psa vdd sg13_lv_pmos w=280u l=1u ng=28
@@ -60,7 +60,7 @@ XM1b db in_b vss vss sg13_lv_nmos w=500u l=0.13u ng=50
 XRbb vdd pbb vss rppd w=13u l=19.2u
 XMbb db bm pbb vdd sg13_lv_pmos w=520u l=1u ng=52
 XM2b pre_b vcnb db vss sg13_lv_nmos w=250u l=0.13u ng=25
-XMxb vcnb db vss vss sg13_lv_nmos w=63u l=1u ng=7
+XMxb vcnb db vss vss sg13_lv_nmos w=66.5u l=1u ng=7
 XRsb vdd psb vss rppd w=7u l=3.35u
 XM3b pre_b pm psb vdd sg13_lv_pmos w=280u l=1u ng=28
 XRfb pre_b fb_b vss rppd w=0.5u l=192u

@@ -435,6 +435,9 @@ met there and fixed in the script.
   cascode's gate bar, which was left open (LVS). The line now spans the gate bar too.
 - An NMOS row wider than the array ran into Rf. The gate lines, and Rf beyond them, now end
   right of the booster.
+- A booster of six 10.5 um fingers left a Metal2 notch of under 0.21 um in the drawn block
+  (DRC rule M2.b), while 10 um, 9.5 um and 9 um fingers draw clean. The 66.5 um booster is
+  drawn as seven 9.5 um fingers.
 
 The finger-order testbench was first refused by the sign-off run, because a command bench
 that names a cell must read ``$SIGNOFF_NETLIST``. It now compares the input width of the
@@ -492,7 +495,7 @@ they were made:
   NMOS mirror of the preamplifier's bias, which lifted the output most at ff_hot, but its
   noise current more than doubled the parallel noise (ENC share 656 e against 259 e at tt in
   the model testbench). A 480 kohm rppd gives 21% (77 to 104 mV over the corners) with a
-  noise current of a fifth of Rf's. The cascode is 250 um wide and the booster 63 um, which
+  noise current of a fifth of Rf's. The cascode is 250 um wide and the booster 66.5 um, which
   lifts its set point. The booster loads then had 17 mV at ss_cold, so the output source's
   master and copies carry 50 mV of degeneration in place of 0.1 V, which costs about 2% of
   ENC at ff_hot and lowers the open-loop gain at ss_cold.

@@ -20,7 +20,7 @@ SIZES = {
     "bleed":      dict(w=520, l=1, ng=52),      # XMba, XMbb
     "bleed_res":  dict(w=13, l=19.2),           # XRba, XRbb
     "cascode":    dict(w=250, l=0.13, ng=25),   # XM2a, XM2b
-    "booster":    dict(w=63, l=1, ng=7),      # XMxa, XMxb
+    "booster":    dict(w=66.5, l=1, ng=7),      # XMxa, XMxb
     "load":       dict(w=40, l=1, ng=4),        # XMla, XMlb
     "load_res":   dict(w=1, l=3.35),             # XRla, XRlb
     "output":     dict(w=280, l=1, ng=28),      # XM3a, XM3b

@@ -27,6 +27,8 @@ PWL_COARSE = 2e-9
 
 # Span around zero for small-signal slopes
 SLOPE_SPAN = 0.02
+# The preamplifier's own swing must reach past what 300 fC gives on the smallest Cf
+SWING_NEEDED_V = 0.35
 
 # The compared channel run
 COMPARE_FC = (100, 300)
@@ -82,8 +84,21 @@ def swing_map(current, output):
     level = slope * np.asarray(current)
     order = np.argsort(level)
     level, output = level[order], output[order]
-    if np.any(np.diff(output) < 0):
-        raise BenchFailure("the preamplifier's dc output folds back")
+
+    # Keep the map out to where the output stops rising on each side; beyond that the output rests
+    # on its rail within microvolts, and past the rail the range sense resets the preamplifier.
+    zero = int(np.argmin(np.abs(level)))
+    rising = np.diff(output) > 0
+    low = zero
+    while low > 0 and rising[low - 1]:
+        low -= 1
+    high = zero
+    while high < len(output) - 1 and rising[high]:
+        high += 1
+    if output[high] < SWING_NEEDED_V or output[low] > -SWING_NEEDED_V:
+        raise BenchFailure(f"the preamplifier's dc output folds back inside +-{SWING_NEEDED_V} V "
+                           f"({output[low]:.3f} to {output[high]:.3f} V)")
+    level, output = level[low:high + 1], output[low:high + 1]
     return {"level_v": level.tolist(), "output_v": output.tolist()}, slope
 
 

@@ -120,11 +120,31 @@ def test_swing_map_of_a_clipped_preamplifier():
     output = np.clip(-97.6e3 * current, -0.41, 0.49) + 0.43
     mapping, slope = bench.swing_map(current, output)
     assert slope == pytest.approx(-97.6e3, rel=1e-6)
-    assert mapping["level_v"][0] == pytest.approx(-0.488, rel=1e-6)
+    # the map ends where the output stops rising, so the clipped side ends at the clip
+    assert mapping["level_v"][0] == pytest.approx(-0.41, abs=0.005)
     assert mapping["level_v"][-1] == pytest.approx(0.488, rel=1e-6)
     assert np.interp(0.3, mapping["level_v"], mapping["output_v"]) == pytest.approx(0.3, abs=1e-9)
+    assert np.interp(-0.45, mapping["level_v"], mapping["output_v"]) == pytest.approx(-0.41, abs=1e-9)
     assert mapping["output_v"][-1] == pytest.approx(0.488, abs=1e-9)
     assert mapping["output_v"][0] == pytest.approx(-0.41, abs=1e-9)
+
+
+def test_swing_map_cuts_a_wiggle_on_the_rail():
+    current = np.linspace(-5e-6, 5e-6, 201)
+    output = np.clip(-97.6e3 * current, -0.41, 0.45)
+    # microvolts of fold once the output rests on its rail
+    output[:10] -= 1e-5 * np.arange(10)[::-1] / 10
+    mapping, _ = bench.swing_map(current, output + 0.43)
+    assert max(mapping["output_v"]) == pytest.approx(0.45, abs=2e-5)
+    assert np.all(np.diff(mapping["output_v"]) > 0)
+
+
+def test_swing_map_folding_inside_the_range_fails():
+    current = np.linspace(-5e-6, 5e-6, 201)
+    level = -97.6e3 * current
+    output = np.where(level > 0.2, 0.4 - level, level)
+    with pytest.raises(bench.BenchFailure, match="folds back"):
+        bench.swing_map(current, output)
 
 
 def pulse_train(charges, ratio, squeeze, baseline=0.0):

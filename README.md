@@ -118,8 +118,20 @@ The plot shows the differential output for 100 fC in 1 ns and for 100 fC with th
 at tt on the schematics; `doc/plot_response.py` generates it. The ion tail's residue stays
 inside the shaded 4% band from 40 ns after the peak. A pure 1 ns charge undershoots by
 about 12%, since the tail doublet removes a tail that this charge does not have. The
-discriminator holds its output low for about 200 ns after each hit, so the undershoot of a
-large charge cannot fire it twice.
+discriminator holds its output low for about 200 ns after each hit, and a firing inside that
+time restarts it, so the undershoot of a large charge cannot fire it twice.
+
+Charges of 1 to 10 pC, which a chamber gives now and then, fire exactly one hit at every
+corner (the channel testbench sends 1, 3 and 10 pC). Once the preamplifier saturates, a range
+sense on its input drain fires the hit and closes a switch across each feedback network, and
+the preamplifier clears the charge with its own output current in tens of nanoseconds. The
+table lists the dead time after 300 fC and after 10 pC.
+
+The margins testbench `benches/margins.py` prints the worst Vds - Vdsat of the signal path's
+devices over a 300 fC pulse, and of the bias block's and discriminator's bias devices, at
+every corner. It finds the drawn preamplifier's devices by their nets in the extracted
+netlist. The aim is 50 mV. The shaper's last pair misses it at ff_hot and tt and the driver's
+input pair at every corner, which the design notes explain.
 
 ![Gain against charge](doc/gain_charge.png)
 
