@@ -659,3 +659,18 @@ The shaper's pulses were first driven through the impedance at the preamplifier 
 but that impedance already holds the shaper's own input, and the pulses are the loaded
 node's voltage, so every stage saw about 3% less. The pulses now drive the inputs straight,
 and the impedance is kept for the noise run.
+
+Trimmed threshold on the wire at 85 C
+-------------------------------------
+
+The first sign-off run of the repaired channel gave an error after trim of 0.075 to
+0.625 fC over the 20 samples, with sample 16 at 0.625 fC at 85 C. On the wire the kept
+code's threshold fell by 0.17 fC on average at -20 C and rose by as much at 85 C, and
+sample 16, whose code 14 sat 1.05 fC above 5 fC before trim and which kept code 9, added
+its own 0.45 fC at 85 C. The DAC now takes half of its unit current, in place of a third,
+as a constant-gm share, so its threshold falls faster with temperature, and its Vgs/R
+resistor is 56 kohm in place of 63 to keep code 14 near 5 fC. Over the first 16 samples
+(exploratory ``signoff sim signoff/olotail.toml trim --corner tt --samples 16``) the error
+is then 0.025 to 0.425 fC, with the 85 C end at -0.1 fC on average. A smaller share that
+centres the 85 C end would move sample 16 past 0.5 fC, so the share balances it against
+samples 5 and 15 at -0.375 fC.
