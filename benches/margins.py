@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from ngspice_batch import BenchFailure, simulate  # noqa: E402
+from ngspice_batch import LOADS, PINS, BenchFailure, simulate  # noqa: E402
 
 CHANNEL = ROOT / "circuits" / "olotail_channel.spice"
 PREAMP = ROOT / "circuits" / "olotail_dualpre.spice"
@@ -98,7 +98,7 @@ def probes(netlist_text, preamp_text):
     return result, drawn
 
 
-def deck(header, netlist, vdd, vmid, columns):
+def deck(header, netlist, columns):
     amps = CHARGE_FC * 1e-15 / 1e-9
     start = PULSE_START * 1e9
     saves = " ".join(columns)
@@ -108,32 +108,14 @@ def deck(header, netlist, vdd, vmid, columns):
 .include "{CHANNEL}"
 .option num_threads=1 method=gear
 
-* supplies
-vdd vdd 0 {vdd}
-vmid vmid 0 {vmid}
-
 * detector and a {CHARGE_FC} fC charge in 1 ns
 cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
 idet wire 0 pwl(0 0 {start:g}n 0 {start + 0.1:g}n {amps:g} {start + 1:g}n {amps:g} {start + 1.1:g}n 0)
 
-* static pins through 1 kohm, threshold code 14
-ven enable 0 {vdd}
-ren enable en 1k
-vtp tpin 0 0
-rtp tpin tp 1k
-rinj inj_en 0 1k
-rthr4 thr4 0 1k
-rthr3 thr3 vdd 1k
-rthr2 thr2 vdd 1k
-rthr1 thr1 vdd 1k
-rthr0 thr0 0 1k
-xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
-cload_p outp 0 3p
-cload_n outn 0 3p
-cload_hit hit 0 50f
-
+{PINS}xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
+{LOADS}
 .control
 set num_threads=1
 set wr_singlescale
@@ -172,9 +154,7 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vmid = float(os.environ["SIGNOFF_VMID"])
-    except (KeyError, ValueError) as missing:
+    except KeyError as missing:
         raise BenchFailure(f"environment incomplete: {missing}")
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -186,7 +166,7 @@ def main():
 
     # Run the charge
     progress(f"{CHARGE_FC} fC in 1 ns")
-    simulate("margins", deck(header, netlist, vdd, vmid, columns), folder)
+    simulate("margins", deck(header, netlist, columns), folder)
     table = read_table(folder / "margins.txt", len(columns))
 
     # Report each group's worst device

@@ -7,6 +7,29 @@ ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s
                     r"|.*unable to open.*|.*undefined parameter.*|.*no such vector.*|.*not available or has zero length.*)$")
 
 
+# Channel fixture of the command testbenches: supplies, static pins with code 14, and output loads
+PINS = """* supplies and static pins
+vdd vdd 0 {vdd}
+vmid vmid 0 {vmid}
+ven enable 0 {vdd}
+ren enable en 1k
+vtp tpin 0 0
+rtp tpin tp 1k
+rinj inj_en 0 1k
+rthr4 thr4 0 1k
+rthr3 thr3 vdd 1k
+rthr2 thr2 vdd 1k
+rthr1 thr1 vdd 1k
+rthr0 thr0 0 1k
+"""
+
+LOADS = """* pad, bond wire and receiver on each output, next gate on hit
+cload_p outp 0 3p
+cload_n outn 0 3p
+cload_hit hit 0 50f
+"""
+
+
 class BenchFailure(Exception):
     pass
 

@@ -10,7 +10,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from ngspice_batch import BenchFailure, simulate as run_deck  # noqa: E402
+from ngspice_batch import LOADS, PINS, BenchFailure, simulate as run_deck  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 CHANNEL = CIRCUITS / "olotail_channel.spice"
@@ -47,26 +47,7 @@ SECTIONS = (
 )
 DRIVER_START = (0.5e-9, 1.5e-9, 1.6e-9)
 
-PINS = """* supplies and static pins
-vdd vdd 0 {vdd}
-vmid vmid 0 {vmid}
-ven enable 0 {vdd}
-ren enable en 1k
-vtp tpin 0 0
-rtp tpin tp 1k
-rinj inj_en 0 1k
-rthr4 thr4 0 1k
-rthr3 thr3 vdd 1k
-rthr2 thr2 vdd 1k
-rthr1 thr1 vdd 1k
-rthr0 thr0 0 1k
-"""
 
-LOADS = """* pad, bond wire and receiver on each output, next gate on hit
-cload_p outp 0 3p
-cload_n outn 0 3p
-cload_hit hit 0 50f
-"""
 
 CONTROL = """set num_threads=1
 set wr_singlescale

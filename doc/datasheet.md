@@ -261,3 +261,8 @@ S-curves show the share of the 20 mismatch samples that fire at each charge.
 - No ESD protection is included or simulated. The pins are meant for on-chip use.
 - The channel holds no logic, so the logic checks (reset test, stock flow, timing slack)
   do not apply.
+- The saturation margins are printed for a 300 fC charge at the three sign-off corners
+  only. The shaper's last pair and the driver's input pair fall short of the 50 mV aim,
+  as the table above shows.
+- The overload charges (1, 3 and 10 pC) are run as 1 ns charges only, not as avalanche
+  currents with an ion tail.
