@@ -623,6 +623,11 @@ whole channel:
      - 1928, 275, 1559, 1227
 
 The model is 1.1 to 1.7% low at 20 pF and 2.9 to 3.2% low at 40 pF, inside the 10% aim.
+In the sign-off run of 6aa22ad, with the repaired preamplifier, its level-shift resistors and
+the gate resistance, the model gives 2620 / 2455 / 2863 e at 20 pF against the noise bench's
+2652 / 2478 / 2908 e (tt / ss_cold / ff_hot), and 4093 / 3782 / 4442 e at 40 pF against
+4239 / 3911 / 4588 e, 0.9 to 1.6% and 3.2 to 3.4% low. Its shares at 20 pF are 1839, 292,
+1476 and 1105 e at tt (series, parallel, shaper, driver).
 The impedance used for each block's source is taken at 10 MHz in the front end, with the
 next block still on the node, which leaves out part of the source's frequency dependence.
 
