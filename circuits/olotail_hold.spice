@@ -41,12 +41,27 @@ XMo6 nv hold vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor gate, series pair
 XMo7 over ovb vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
 XMo8 over hold vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
 
+* reset pulse
+* The reset runs for about 40 ns from the rising edge of over, not for as long as over is high.
+* A reset held by da would close a loop through the preamp that leaves the operating point no
+* path to converge at ss and 1.32 V; at dc the pulse is low whatever over is.
+XMd1 ovn over vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XMd2 ovn over vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XRd ovn dl vss rppd w=0.5u l=392u $ 200 kohm
+XCd dl vss cap_cmim w=14u l=14u $ 0.29 pF, about 40 ns to the inverter's threshold
+XMd3 odl dl vdd vdd sg13_lv_pmos w=1u l=0.5u $ long enough to limit the crowbar current on the slow edge
+XMd4 odl dl vss vss sg13_lv_nmos w=0.5u l=0.5u $ as XMd3
+XMd5 rst ovn nr vdd sg13_lv_pmos w=2u l=0.13u $ nor gate, series pair
+XMd6 nr odl vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor gate, series pair
+XMd7 rst ovn vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
+XMd8 rst odl vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor gate
+
 * overload reset
 * Shorting the feedback network lets the preamp's own output current clear the charge, about
 * 25 ns for 10 pC, where Rf alone takes microseconds and the output rests on the rail meanwhile.
 * Side B switches with side A, so the two charge injections meet the shaper as common mode.
-XMra pre_a over in_a vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 kohm at ss_cold against the preamp's 0.4 mA
-XMrb pre_b over in_b vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as XMra
+XMra pre_a rst in_a vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 kohm at ss_cold against the preamp's 0.4 mA
+XMrb pre_b rst in_b vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as XMra
 
 * estimated wire loads
 Xwvh vh vss cparasitic c=5f

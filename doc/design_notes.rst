@@ -470,6 +470,15 @@ quiet for its whole length. Normal charges fire once and see the same dead time 
 The channel testbench now sends 1, 3 and 10 pC as well and prints the dead time after 300 fC
 and after 10 pC.
 
+The crossings record then stopped at ss_cold_high (ss, 1.32 V, -20 C): the operating point
+of every enabled channel deck failed in gmin and source stepping, and ran through with the
+reset switches' gates tied low. A reset held for as long as da is high closes a loop through
+the preamplifier, and the stepping found no path to the one solution with the switches open.
+The reset now runs as a pulse of about 40 ns from the rising edge of the flag (an RC delay
+of 200 kohm and 0.29 pF and a NOR gate), which is low at DC whatever the flag is, so the
+loop is open for the operating point. The flag still fires the hit for as long as it lasts.
+One hit for each of 1, 3 and 10 pC holds at every corner with the pulse.
+
 Saturation margins at 1.08 V
 ----------------------------
 

@@ -33,7 +33,7 @@ user guide to the macro.
 | discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a 200 ns hold-off follows each hit and restarts on any firing inside it |
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step |
 | bias | circuits/olotail_bias.spice | constant-gm reference with start-up, power-down and a ready flag; a Vgs/R branch adds a nearly flat share to the shaper's and driver's bias, and three quarters of the shaper's last stage; cascode gates from a diode replica |
-| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense on the input drains, which resets both preamps through switches across their feedback networks on an overload; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
+| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense on the input drains, which on an overload resets both preamps for about 40 ns through switches across their feedback networks; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
 | injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
 | channel | circuits/olotail_channel.spice | the blocks wired together with the pins below |
 

@@ -128,8 +128,9 @@ rises by about 0.2 fC per code, and code 14 sits near 5 fC before trim.
 
 Charges far above the 300 fC range, such as the 1 to 10 pC that a chamber gives now and
 then, fire exactly one hit. Once the preamplifier's output saturates, a range sense on its
-input drain asserts, fires the hit and closes a switch across each feedback network, so
-the preamplifier clears the charge with its own output current (about 25 ns for 10 pC)
+input drain asserts, fires the hit and closes a switch across each feedback network for
+about 40 ns, so the preamplifier clears the charge with its own output current (about 25 ns
+for 10 pC)
 instead of through Rf over microseconds. The analog output shows a clipped pulse, for
 10 pC preceded by a short pulse of the wrong sign while the switch closes. The dead time,
 from the charge until a new hit can fire, is listed in the table above for 300 fC and
