@@ -203,9 +203,10 @@ Findings of the review of the signed-off channel
      - A 3 pC charge fires twice, because the preamplifier rests on the rail longer than
        the fixed 200 ns hold-off.
      - high
-     - A range sense on the preamplifier's input drain resets the preamplifier through a
-       switch across each feedback network and fires the hit, and a firing during the
-       hold-off restarts it (design notes). Both serve either sign of charge.
+     - A range sense on the preamplifier's input drain fires the hit and resets the
+       preamplifier for about 40 ns through a switch across each feedback network, and a
+       firing during the hold-off restarts it (design notes). Both serve either sign of
+       charge.
      - Channel bench with 1, 3 and 10 pC at every corner, exactly one hit each, rows
        function_tt and function; dead time after 300 fC and 10 pC reported (signoff run).
    * - 16
