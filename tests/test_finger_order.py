@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "fingers"
+GENERATE = ROOT / "tests" / "cases" / "fingers" / "generate.py"
 MEASURE = ROOT / "layout" / "finger_order.py"
 
 
@@ -18,6 +18,15 @@ def klayout_python():
         if candidate and subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True).returncode == 0:
             return candidate
     pytest.fail("no Python with the klayout module: set PYTHON_EXE or install klayout")
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    """The test layouts and netlists, drawn afresh for this run."""
+    folder = tmp_path_factory.mktemp("fingers")
+    done = subprocess.run([klayout_python(), str(GENERATE), str(folder)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return folder
 
 
 def run(gds):
@@ -38,69 +47,69 @@ def measured(gds):
     return figures
 
 
-def test_abba_array_has_no_wrong_finger():
-    figures = measured(CASES / "abba_6pairs.gds")
+def test_abba_array_has_no_wrong_finger(cases):
+    figures = measured(cases / "abba_6pairs.gds")
     assert figures["fingers"] == 14
     assert figures["fingers_a"] == figures["fingers_b"] == 6
     assert figures["wrong_fingers"] == 0
 
 
-def test_abba_centroids_are_a_third_of_a_pair_pitch_apart_with_six_pairs():
+def test_abba_centroids_are_a_third_of_a_pair_pitch_apart_with_six_pairs(cases):
     # A fingers at 1, 2, 7, 8, 9, 10 um and B at 3, 4, 5, 6, 11, 12 um
-    assert measured(CASES / "abba_6pairs.gds")["centroid_distance_um"] == pytest.approx(2 / 3, abs=1e-3)
+    assert measured(cases / "abba_6pairs.gds")["centroid_distance_um"] == pytest.approx(2 / 3, abs=1e-3)
 
 
-def test_abba_continues_past_four_pairs():
-    figures = measured(CASES / "abba_10pairs.gds")
+def test_abba_continues_past_four_pairs(cases):
+    figures = measured(cases / "abba_10pairs.gds")
     assert figures["fingers"] == 22
     assert figures["wrong_fingers"] == 0
     assert figures["centroid_distance_um"] == pytest.approx(0.4, abs=1e-3)
 
 
-def test_split_array_is_caught():
-    figures = measured(CASES / "split_6pairs.gds")
+def test_split_array_is_caught(cases):
+    figures = measured(cases / "split_6pairs.gds")
     assert figures["wrong_fingers"] == 8
     assert figures["centroid_distance_um"] == pytest.approx(6.0, abs=1e-3)
 
 
-def test_dummy_on_an_input_counts_as_wrong():
-    figures = measured(CASES / "dummy_on_b_6pairs.gds")
+def test_dummy_on_an_input_counts_as_wrong(cases):
+    figures = measured(cases / "dummy_on_b_6pairs.gds")
     assert figures["wrong_fingers"] == 1
     assert figures["fingers_b"] == 7
     assert figures["centroid_distance_um"] == pytest.approx(37 / 6 - 41 / 7, abs=1e-3)
 
 
-def test_shared_drains_balance_the_current_direction():
-    figures = measured(CASES / "abba_6pairs.gds")
+def test_shared_drains_balance_the_current_direction(cases):
+    figures = measured(cases / "abba_6pairs.gds")
     assert figures["direction_a"] == figures["direction_b"] == figures["direction_imbalance"] == 0
 
 
-def test_current_direction_signs_and_worse_side_in_both_orders():
-    figures = measured(CASES / "islands_a_left.gds")
+def test_current_direction_signs_and_worse_side_in_both_orders(cases):
+    figures = measured(cases / "islands_a_left.gds")
     assert (figures["direction_a"], figures["direction_b"], figures["direction_imbalance"]) == (6, 2, 6)
-    figures = measured(CASES / "islands_b_right.gds")
+    figures = measured(cases / "islands_b_right.gds")
     assert (figures["direction_a"], figures["direction_b"], figures["direction_imbalance"]) == (-2, -6, 6)
 
 
 @pytest.mark.parametrize("name", ["missing.gds", "garbled.gds", "truncated.gds", "other_cell.gds", "no_b_gates.gds",
                                   "odd_array.gds"])
-def test_unusable_layout_fails(name):
-    done, figures = run(CASES / name)
+def test_unusable_layout_fails(cases, name):
+    done, figures = run(cases / name)
     assert done.returncode != 0
     assert "wrong_fingers" not in figures
     assert done.stderr.strip()
 
 
-def test_agreeing_netlist_passes():
-    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(CASES / "abba_6pairs.gds"),
-                           "--netlist", str(CASES / "abba_6pairs.spice")], capture_output=True, text=True, cwd=ROOT)
+def test_agreeing_netlist_passes(cases):
+    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(cases / "abba_6pairs.gds"),
+                           "--netlist", str(cases / "abba_6pairs.spice")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     assert "width_b_um = 12" in done.stdout
 
 
 @pytest.mark.parametrize("name", ["short_b_6pairs.spice", "missing.spice", "garbled.gds"])
-def test_netlist_that_disagrees_or_is_unusable_fails(name):
-    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(CASES / "abba_6pairs.gds"),
-                           "--netlist", str(CASES / name)], capture_output=True, text=True, cwd=ROOT)
+def test_netlist_that_disagrees_or_is_unusable_fails(cases, name):
+    done = subprocess.run([klayout_python(), str(MEASURE), "--gds", str(cases / "abba_6pairs.gds"),
+                           "--netlist", str(cases / name)], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "wrong_fingers" not in done.stdout

@@ -1,14 +1,15 @@
 # Finger-order test layouts
 #
-# Writes small GDS files of an input array with known answers for layout/finger_order.py. Fingers sit on a 1 um
+# Writes small GDS files of an input array with known answers for layout/finger_order.py into a folder that
+# tests/test_finger_order.py makes for each run, since the project commits no GDS. Fingers sit on a 1 um
 # pitch, so a finger pair's pitch is 2 um. Run with a Python that has the klayout module:
-#     python3 tests/cases/fingers/generate.py
+#     python3 tests/cases/fingers/generate.py FOLDER
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-HERE = Path(__file__).resolve().parent
 ACTIVE, POLY, CONTACT, METAL1, LABEL1 = (1, 0), (5, 0), (6, 0), (8, 0), (8, 25)
 NETS = {"A": ("in_a", "da"), "B": ("in_b", "db")}
 
@@ -86,6 +87,9 @@ def island_array(order, sources):
 
 
 if __name__ == "__main__":
+    HERE = Path(sys.argv[1])
+    HERE.mkdir(parents=True, exist_ok=True)
+
     draw("abba_6pairs.gds", *pairs_array(abba(6)))
     draw("abba_10pairs.gds", *pairs_array(abba(10)))
     draw("split_6pairs.gds", *pairs_array("AAABBB"))
