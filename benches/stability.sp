@@ -16,7 +16,7 @@ idet wire 0 pwl(0 0 300n 0 300.1n 2u 301n 2u 301.1n 0)
 
 * front end as in the channel, with each feedback loop opened by a probe
 xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3 olotail_bias
-xhold vdd 0 en rdy in_a in_b pre_a pre_b da db over olotail_hold
+xhold vdd 0 en rdy ib_pre in_a in_b pre_a pre_b da db over olotail_hold
 xinject vdd 0 0 0 in_a olotail_inject
 * input gate resistance of the drawn preamplifier, one per side, from its layout: 50 fingers of
 * 10 um / 0.13 um at 7 ohm/sq contacted at both ends give R_poly/12 / 50 = 0.90 ohm; with the

@@ -4,7 +4,7 @@
 
 * bias and power-down
 xbias vdd vss en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3 olotail_bias
-xhold vdd vss en rdy in in_b pre_a pre_b da db over olotail_hold
+xhold vdd vss en rdy ib_pre in in_b pre_a pre_b da db over olotail_hold
 
 * front end
 xinject vdd vss inj_en tp in olotail_inject
