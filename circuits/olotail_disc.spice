@@ -104,9 +104,13 @@ XNRN3 hit inh vss vss sg13_lv_nmos w=1u l=0.13u
 * Hold the output low for about 200 ns after each hit.
 XHIP hitb hit vdd vdd sg13_lv_pmos w=1u l=0.13u
 XHIN hitb hit vss vss sg13_lv_nmos w=0.5u l=0.13u
-* lift m while hit is high, then let a 2.5 uA sink run it down through 0.8 pF
-XMUP m hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMSK m ib vss vss sg13_lv_nmos w=1u l=2u
+* lift m while hit is high, then let a resistor run it down through 0.8 pF
+* An overload can fire a hit of only 3 ns, so the lift is wide enough to arm the hold-off in
+* that time. The resistor makes the hold-off an rppd-cmim time constant, which tracks the
+* limiter's 100 ns coupling that the hold-off has to outlast; a constant-gm sink moved it
+* 2.2x over the corners.
+XMUP m hitb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XRSK m vss vss rppd w=0.5u l=576u $ 300 kohm
 XCM m vss cap_cmim w=23u l=23u
 * A charge above about 1 pC saturates the limiter on its own undershoot, and the limiter's
 * 100 ns coupling recovers slowly enough for the 30 ns coupling to fire again after the
