@@ -40,7 +40,7 @@ let preamp_op = v(xchannel.pre_a)
 print base_op preamp_op
 set base_op_v = $&base_op
 
-save v(outp) v(outn) v(hit) v(vdd)
+save v(outp) v(outn) v(hit) v(vdd) v(xchannel.xhold.rst)
 tran 0.5n 5.6u 0 0.5n
 let out = v(outp) - v(outn)
 meas tran base_wake avg out from=2150n to=2199n
@@ -67,6 +67,13 @@ meas tran hit_wake when v(hit)=$&half_supply rise=1 from=2200n
 meas tran hit_settled when v(hit)=$&half_supply rise=1 from=5200n
 let hit_delay_err_ns = abs((hit_wake - 2200n) - (hit_settled - 5200n)) * 1e9
 print baseline_mv peak_err_pct early_fires test_hits settled_hits hit_delay_err_ns
+
+* overload resets anywhere in the wake transient
+let reset_high = v(xchannel.xhold.rst) gt half_supply
+let reset_now = reset_high[1,$&last]
+let reset_was = reset_high[0,$&before]
+let resets = floor(mean(reset_now gt reset_was) * last + 0.5)
+print resets
 
 .endc
 .end
