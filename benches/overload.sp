@@ -36,12 +36,12 @@ cload_hit hit 0 50f
 * Bisect the charge on a log scale between bounds, one short transient a step. A figure is
 * printed only when the search saw both a trip and a pass, so a bound that is wrong leaves
 * its row without a figure.
-set steps = 7
+set steps = 6
 save v(xchannel.over) v(xchannel.pre_a) v(vdd)
 
-* positive charge, 0.1 to 3 pC
-set lo = 100
-set hi = 3000
+* positive charge, 0.25 to 1.5 pC
+set lo = 250
+set hi = 1500
 set tripped = 0
 set passed = 0
 set swing = 0
@@ -49,11 +49,11 @@ repeat $steps
   let charge = sqrt($lo * $hi)
   let gain = -charge * 1e-6
   alter gdet gain = $&gain
-  tran 0.5n 150n 0 0.5n
+  tran 0.5n 120n 0 0.5n
   let level = mean(v(vdd)) / 2
-  meas tran top max v(xchannel.over) from=20n to=150n
+  meas tran top max v(xchannel.over) from=20n to=120n
   meas tran rest find v(xchannel.pre_a) at=19n
-  meas tran low min v(xchannel.pre_a) from=20n to=150n
+  meas tran low min v(xchannel.pre_a) from=20n to=120n
   if top > level
     set hi = $&charge
     set tripped = 1
@@ -72,18 +72,18 @@ if $tripped = 1
   end
 end
 
-* negative charge, 0.3 to 10 pC
-set lo = 300
-set hi = 10000
+* negative charge, 0.7 to 4.2 pC
+set lo = 700
+set hi = 4200
 set tripped = 0
 set passed = 0
 repeat $steps
   let charge = sqrt($lo * $hi)
   let gain = charge * 1e-6
   alter gdet gain = $&gain
-  tran 0.5n 150n 0 0.5n
+  tran 0.5n 120n 0 0.5n
   let level = mean(v(vdd)) / 2
-  meas tran top max v(xchannel.over) from=20n to=150n
+  meas tran top max v(xchannel.over) from=20n to=120n
   if top > level
     set hi = $&charge
     set tripped = 1

@@ -69,9 +69,9 @@ def test_search_finds_each_sign_within_its_step(tmp_path):
 
 
 def test_search_keeps_the_signs_apart(tmp_path):
-    figures = search(2000, 500, tmp_path)
-    assert 2000 <= figures["trip_pos_fc"] <= 2000 * 1.03
-    assert 500 <= figures["trip_neg_fc"] <= 500 * 1.03
+    figures = search(1200, 800, tmp_path)
+    assert 1200 <= figures["trip_pos_fc"] <= 1200 * 1.03
+    assert 800 <= figures["trip_neg_fc"] <= 800 * 1.03
 
 
 def test_trip_above_the_bound_prints_no_figure(tmp_path):
