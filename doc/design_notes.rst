@@ -688,3 +688,127 @@ resistor is 56 kohm in place of 63 to keep code 14 near 5 fC. Over the first 16 
 is then 0.025 to 0.425 fC, with the 85 C end at -0.1 fC on average. A smaller share that
 centres the 85 C end would move sample 16 past 0.5 fC, so the share balances it against
 samples 5 and 15 at -0.375 fC.
+
+Overloads of either sign
+------------------------
+
+The range sense looked only for the input drain da rising, which a negative overload
+causes. A positive charge takes da towards ground instead: in an exploratory probe run at
+tt, 2 pC positive took da to 0.03 V, the booster's output vcna to the rail and the
+preamplifier output to 0.03 V, and the flag stayed low. At ff_hot the same charge left the
+input device in triode with its drain at 0.03 V and the output on the ground rail for
+400 ns, which is what fired the second hit. A plain low-side inverter on da cannot tell
+this, because da rests anywhere from 0.18 V (ff_hot) to 0.33 V (ss_cold) and starts near
+ground at every wake. vcna does go to a rail for either sign, but it rests at 0.59 to
+0.83 V, so its upper window would be only 0.25 V wide at 1.08 V, and sensing it needs a
+port on the drawn block.
+
+The positive sense is a replica instead: a 5 um slice of the booster with its gate on da,
+against a PMOS current from the preamplifier's own bias, about a fifth of what the slice
+carries at rest. The loop holds the booster's current equal to its load's as long as vcna
+has room, so the slice's drain stays near ground (20 mV at tt) until vcna reaches the rail,
+and da then falls through the replica's threshold in a few mV. It flags the regulated
+cascode giving up, at whatever level da rests, and the drawn block keeps its ports. A DC
+sweep of current into the input at tt moved the output linearly by 0.29 V, and the
+replica tripped 0.31 V below the rest level. A first slice of 2 um rested at 0.43 V, close
+to its inverter, because the narrow device carried only half its share of the booster's
+current.
+
+The reset now ends when the flag falls, after at most about 250 ns (400 kohm on 0.87 pF),
+and a PMOS lifts the delay node straight back while the flag is low, so a second overload
+finds the pulse armed. At DC the reset stays low whatever the flag is, as before. Each
+sign closes its own switch. A negative overload takes the input below ground (-0.40 V at
+20 pC at ss_cold), and the NMOS switch pulled the output down with it. Two follower clamps
+from vdd were tried first. On the preamplifier output the clamp still let it fall to
+-0.27 V at tt in the channel testbench, because the 100 ohm switch against the input's
+19 pF needs milliamps. On the input it left -0.09 V at ss_cold in the first nanoseconds.
+The negative switch is now a PMOS, which stops conducting about a threshold above ground,
+so the output stays above its resting level while the input recovers. A positive overload
+leaves the input above its level and the output near ground, where a PMOS switch is weak
+(the input rests at 0.37 V at ff_hot), so it closes an NMOS switch of about 1 kohm, which
+cannot pull the output below the input. For 2 pC at ff_hot the input returns to within
+1 mV of its level in 4 ns.
+
+Three faults were met on the way, in exploratory ``signoff sim`` runs of a probe deck:
+
+- At ss_cold the end of a 20 pC reset leaves vcna on the ground rail for a few ns while the
+  input overshoots by 30 mV, so da dips to 0.04 V with the output high, and the replica's
+  output reached 0.54 V, at its inverter's threshold. The positive sense is now blanked
+  while da is high and for about 15 ns after.
+- The blanking was first driven from the reset itself, so every positive reset ended
+  within 2 ns. At ff_hot the flag then pulsed every 20 ns for 400 ns after 2 pC positive,
+  and the channel testbench counted two hits. The blanking now follows da alone.
+- An overload hit can last only 3 ns. At tt, 2 pC positive fired a hit of 3 ns whose
+  1 um lift did not raise the hold-off's capacitor, and the comparator fired again 3 ns
+  later. The lift is now 4 um.
+
+The hold-off's 2.5 uA constant-gm sink is replaced by 300 kohm of rppd on the same 0.8 pF
+cmim, so its length is an rppd-cmim time constant like the limiter's 100 ns coupling that
+it must outlast, and it no longer follows the bias current.
+
+The overload testbench bisects the charge in 1 ns on a log scale, six short runs for each
+sign between 0.25 and 1.5 pC positive and 0.7 and 4.2 pC negative, so each figure is the
+upper end of a bracket 2.8% wide. It prints a figure only when the search saw the flag both
+raised and quiet, so a trip that moves outside its bounds leaves its row without a figure.
+The preamplifier output's swing at the largest positive charge that left the flag quiet is
+the room left for the strip mode, whose 60 fC at Cf = 0.2 pF needs about 300 mV. In
+``signoff sim signoff/olotail.toml overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+on revision 056a231, and the wake rows from ``signoff sim signoff/olotail.toml channel wake
+stability`` at the same corners on revision e9d305a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - smallest positive charge that trips (fC)
+     - 563
+     - 518
+     - 648
+     - 476
+     - 685
+   * - smallest negative charge that trips (fC)
+     - 1865
+     - 1371
+     - 1763
+     - 1972
+     - 2399
+   * - output swing below the trip, positive (mV)
+     - 330
+     - 329
+     - 351
+     - 309
+     - 325
+   * - resets during the wake testbench
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wrong-sign pulse after two 20 pC, outp - outn (mV)
+     - -353
+     - -613
+     - -381
+     - -376
+     - -203
+   * - dead time after 300 fC (ns)
+     - 390
+     - 419
+     - 436
+     - 337
+     - 356
+
+The room for the strip mode is therefore 309 mV at ff_cold, 3% above its 300 mV, and
+325 mV or more elsewhere. The figure marks where the regulated cascode gives up, not where
+the output stops being linear, and the strip mode's own preamplifier will set both.
+
+With the NMOS switch the wrong-sign pulse was -0.93 V at 20 pC (design review, section
+"Review of the repaired channel"). The dead time after 300 fC was 309 to 497 ns over three
+corners with the constant-gm sink in the sign-off run of 6aa22ad, and is 337 to 436 ns over
+the five. The two testbenches cost CPU time: the channel testbench's transient grew from 10
+to 14 us, and it took 224 to 254 s a corner on the shared machine, and the overload
+testbench took 107 to 141 s a corner.

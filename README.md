@@ -30,10 +30,10 @@ user guide to the macro.
 | shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole |
 | line driver | circuits/olotail_driver.spice | degenerated NMOS pair, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
 | limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9 |
-| discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a 200 ns hold-off follows each hit and restarts on any firing inside it |
+| discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a hold-off of about 200 ns, an rppd-cmim time constant, follows each hit and restarts on any firing inside it |
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step |
 | bias | circuits/olotail_bias.spice | constant-gm reference with start-up, power-down and a ready flag; a Vgs/R branch adds a nearly flat share to the shaper's and driver's bias, and three quarters of the shaper's last stage; cascode gates from a diode replica |
-| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense on the input drains, which on an overload resets both preamps for about 40 ns through switches across their feedback networks; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
+| hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense for either sign on the input drains (a level for negative charge, a booster replica for positive), which on an overload resets both preamps through switches across their feedback networks until the flag falls, for at most about 250 ns; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
 | injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
 | channel | circuits/olotail_channel.spice | the blocks wired together with the pins below |
 
@@ -132,10 +132,11 @@ about 12%, since the tail doublet removes a tail that this charge does not have.
 discriminator holds its output low for about 200 ns after each hit, and a firing inside that
 time restarts it, so the undershoot of a large charge cannot fire it twice.
 
-Charges of 1 to 10 pC, which a chamber gives now and then, fire exactly one hit at every
-corner (the channel testbench sends 1, 3 and 10 pC). Once the preamplifier saturates, a range
-sense on its input drain fires the hit and closes a switch across each feedback network, and
-the preamplifier clears the charge with its own output current in tens of nanoseconds. The
+Charges of 1 to 20 pC of either sign, which a chamber gives now and then, fire exactly one
+hit at every corner (the channel testbench sends 1, 3 and 10 pC, 2 and 10 pC positive, and
+two 20 pC charges 150 ns apart). Once the preamplifier's loop gives up, a range sense on its
+input drain fires the hit and closes a switch across each feedback network until the
+preamplifier has cleared the charge with its own output current, in tens of nanoseconds. The
 table lists the dead time after 300 fC and after 10 pC.
 
 The margins testbench `benches/margins.py` prints the worst Vds - Vdsat of the signal path's

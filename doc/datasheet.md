@@ -126,15 +126,35 @@ about 200 ns. A firing inside that time restarts it, so the undershoot of a larg
 the slow recovery of the limiter's coupling after it cannot fire it again. The threshold
 rises by about 0.2 fC per code, and code 14 sits near 5 fC before trim.
 
-Charges far above the 300 fC range, such as the 1 to 10 pC that a chamber gives now and
-then, fire exactly one hit. Once the preamplifier's output saturates, a range sense on its
-input drain asserts, fires the hit and closes a switch across each feedback network for
-about 40 ns, so the preamplifier clears the charge with its own output current (about 25 ns
-for 10 pC)
-instead of through Rf over microseconds. The analog output shows a clipped pulse, for
-10 pC preceded by a short pulse of the wrong sign while the switch closes. The dead time,
-from the charge until a new hit can fire, is listed in the table above for 300 fC and
-10 pC.
+Charges far above the 300 fC range, such as the 1 to 20 pC that a chamber gives now and
+then, fire exactly one hit, whatever their sign. Once the preamplifier's loop gives up, a
+range sense on its input drain asserts, fires the hit and closes a switch across each
+feedback network, so the preamplifier clears the charge with its own output current (about
+25 ns for 10 pC) instead of through Rf over microseconds. The switch opens as soon as the
+sense releases, or after about 250 ns at most, and a second overload arms it again at once.
+The sense trips at the charges below, each from a search in 2.8% steps on 1 ns charges:
+
+| corner | positive (fC) | negative (fC) | preamp output swing just below the positive trip (mV) |
+|---|---|---|---|
+| tt | 563 | 1865 | 330 |
+| ss_cold | 518 | 1371 | 329 |
+| ss_hot | 648 | 1763 | 351 |
+| ff_cold | 476 | 1972 | 309 |
+| ff_hot | 685 | 2399 | 325 |
+
+The reset cannot pull the preamplifier output below ground: a negative overload is cleared
+through a PMOS switch, which stops a threshold above ground, and a positive one through an
+NMOS switch from an output that is already near ground. The analog output still shows a
+clipped pulse followed by a pulse of the wrong sign as the preamplifier leaves the rail.
+After two 20 pC charges 150 ns apart the wrong-sign pulse reaches -353 mV (tt), -613 mV
+(ss_cold), -381 mV (ss_hot), -376 mV (ff_cold) and -203 mV (ff_hot) at outp - outn, and the
+preamplifier output stays at or above 50 mV. The comparator's hold-off is a time constant of
+rppd and cmim, and the dead time from the charge until a new hit can fire is 337 to 436 ns
+after 300 fC and 353 to 412 ns after 10 pC over the five corners. These figures come from
+`signoff sim signoff/olotail.toml channel wake stability --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on revision e9d305a and `signoff sim
+signoff/olotail.toml overload` at the same corners on revision 056a231, with the drawn
+preamplifier's extraction.
 
 Each preamplifier output rests 21% above its input (80 to 100 mV), because 480 kohm from each
 input to vss draws its current through Rf. This gives the input device and cascode their
@@ -281,5 +301,5 @@ S-curves show the share of the 20 mismatch samples that fire at each charge.
 - The saturation margins are printed for a 300 fC charge at the three sign-off corners
   only. The shaper's last pair and the driver's input pair fall short of the 50 mV aim,
   as the table above shows.
-- The overload charges (1, 3 and 10 pC) are run as 1 ns charges only, not as avalanche
-  currents with an ion tail.
+- The overload charges (1, 3, 10 and 20 pC negative, 2 and 10 pC positive) are run as 1 ns
+  charges only, not as avalanche currents with an ion tail.
