@@ -35,6 +35,8 @@ COMPARE_FC = (100, 300)
 COMPARE_START = (60e-9, 360e-9)
 COMPARE_STOP = 470e-9
 COMPARE_STEP = "0.2n"
+# The compared transfer's band: where it is at least this share of its largest
+TRANSFER_BAND = 0.1
 NOISE_FLOOR = 1e-3
 
 # The parallel noise (Rf, the bias resistor, gate leakage) is white. It is taken where the series
@@ -221,7 +223,8 @@ def noise_parameters(folder, detector, preamp):
 # Compared channel run
 
 def channel_deck(header, netlist):
-    """The whole channel with 100 and 300 fC in 1 ns, and its noise at 20 and 40 pF."""
+    """The whole channel with 100 and 300 fC in 1 ns, its transfer from the detector, and its noise
+    at 20 and 40 pF."""
     points = ["0 0"]
     for start, charge in zip(COMPARE_START, COMPARE_FC):
         amps = charge * 1e-15 / 1e-9
@@ -233,7 +236,9 @@ def channel_deck(header, netlist):
         measures.append(f"meas tran top_{charge} max out from={start * 1e9:g}n to={(start + 100e-9) * 1e9:g}n")
         measures.append(f"let transistor_peak_{charge}_mv = (top_{charge} - base_{charge}) * 1e3")
     first = COMPARE_START[0] * 1e9
-    control = f"""* noise first, since the transients save only the outputs
+    control = f"""* transfer and noise first, since the transients save only the outputs
+ac {blocks.SWEEP}
+{blocks.write_complex("channel_transfer.txt", [("out", "v(outp) - v(outn)")])}
 noise v(outp, outn) idet {blocks.SWEEP}
 alter cwire = {blocks.SECOND_WIRE:g}
 noise v(outp, outn) idet {blocks.SWEEP}
@@ -266,51 +271,29 @@ def main():
     header, netlist, folder, corner, vdd = environment()
     progress(f"corner {corner}")
 
-    # Linear blocks
-    values, transfer, linear = blocks.linear_blocks(folder, header, netlist)
+    # Blocks alone, in the channel's order
+    values, linear = blocks.linear_blocks(folder, header, netlist, pulse_train=lambda preamp: pulse_train(preamp)[:2])
     preamp = linear["preamp"]
-    progress("threshold of every code")
-    codes = simulate(folder, "threshold", blocks.threshold_deck(header, netlist, vdd,
-                                                                (values["shp_p_v"] + values["shp_n_v"]) / 2),
-                     [f"threshold_{code}" for code in range(blocks.CODES)])
-    threshold = blocks.fit_comparator(transfer, values["r_coupling"])
-    threshold["dac_a"] = [codes[f"threshold_{code}"] / values["r_coupling"] for code in range(blocks.CODES)]
-
-    # Preamplifier alone
-    progress("preamp alone: noise without wire capacitance, dc swing")
-    simulate(folder, "preamp", blocks.preamp_deck(header, netlist))
+    starts = PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
     swing, slope = swing_map(*blocks.sweep_pair(folder / "preamp_swing.txt"))
     progress(f"preamp swing: {-slope / 1e3:.1f} kohm at dc, {swing['output_v'][0] * 1e3:.0f} to "
              f"{swing['output_v'][-1] * 1e3:.0f} mV over the sweep")
 
-    # Shaper alone, driven from the preamplifier's output impedance
-    times, levels, starts = pulse_train(preamp)
-    drive = blocks.ShaperDrive(values["pre_a_v"], values["pre_b_v"],
-                               complex(values["z_pre_a_re"], values["z_pre_a_im"]),
-                               complex(values["z_pre_b_re"], values["z_pre_b_im"]), times, levels)
-    progress(f"shaper alone: noise, every stage on {len(PULSE_CHARGES_FC)} preamp pulses")
-    shaper_values = simulate(folder, "shaper", blocks.shaper_deck(header, netlist, drive),
-                             ["z_shp_p_re", "z_shp_p_im", "z_shp_n_re", "z_shp_n_im"])
+    # Shaper stages on the pulses
     pulses = blocks.columns(folder / "stage_pulses.txt", 1 + len(blocks.PULSE_NETS))
     traces = {name: pulses[:, 1 + index] for index, (name, _) in enumerate(blocks.PULSE_NETS)}
     charges = np.array(PULSE_CHARGES_FC, dtype=float)
-    stage_maps = {}
     ends = {name: (start, end) for name, start, end, *_ in blocks.SECTIONS}
     for section in linear["shaper"]:
         if section["name"] in MAPPED_STAGES:
             start, end = ends[section["name"]]
-            mapping = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges, section)
-            stage_maps[section["name"]] = mapping
+            section["map"] = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges, section)
             progress(f"{section['name']} on pulses, peak against its linear part: " + ", ".join(
                 f"{level * 1e3:+.1f} mV {100 * (output / level - 1):+.2f}%"
-                for level, output in zip(mapping["level_v"], mapping["output_v"]) if level))
+                for level, output in zip(section["map"]["level_v"], section["map"]["output_v"]) if level))
     peaks = {name: pulse_peaks(pulses[:, 0], traces[name], starts, np.sign(charges)) for name in ("shp", "out")}
 
-    # Driver alone, driven from the shaper's output impedance
-    progress("driver alone: noise and dc transfer")
-    simulate(folder, "driver", blocks.driver_deck(header, netlist, (values["shp_p_v"], values["shp_n_v"]),
-                                                  complex(shaper_values["z_shp_p_re"], shaper_values["z_shp_p_im"]),
-                                                  complex(shaper_values["z_shp_n_re"], shaper_values["z_shp_n_im"])))
+    # Driver at dc
     driver_map, slope = input_map(*blocks.sweep(folder / "driver_sweep.txt"),
                                   offset=values["shp_p_v"] - values["shp_n_v"])
     dc = np.interp(peaks["shp"], driver_map["level_v"], driver_map["output_v"]) / peaks["shp"]
@@ -318,20 +301,25 @@ def main():
              + ", ".join(f"{charge:g} fC {100 * (value / dc[0] - 1):+.2f}%" for charge, value in zip(PULSE_CHARGES_FC, dc))
              + "; on the pulses it loses " + describe_ratio(peaks["shp"], peaks["out"]))
 
+    # Timing path alone, at the shaper's output level
+    progress("timing path alone: threshold of every code, transfer to the comparator")
+    codes = simulate(folder, "threshold", blocks.threshold_deck(header, netlist, vdd,
+                                                                (values["shp_p_v"] + values["shp_n_v"]) / 2),
+                     [f"threshold_{code}" for code in range(blocks.CODES)])
+    threshold = blocks.fit_comparator(blocks.table(folder / "comparator_transfer.txt",
+                                                   [name for name, _ in blocks.COMPARATOR_NODES]),
+                                      values["r_coupling"])
+    threshold["dac_a"] = [codes[f"threshold_{code}"] / values["r_coupling"] for code in range(blocks.CODES)]
+
     # Assemble the parameters
-    shaper = linear["shaper"]
-    for section in shaper:
-        if section["name"] in stage_maps:
-            section["map"] = stage_maps[section["name"]]
-    driver = dict(linear["driver"], map=driver_map)
     parameters = {
         "corner": corner,
         "mode": "anode",
         "detector": linear["detector"],
         "preamp": preamp,
         "swing": swing,
-        "shaper": shaper,
-        "driver": driver,
+        "shaper": linear["shaper"],
+        "driver": dict(linear["driver"], map=driver_map),
         "noise": noise_parameters(folder, linear["detector"], preamp),
         "threshold": threshold,
     }
@@ -352,12 +340,30 @@ def main():
                "compression_pct": channel.compression_pct(), "inl_pct": channel.inl_pct()}
 
     # Compare with an independent run of the whole channel
-    progress("whole channel at 100 and 300 fC, noise at 20 and 40 pF, for comparison only")
+    progress("whole channel: transfer, noise at 20 and 40 pF, 100 and 300 fC, for comparison only")
     transistor = simulate(folder, "channel", channel_deck(header, netlist),
                           ["transistor_peak_100_mv", "transistor_peak_300_mv", "transistor_enc_e",
                            "transistor_enc_40pf_e"])
+    transistor["transfer_err_pct"] = transfer_error_pct(
+        channel, blocks.table(folder / "channel_transfer.txt", ["out"]))
     for name, value in {**figures, **comparison(figures, transistor)}.items():
         print(f"{name} = {value:.4f}")
+
+
+def transfer_error_pct(channel, measured):
+    """Largest difference between the model's linear chain and the channel's transfer from the
+    detector, in % of the channel's, where that transfer is at least a tenth of its largest. The
+    deck's source draws its current out of the wire, the model's pushes it in."""
+    frequency = measured["frequency"]
+    band = np.abs(measured["out"]) >= TRANSFER_BAND * np.max(np.abs(measured["out"]))
+    if np.sum(band) < 3:
+        raise BenchFailure("the channel's transfer holds too few points in its band")
+    error = np.abs(-channel.to_output.at(frequency[band]) / measured["out"][band] - 1)
+    worst = int(np.argmax(error))
+    progress(f"model's linear chain against the channel's transfer from {frequency[band][0]:.3g} to "
+             f"{frequency[band][-1]:.3g} Hz: {100 * error[worst]:.2f}% at {frequency[band][worst] / 1e6:.3g} MHz, "
+             f"{100 * np.sqrt(np.mean(error ** 2)):.2f}% rms")
+    return float(100 * error[worst])
 
 
 def comparison(figures, transistor):
@@ -367,6 +373,7 @@ def comparison(figures, transistor):
         measured = transistor[f"transistor_peak_{charge}_mv"]
         result[f"transistor_peak{suffix}_mv"] = measured
         result[f"peak_err{suffix}_pct"] = 100 * abs(figures[f"model_peak{suffix}_mv"] / measured - 1)
+    result["transfer_err_pct"] = transistor["transfer_err_pct"]
     for name in ("enc_e", "enc_40pf_e"):
         result[f"transistor_{name}"] = transistor[f"transistor_{name}"]
         result[f"{name.replace('_e', '')}_err_pct"] = 100 * (figures[name] / transistor[f"transistor_{name}"] - 1)

@@ -46,6 +46,14 @@ SECTIONS = (
     ("output_rc", "y3", "shp", 0, 1, (2e-9,)),
 )
 DRIVER_START = (0.5e-9, 1.5e-9, 1.6e-9)
+DRIVER_NODES = (("shp", "v(shp_p) - v(shp_n)"), ("out", "v(outp) - v(outn)"))
+COMPARATOR_NODES = (("shp", "v(shp_p) - v(shp_n)"), ("comparator", "v(xdisc.cp) - v(ithr)"))
+
+# The preamplifier's noise is taken with the wire's capacitance all but gone
+BARE_WIRE = 1e-18
+
+# The threshold deck takes the comparator's transfer at the code the channel's pins set
+NOMINAL_CODE = 14
 
 
 
@@ -244,43 +252,7 @@ def source_impedance(label, impedance_v_a, node_from, node_to):
 
 # Decks
 
-def blocks_deck(header, netlist):
-    """Closed-loop transfers at every block's ports in the whole front end, operating levels and replicas."""
-    nodes = list(SHAPER_NODES) + [("out", "v(outp) - v(outn)"), ("comparator", "v(xdisc.cp) - v(ithr)")]
-    control = f"""op
-let r_f = 0.1 / abs(i(vrf))
-let r_coupling = 0.1 / abs(i(vrc))
-let pre_a_v = v(pre_a)
-let pre_b_v = v(pre_b)
-let shp_p_v = v(shp_p)
-let shp_n_v = v(shp_n)
-print r_f r_coupling pre_a_v pre_b_v shp_p_v shp_n_v
-
-* transfers from the detector current
-ac {SWEEP}
-{write_complex("transfer.txt", nodes)}
-* replica capacitors
-alter idet ac = 0
-alter vcf ac = 1
-ac lin 1 1meg 1meg
-let c_f = abs(imag(i(vcf))) / (2 * pi * 1meg)
-print c_f
-alter vcf ac = 0
-alter vcd ac = 1
-ac lin 1 1meg 1meg
-let c_dummy = abs(imag(i(vcd))) / (2 * pi * 1meg)
-print c_dummy
-alter vcd ac = 0
-
-* preamplifier output impedance with the detector and the shaper on it
-{impedance("z_pre_a", "izpa", "pre_a")}
-{impedance("z_pre_b", "izpb", "pre_b")}"""
-    body = (detector() + "izpa 0 pre_a dc 0 ac 0\nizpb 0 pre_b dc 0 ac 0\n\n" + PINS + "\n* blocks\n" + block_lines()
-            + LOADS + "\n* replicas\n" + replicas())
-    return deck("olotail model blocks", header, netlist, body, control)
-
-
-def open_loop_deck(header, netlist):
+def open_loop_deck(header, netlist, full=True):
     """Side A with its loop held only for DC and its feedback end on AC ground, driven at its input.
     The gain and input admittance are taken with side B's loop closed, as in the channel. The noise
     is taken with side B opened the same way and its input on AC ground: the differential noise
@@ -302,7 +274,9 @@ cfb fb_b 0 1e-30
 cground in_b 0 1e-30
 """
     control = f"""ac {SWEEP}
-{write_complex("open.txt", [("gain", "-(v(pre_a) - v(pre_b))"), ("admittance", "-i(vdrive)")])}
+{write_complex("open.txt", [("gain", "-(v(pre_a) - v(pre_b))"), ("admittance", "-i(vdrive)")])}"""
+    if full:
+        control += f"""
 * open side B
 alter rfb = 1e12
 alter cfb = 1
@@ -316,14 +290,46 @@ wrdata series_side.txt inoise_spectrum"""
     return deck("olotail preamp open loop", header, netlist, body, control)
 
 
-def preamp_deck(header, netlist):
-    """The preamplifier with its shaper load: noise with no wire capacitance, and its swing."""
-    body = f"""{detector(c_wire=0)}iswing 0 in dc 0
+def preamp_deck(header, netlist, full=True):
+    """The preamplifier with the detector and its shaper load: operating levels, output impedance and
+    the replicas; with full, also its noise with no wire capacitance and its dc swing."""
+    body = f"""{detector()}iswing 0 in dc 0
+izpa 0 pre_a dc 0 ac 0
+izpb 0 pre_b dc 0 ac 0
 
 {PINS}
 * blocks
-{block_lines(PREAMP_BLOCKS)}"""
+{block_lines(PREAMP_BLOCKS)}
+* replicas
+{replicas()}"""
     control = f"""op
+let r_f = 0.1 / abs(i(vrf))
+let r_coupling = 0.1 / abs(i(vrc))
+let pre_a_v = v(pre_a)
+let pre_b_v = v(pre_b)
+print r_f r_coupling pre_a_v pre_b_v
+
+* replica capacitors
+alter idet ac = 0
+alter vcf ac = 1
+ac lin 1 1meg 1meg
+let c_f = abs(imag(i(vcf))) / (2 * pi * 1meg)
+print c_f
+alter vcf ac = 0
+alter vcd ac = 1
+ac lin 1 1meg 1meg
+let c_dummy = abs(imag(i(vcd))) / (2 * pi * 1meg)
+print c_dummy
+alter vcd ac = 0
+
+* output impedance with the detector on the input and the shaper on the output
+{impedance("z_pre_a", "izpa", "pre_a")}
+{impedance("z_pre_b", "izpb", "pre_b")}"""
+    if full:
+        control += f"""
+* noise with no wire capacitance
+alter cwire = {BARE_WIRE:g}
+alter idet ac = 1
 noise v(pre_a, pre_b) idet {SWEEP}
 setplot previous
 wrdata preamp_noise.txt onoise_spectrum
@@ -341,8 +347,8 @@ class ShaperDrive:
     pre_b: float
     impedance_a: complex
     impedance_b: complex
-    times: np.ndarray
-    pulse: np.ndarray
+    times: np.ndarray = None
+    pulse: np.ndarray = None
 
 
 def pwl(times, levels):
@@ -356,39 +362,53 @@ PULSE_NETS = SHAPER_NODES[1:] + (("out", "v(outp) - v(outn)"),)
 
 
 def shaper_deck(header, netlist, drive):
-    """The shaper with the driver and limiter as its load: its noise driven from the preamplifier's
-    output impedance, its output impedance, and every stage on a train of preamplifier pulses.
-    The pulses are the preamplifier's output with the shaper on it, so they drive the inputs
-    straight."""
-    stop = drive.times[-1]
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in PULSE_NETS)
+    """The shaper with the driver and limiter as its load, driven from the preamplifier's output
+    impedance: its transfer at every stage, output levels and output impedance. With a pulse train
+    in the drive, also its noise and every stage on the train. The pulses are the preamplifier's
+    output with the shaper on it, so they drive the inputs straight."""
+    full = drive.times is not None
+    pulse = f" pwl({pwl(drive.times, drive.pre_a + drive.pulse)})" if full else ""
     body = f"""{PINS}
 * blocks
 {block_lines(SHAPER_BLOCKS)}{LOADS}
-* preamplifier outputs: operating levels, the pulse train on side A
-vpa pa 0 dc {drive.pre_a:.7g} ac 1 pwl({pwl(drive.times, drive.pre_a + drive.pulse)})
+* preamplifier outputs at their operating levels, the pulse train on side A
+vpa pa 0 dc {drive.pre_a:.7g} ac 1{pulse}
 vpb pb 0 dc {drive.pre_b:.7g}
 {source_impedance("pa", drive.impedance_a, "pa", "pre_a")}{source_impedance("pb", drive.impedance_b, "pb", "pre_b")}
 izsp 0 shp_p dc 0 ac 0
 izsn 0 shp_n dc 0 ac 0
 """
     control = f"""op
+let shp_p_v = v(shp_p)
+let shp_n_v = v(shp_n)
+print shp_p_v shp_n_v
+
+* transfer at every stage
+ac {SWEEP}
+{write_complex("shaper_transfer.txt", SHAPER_NODES)}"""
+    if full:
+        control += f"""
 noise v(shp_p, shp_n) vpa {SWEEP}
 setplot previous
-wrdata shaper_noise.txt onoise_spectrum
+wrdata shaper_noise.txt onoise_spectrum"""
+    control += f"""
 {impedance("z_shp_p", "izsp", "shp_p", ["vpa"])}
-{impedance("z_shp_n", "izsn", "shp_n")}
+{impedance("z_shp_n", "izsn", "shp_n")}"""
+    if full:
+        lets = "\n".join(f"let {name} = {expression}" for name, expression in PULSE_NETS)
+        control += f"""
 * every stage on the pulse train
 {shorted("pa", drive.impedance_a)}
 {shorted("pb", drive.impedance_b)}
-tran 0.2n {stop * 1e9:.1f}n 0 0.2n
+tran 0.2n {drive.times[-1] * 1e9:.1f}n 0 0.2n
 {lets}
 wrdata stage_pulses.txt {" ".join(name for name, _ in PULSE_NETS)}"""
     return deck("olotail shaper alone", header, netlist, body, control)
 
 
-def driver_deck(header, netlist, levels, impedance_p, impedance_n):
-    """The driver alone, driven from the shaper's output impedance: noise and dc transfer."""
+def driver_deck(header, netlist, levels, impedance_p, impedance_n, full=True):
+    """The driver alone with its pads, driven from the shaper's output impedance: its transfer; with
+    full, also its noise and dc transfer."""
     body = f"""{PINS}
 * blocks
 {block_lines(DRIVER_BLOCKS)}{LOADS}
@@ -400,6 +420,10 @@ bsn sn 0 v = v(cmd) - 0.5 * v(dd)
 {source_impedance("sp", impedance_p, "sp", "shp_p")}{source_impedance("sn", impedance_n, "sn", "shp_n")}"""
     offset = levels[0] - levels[1]
     control = f"""op
+ac {SWEEP}
+{write_complex("driver_transfer.txt", DRIVER_NODES)}"""
+    if full:
+        control += f"""
 noise v(outp, outn) vdiff {SWEEP}
 setplot previous
 wrdata driver_noise.txt onoise_spectrum
@@ -411,7 +435,9 @@ wrdata driver_sweep.txt input output"""
 
 
 def threshold_deck(header, netlist, vdd, shaper_level):
-    """Threshold voltage at the comparator inputs for every code, with the timing path alone."""
+    """The timing path alone, driven through the shaper's 1 kohm output resistors: the threshold
+    voltage at the comparator inputs for every code, and the transfer from the shaper output to
+    the comparator inputs at the nominal code."""
     lines = []
     for code in range(CODES):
         for bit in range(5):
@@ -419,6 +445,9 @@ def threshold_deck(header, netlist, vdd, shaper_level):
         lines.append("op")
         lines.append(f"let threshold_{code} = v(ithr) - v(xdisc.cp)")
         lines.append(f"print threshold_{code}")
+        if code == NOMINAL_CODE:
+            lines.append(f"ac {SWEEP}")
+            lines.append(write_complex("comparator_transfer.txt", COMPARATOR_NODES).rstrip())
     pins = "\n".join(f"vcode{bit} code{bit} 0 dc 0\nrthr{bit} code{bit} thr{bit} 1k" for bit in range(5))
     body = f"""* supplies
 vdd vdd 0 {{vdd}}
@@ -427,9 +456,10 @@ ren enable en 1k
 {pins}
 
 * timing path at the shaper's output level, through the shaper's 1 kohm output resistors
-vshaper shaper 0 dc {shaper_level:.6g}
-rshaper_p shaper shp_p 1k
-rshaper_n shaper shp_n 1k
+vshaper_p shaper_p 0 dc {shaper_level:.6g} ac 0.5
+vshaper_n shaper_n 0 dc {shaper_level:.6g} ac 0.5 180
+rshaper_p shaper_p shp_p 1k
+rshaper_n shaper_n shp_n 1k
 {block_lines(TIMING_BLOCKS)}xload_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xload_shp ib_shp ib_shp 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xload_drv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=2u ng=2
@@ -620,18 +650,44 @@ def fit_comparator(transfer, r_coupling):
     return {"r_coupling": r_coupling, **comparator, "v_offset": 0.0}
 
 
-# Linear channel from the first two decks
+# Linear channel from the block decks
 
-def linear_blocks(folder, header, netlist):
-    """Run the closed-loop and open-loop decks and fit every linear block."""
-    progress("closed-loop transfers and replicas")
-    values = simulate(folder, "blocks", blocks_deck(header, netlist),
-                      ["r_f", "r_coupling", "c_f", "c_dummy", "pre_a_v", "pre_b_v", "shp_p_v", "shp_n_v",
-                       "z_pre_a_re", "z_pre_a_im", "z_pre_b_re", "z_pre_b_im"])
-    progress("preamp open loop and series noise")
-    simulate(folder, "open_loop", open_loop_deck(header, netlist))
-    transfer = table(folder / "transfer.txt", [name for name, _ in SHAPER_NODES] + ["out", "comparator"])
+PREAMP_VALUES = ("r_f", "r_coupling", "c_f", "c_dummy", "pre_a_v", "pre_b_v",
+                 "z_pre_a_re", "z_pre_a_im", "z_pre_b_re", "z_pre_b_im")
+SHAPER_VALUES = ("shp_p_v", "shp_n_v", "z_shp_p_re", "z_shp_p_im", "z_shp_n_re", "z_shp_n_im")
+
+
+def linear_blocks(folder, header, netlist, pulse_train=None):
+    """Run the block decks in the channel's order, each driven at the levels and from the impedance
+    that the block before it gives, and fit every linear block. pulse_train, when given, takes the
+    fitted preamplifier and returns the times and levels of a pulse train for the shaper; the decks
+    then also take every block's noise, the preamplifier's swing, the shaper's stages on the train
+    and the driver's dc transfer."""
+    full = pulse_train is not None
+    progress("preamp open loop" + (" and series noise" if full else ""))
+    simulate(folder, "open_loop", open_loop_deck(header, netlist, full))
     preamp = fit_preamp(table(folder / "open.txt", ["gain", "admittance"]))
+
+    progress("preamp alone with the shaper as its load: levels, output impedance, replicas"
+             + (", noise without wire capacitance, dc swing" if full else ""))
+    values = simulate(folder, "preamp", preamp_deck(header, netlist, full), PREAMP_VALUES)
     preamp.update({"r_f": values["r_f"], "c_f": values["c_f"], "c_dummy": values["c_dummy"]})
-    return values, transfer, {"detector": dict(DETECTOR), "preamp": preamp, "shaper": fit_shaper(transfer),
-                              "driver": fit_driver(transfer)}
+
+    # Shaper alone, driven from the preamplifier's output impedance
+    drive = ShaperDrive(values["pre_a_v"], values["pre_b_v"],
+                        complex(values["z_pre_a_re"], values["z_pre_a_im"]),
+                        complex(values["z_pre_b_re"], values["z_pre_b_im"]))
+    if full:
+        drive.times, drive.pulse = pulse_train(preamp)
+    progress("shaper alone with the driver and limiter as its load: transfers"
+             + (", noise, every stage on the preamp pulses" if full else ""))
+    values.update(simulate(folder, "shaper", shaper_deck(header, netlist, drive), SHAPER_VALUES))
+    shaper = fit_shaper(table(folder / "shaper_transfer.txt", [name for name, _ in SHAPER_NODES]))
+
+    # Driver alone, driven from the shaper's output impedance
+    progress("driver alone: transfer" + (", noise and dc transfer" if full else ""))
+    simulate(folder, "driver", driver_deck(header, netlist, (values["shp_p_v"], values["shp_n_v"]),
+                                           complex(values["z_shp_p_re"], values["z_shp_p_im"]),
+                                           complex(values["z_shp_n_re"], values["z_shp_n_im"]), full))
+    driver = fit_driver(table(folder / "driver_transfer.txt", [name for name, _ in DRIVER_NODES]))
+    return values, {"detector": dict(DETECTOR), "preamp": preamp, "shaper": shaper, "driver": driver}

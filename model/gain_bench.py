@@ -13,8 +13,8 @@ from bench import environment  # noqa: E402
 
 def main():
     header, netlist, folder, corner, _ = environment()
-    progress(f"corner {corner}, linear gain from the block fits")
-    _, _, linear = blocks.linear_blocks(folder, header, netlist)
+    progress(f"corner {corner}, linear gain from the blocks alone")
+    _, linear = blocks.linear_blocks(folder, header, netlist)
     gain = model.linear_gain_mv_fc(linear["detector"], linear["preamp"], linear["shaper"], linear["driver"])
     print(f"gain_mv_fc = {gain:.4f}")
 

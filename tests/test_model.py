@@ -58,7 +58,7 @@ def test_section_chain_is_its_closed_form():
     frequency = np.logspace(3, 9, 25)
     s = 2j * np.pi * frequency
     expected = -1.7 * (1 + s * 45e-9) / ((1 + s * 1.4e-9) * (1 + s * 3.5e-9))
-    assert model.section_chain(section).at(frequency) == pytest.approx(expected, rel=1e-9)
+    assert model.section_chain(section).at(frequency) == pytest.approx(expected, rel=1e-9, abs=0)
     swapped = {"gain": -1.7, "zeros": [1.4e-9], "poles": [45e-9, 3.5e-9]}
     assert not np.allclose(model.section_chain(swapped).at(frequency), expected, rtol=1e-3)
 
@@ -68,7 +68,7 @@ def test_open_loop_chain_is_its_closed_form():
     frequency = np.logspace(3, 9, 25)
     s = 2j * np.pi * frequency
     expected = 640 * (1 + s * 22e-9) / ((1 + s * 81e-9) * (1 + s * 12e-9) * (1 + s * 0.14e-9))
-    assert model.open_loop_chain(preamp).at(frequency) == pytest.approx(expected, rel=1e-9)
+    assert model.open_loop_chain(preamp).at(frequency) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_comparator_chain_is_its_closed_form():
@@ -77,7 +77,7 @@ def test_comparator_chain_is_its_closed_form():
     s = 2j * np.pi * frequency
     expected = (7.0 * (s * 40e-9 / (1 + s * 40e-9)) * (s * 108e-9 / (1 + s * 108e-9))
                 / ((1 + s * 0.25e-9) * (1 + s * 1.1e-9)))
-    assert model.comparator_chain(threshold).at(frequency) == pytest.approx(expected, rel=1e-9)
+    assert model.comparator_chain(threshold).at(frequency) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # Pulse shapes with closed forms
@@ -121,7 +121,7 @@ def test_preamp_matches_a_nodal_solve(c_f, tau_z, tau_p):
     assert np.any(np.abs(chain.poles.imag) > 0) == (c_f < 1e-12)
     for frequency in (1e2, 1e4, 1e6, 1e8, 1e9):
         print(f"preamp at {frequency:.0e} Hz: {abs(chain.at(frequency)):.4g} ohm")
-        assert chain.at(frequency) == pytest.approx(nodal_output(detector, preamp, frequency, wire=1.0), rel=1e-9)
+        assert chain.at(frequency) == pytest.approx(nodal_output(detector, preamp, frequency, wire=1.0), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("frequency", [1e3, 1e5, 1e7, 3e8])
@@ -131,11 +131,11 @@ def test_noise_transfers_match_a_nodal_solve(frequency):
     s = 2j * np.pi * frequency
     admittance = model.source_admittance(detector, s)
     assert model.input_transfer(preamp, admittance, s) == pytest.approx(
-        nodal_output(detector, preamp, frequency, node=1.0), rel=1e-9)
+        nodal_output(detector, preamp, frequency, node=1.0), rel=1e-9, abs=0)
     assert model.series_transfer(preamp, admittance, s) == pytest.approx(
-        nodal_output(detector, preamp, frequency, series=1.0), rel=1e-9)
+        nodal_output(detector, preamp, frequency, series=1.0), rel=1e-9, abs=0)
     assert model.series_transfer(preamp, s * preamp["c_dummy"], s) == pytest.approx(
-        nodal_output(detector, preamp, frequency, series=1.0, dummy=True), rel=1e-9)
+        nodal_output(detector, preamp, frequency, series=1.0, dummy=True), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("a0", [1e7, 805])

@@ -34,12 +34,12 @@ def test_open_loop_fit_recovers_gain_doublet_and_poles():
     gain = 640 * (1 + S * 21e-9) / ((1 + S * 81e-9) * (1 + S * 11e-9) * (1 + S * 0.14e-9))
     fitted = blocks.fit_preamp({"frequency": FREQUENCY, "gain": gain, "admittance": S * 0.8e-12})
     print(f"open loop: {fitted}")
-    assert fitted["a0"] == pytest.approx(640, rel=1e-3)
-    assert fitted["tau_a"] == pytest.approx(81e-9, rel=1e-2)
-    assert fitted["tau_z"] == pytest.approx(21e-9, rel=1e-2)
-    assert fitted["tau_p"] == pytest.approx(11e-9, rel=1e-2)
-    assert fitted["tau_h"] == pytest.approx(0.14e-9, rel=2e-2)
-    assert fitted["c_in"] == pytest.approx(0.8e-12, rel=1e-3)
+    assert fitted["a0"] == pytest.approx(640, rel=1e-3, abs=0)
+    assert fitted["tau_a"] == pytest.approx(81e-9, rel=1e-2, abs=0)
+    assert fitted["tau_z"] == pytest.approx(21e-9, rel=1e-2, abs=0)
+    assert fitted["tau_p"] == pytest.approx(11e-9, rel=1e-2, abs=0)
+    assert fitted["tau_h"] == pytest.approx(0.14e-9, rel=2e-2, abs=0)
+    assert fitted["c_in"] == pytest.approx(0.8e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("gain, zeros, poles", [
@@ -58,9 +58,9 @@ def test_section_fit_recovers_its_closed_form(gain, zeros, poles):
     starts = [[tau * scale for tau in zeros + poles] for scale in (0.7, 1.4)]
     section, error = blocks.fit_section(FREQUENCY, measured, len(zeros), len(poles), starts)
     print(f"section: {section}, error {error:.2e}")
-    assert section["gain"] == pytest.approx(gain, rel=1e-3)
-    assert section["zeros"] == pytest.approx(sorted(zeros), rel=2e-2)
-    assert section["poles"] == pytest.approx(sorted(poles), rel=2e-2)
+    assert section["gain"] == pytest.approx(gain, rel=1e-3, abs=0)
+    assert section["zeros"] == pytest.approx(sorted(zeros), rel=2e-2, abs=0)
+    assert section["poles"] == pytest.approx(sorted(poles), rel=2e-2, abs=0)
 
 
 def test_shaper_fit_takes_each_section_between_its_nets():
@@ -80,9 +80,9 @@ def test_shaper_fit_takes_each_section_between_its_nets():
     sections = blocks.fit_shaper(transfer)
     for section in sections:
         gain, zeros, poles = truths[section["name"]]
-        assert section["gain"] == pytest.approx(gain, rel=1e-3)
-        assert section["zeros"] == pytest.approx(sorted(zeros), rel=2e-2)
-        assert section["poles"] == pytest.approx(sorted(poles), rel=2e-2)
+        assert section["gain"] == pytest.approx(gain, rel=1e-3, abs=0)
+        assert section["zeros"] == pytest.approx(sorted(zeros), rel=2e-2, abs=0)
+        assert section["poles"] == pytest.approx(sorted(poles), rel=2e-2, abs=0)
 
 
 def test_comparator_fit_recovers_gain_and_couplings():
@@ -90,9 +90,9 @@ def test_comparator_fit_recovers_gain_and_couplings():
     comparator = (7.0 * (S * 108e-9 / (1 + S * 108e-9)) * (S * 40e-9 / (1 + S * 40e-9))
                   / ((1 + S * 0.25e-9) * (1 + S * 1.1e-9)))
     fitted = blocks.fit_comparator({"frequency": FREQUENCY, "shp": shaper, "comparator": comparator}, 73e3)
-    assert fitted["g_limiter"] == pytest.approx(7.0, rel=1e-3)
-    assert fitted["tau_coupling"] == pytest.approx([40e-9, 108e-9], rel=1e-2)
-    assert fitted["tau_poles"] == pytest.approx([0.25e-9, 1.1e-9], rel=2e-2)
+    assert fitted["g_limiter"] == pytest.approx(7.0, rel=1e-3, abs=0)
+    assert fitted["tau_coupling"] == pytest.approx([40e-9, 108e-9], rel=1e-2, abs=0)
+    assert fitted["tau_poles"] == pytest.approx([0.25e-9, 1.1e-9], rel=2e-2, abs=0)
     assert fitted["r_coupling"] == 73e3
 
 
@@ -239,11 +239,11 @@ def noise_case(tmp_path, parallel=3.5e-25, grid=FREQUENCY):
 def test_noise_parameters_recover_each_part(tmp_path):
     detector, preamp = noise_case(tmp_path)
     noise = bench.noise_parameters(tmp_path, detector, preamp)
-    assert noise["series_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 1e-18), rel=1e-6)
-    assert noise["common_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 1e-16), rel=1e-6)
-    assert noise["parallel_a2_hz"] == pytest.approx(np.full(len(FREQUENCY), 3.5e-25), rel=1e-3)
-    assert noise["shaper_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 4e-16), rel=1e-6)
-    assert noise["driver_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 2e-15), rel=1e-6)
+    assert noise["series_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 1e-18), rel=1e-6, abs=0)
+    assert noise["common_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 1e-16), rel=1e-6, abs=0)
+    assert noise["parallel_a2_hz"] == pytest.approx(np.full(len(FREQUENCY), 3.5e-25), rel=1e-3, abs=0)
+    assert noise["shaper_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 4e-16), rel=1e-6, abs=0)
+    assert noise["driver_v2_hz"] == pytest.approx(np.full(len(FREQUENCY), 2e-15), rel=1e-6, abs=0)
 
 
 def test_noise_grids_must_agree(tmp_path):
@@ -302,7 +302,7 @@ def test_a_new_block_in_the_channel_reaches_every_full_deck(tmp_path, monkeypatc
     channel.write_text(text.replace(".ends olotail_channel", "xrange vdd vss ib_shp shp_p shp_n rng olotail_shaper\n"
                                     ".ends olotail_channel"))
     monkeypatch.setattr(blocks, "CHANNEL", channel)
-    deck = blocks.blocks_deck(Path("header.spice"), Path("netlist.spice"))
+    deck = bench.channel_deck(Path("header.spice"), Path("netlist.spice"))
     assert "xrange vdd 0 ib_shp shp_p shp_n rng olotail_shaper" in deck
     assert "xrange" not in blocks.block_lines(blocks.DRIVER_BLOCKS)
 
@@ -395,10 +395,11 @@ def test_printed_values_with_plot_names_are_read(tmp_path, monkeypatch):
 
 RUN = CASES / "bench_tt"
 DECK_FILES = {
-    "blocks": ["transfer.txt"], "open_loop": ["open.txt", "series_pair.txt", "series_side.txt"], "threshold": [],
+    "open_loop": ["open.txt", "series_pair.txt", "series_side.txt"],
     "preamp": ["preamp_noise.txt", "preamp_swing.txt"],
-    "shaper": ["shaper_noise.txt", "stage_pulses.txt"],
-    "driver": ["driver_noise.txt", "driver_sweep.txt"], "channel": [],
+    "shaper": ["shaper_transfer.txt", "shaper_noise.txt", "stage_pulses.txt"],
+    "driver": ["driver_transfer.txt", "driver_noise.txt", "driver_sweep.txt"],
+    "threshold": ["comparator_transfer.txt"], "channel": ["channel_transfer.txt"],
 }
 
 
@@ -410,6 +411,8 @@ def fake_ngspice(source, changes=None):
     def run(name, text, folder):
         (folder / f"{name}.sp").write_text(text)
         for file in DECK_FILES[name]:
+            if file not in text:
+                continue
             shutil.copy(source / file, folder / file)
             if file in changes:
                 changes[file](folder / file)
@@ -436,29 +439,58 @@ def run_bench(tmp_path, monkeypatch, capsys, label, changes=None, script=bench):
 def test_judged_figures_follow_the_blocks_and_not_the_channel_run(tmp_path, monkeypatch, capsys):
     base, params = run_bench(tmp_path, monkeypatch, capsys, "base")
     print(f"stored run: model {base['model_peak_mv']:.2f} mV against {base['transistor_peak_mv']:.2f} mV, "
-          f"{base['peak_err_pct']:.3f} %; inl {base['inl_pct']:.3f} %")
+          f"{base['peak_err_pct']:.3f} %; at 300 fC {base['peak_err_300_pct']:.3f} %; inl {base['inl_pct']:.3f} %")
     assert base["peak_err_pct"] < 3
+    assert base["peak_err_300_pct"] < 3
 
-    # A channel run 10% higher moves the comparison and nothing of the model
+    # A channel run 10% higher, with a transfer 20% lower, moves the comparison and nothing of the model
     moved, moved_params = run_bench(tmp_path, monkeypatch, capsys, "channel_higher",
-                                    {"channel.log": scale_log("transistor_peak_100_mv", 1.1)})
+                                    {"channel.log": scale_log("transistor_peak_100_mv", 1.1),
+                                     "channel_transfer.txt": scale_columns(CHANNEL_NODES, "out", 0.8)})
     assert moved_params == params
     for name in ("model_peak_mv", "model_peak_300_mv", "inl_pct", "enc_e", "enc_40pf_e", "compression_pct"):
         assert moved[name] == base[name]
     assert moved["transistor_peak_mv"] == pytest.approx(1.1 * base["transistor_peak_mv"], abs=1e-3)
     assert moved["peak_err_pct"] != pytest.approx(base["peak_err_pct"], abs=1)
+    assert moved["transfer_err_pct"] > base["transfer_err_pct"] + 10
 
-    # Stage 2's transfer 10% higher in the front end moves the model's peak with it
+    # Stage 2's transfer 10% higher in the shaper alone moves the model's peak with it
     stronger, _ = run_bench(tmp_path, monkeypatch, capsys, "stage2_higher",
-                            {"transfer.txt": scale_columns_after("y2", 1.1)})
+                            {"shaper_transfer.txt": scale_columns(SHAPER_NODES, "y2", 1.1)})
     assert stronger["model_peak_mv"] == pytest.approx(1.1 * base["model_peak_mv"], rel=0.01)
     assert stronger["transistor_peak_mv"] == base["transistor_peak_mv"]
+
+    # The driver 10% weaker in its own deck lowers the model's peak as much
+    weaker, _ = run_bench(tmp_path, monkeypatch, capsys, "driver_weaker",
+                          {"driver_transfer.txt": scale_columns(DRIVER_NODES, "out", 0.9)})
+    assert weaker["model_peak_mv"] == pytest.approx(0.9 * base["model_peak_mv"], rel=0.01)
 
     # The driver compressing harder at dc raises the model's compression and INL
     softer, _ = run_bench(tmp_path, monkeypatch, capsys, "driver_softer", {"driver_sweep.txt": squeeze_sweep(1.5)})
     assert softer["compression_pct"] > base["compression_pct"] + 0.5
     assert softer["inl_pct"] > base["inl_pct"]
     assert softer["model_peak_300_mv"] < base["model_peak_300_mv"]
+
+
+def test_stage_maps_set_the_300_fc_peak(tmp_path, monkeypatch, capsys):
+    base, _ = run_bench(tmp_path, monkeypatch, capsys, "base")
+
+    # Stage 3's output squeezed by 0.1/V of its level takes about 3% off the 300 fC peak
+    squeezed, _ = run_bench(tmp_path, monkeypatch, capsys, "stage3_squeezed",
+                            {"stage_pulses.txt": squeeze_column("y3", 0.1)})
+    print(f"300 fC peak: {base['model_peak_300_mv']:.2f} mV, stage 3 squeezed {squeezed['model_peak_300_mv']:.2f} mV")
+    assert squeezed["model_peak_300_mv"] < 0.985 * base["model_peak_300_mv"]
+    assert squeezed["model_peak_mv"] > 0.985 * base["model_peak_mv"]
+    assert squeezed["transistor_peak_300_mv"] == base["transistor_peak_300_mv"]
+    assert squeezed["peak_err_300_pct"] == pytest.approx(
+        100 * abs(squeezed["model_peak_300_mv"] / squeezed["transistor_peak_300_mv"] - 1), abs=2e-3)
+
+    # Without the stage maps the model's 300 fC peak rises
+    monkeypatch.setattr(bench, "MAPPED_STAGES", ())
+    unmapped, _ = run_bench(tmp_path, monkeypatch, capsys, "unmapped")
+    print(f"without stage maps: {unmapped['model_peak_300_mv']:.2f} mV, inl {unmapped['inl_pct']:.3f} %")
+    assert unmapped["model_peak_300_mv"] > 1.02 * base["model_peak_300_mv"]
+    assert unmapped["inl_pct"] < base["inl_pct"] - 0.3
 
 
 def scale_log(name, factor):
@@ -473,15 +505,31 @@ def scale_log(name, factor):
     return change
 
 
-def scale_columns_after(node, factor):
-    """Scale the complex columns of the node and of every node after it in transfer.txt."""
-    names = [name for name, _ in blocks.SHAPER_NODES] + ["out", "comparator"]
+SHAPER_NODES = [name for name, _ in blocks.SHAPER_NODES]
+DRIVER_NODES = [name for name, _ in blocks.DRIVER_NODES]
+CHANNEL_NODES = ["out"]
+
+
+def scale_columns(names, node, factor):
+    """Scale the complex columns of the node and of every node after it in a transfer table."""
     first = names.index(node)
 
     def change(path):
         data = np.loadtxt(path, skiprows=1)
         data[:, 1 + 2 * first:] *= factor
         header = path.read_text().splitlines()[0]
+        np.savetxt(path, data, header=header, comments="")
+    return change
+
+
+def squeeze_column(node, bend):
+    """Bend one trace of the stage pulses: its excursion x from the first sample becomes x (1 - bend |x|)."""
+    def change(path):
+        header = path.read_text().splitlines()[0]
+        column = header.split().index(node)
+        data = np.loadtxt(path, skiprows=1)
+        excursion = data[:, column] - data[0, column]
+        data[:, column] = data[0, column] + excursion * (1 - bend * np.abs(excursion))
         np.savetxt(path, data, header=header, comments="")
     return change
 
@@ -506,9 +554,14 @@ def test_gain_bench_prints_the_linear_gain_of_the_fits(tmp_path, monkeypatch, ca
     expected = model.linear_gain_mv_fc(params["detector"], params["preamp"], params["shaper"], params["driver"])
     assert figures["gain_mv_fc"] == pytest.approx(expected, abs=1e-4)
 
+    # the gain bench runs the blocks alone, with no noise, pulses or channel run
+    assert sorted(path.name for path in (tmp_path / "gain").glob("*.sp")) == ["driver.sp", "open_loop.sp",
+                                                                               "preamp.sp", "shaper.sp"]
+    assert not (tmp_path / "gain" / "stage_pulses.txt").exists()
+
     # halving stage 2's loads halves its gain, and the model's with it
-    halved, _ = run_bench(tmp_path, monkeypatch, capsys, "gain_half", {"transfer.txt": scale_columns_after("y2", 0.5)},
-                          script=gain_bench)
+    halved, _ = run_bench(tmp_path, monkeypatch, capsys, "gain_half",
+                          {"shaper_transfer.txt": scale_columns(SHAPER_NODES, "y2", 0.5)}, script=gain_bench)
     assert halved["gain_mv_fc"] == pytest.approx(0.5 * figures["gain_mv_fc"], rel=1e-3)
     assert halved["gain_mv_fc"] < 1.7
 
