@@ -48,10 +48,16 @@ crossings: layout
 wake-mismatch: layout
 	$(call record,wake_mismatch,wake-mismatch)
 
-# Write the model's linearity and pile-up records from the sign-off run's parameter files
-MODEL_RUN := build/signoff/olotail
-model-records:
-	$(PYTHON) model/records.py $(MODEL_RUN) --target "make model-records"
+# Run the model testbench at the five corners, then write its linearity and pile-up records
+MODEL_RUN := build/sim/model5
+MODEL_JOBS := 2
+MODEL_COMMAND := signoff sim signoff/olotail.toml model model_gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	-j $(MODEL_JOBS) --out $(MODEL_RUN)
+model-records: layout
+	rm -rf $(MODEL_RUN)
+	$(MODEL_COMMAND); status=$$?; \
+	$(PYTHON) model/records.py $(MODEL_RUN) --target "make model-records" --run-command "$(strip $(MODEL_COMMAND))" \
+		--run-status $$status || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -37,6 +37,8 @@ PILEUP_TOLERANCE = 0.05
 PILEUP_PERCENTILES = (1, 5, 50, 95, 99)
 PILEUP_SHAPE = 1.5
 PILEUP_MEASURED_FC = 10.0
+# The spectrum's mean pulse peaks as high as this charge in 1 ns, so its upper tail reaches the compression
+PILEUP_EQUIVALENT_FC = 100.0
 BASELINE_SPACING = 1e-9
 SETTLE_TIME_CONSTANTS = 5
 
@@ -480,10 +482,14 @@ class PileUp:
         occupy about 1% of the time at 300 kHz, so the median is the level between them.
     error_fc: percentiles of each pulse's peak less the peak of its charge alone, in fC at the
         small-signal gain. A measured peak is the largest output from the pulse's arrival to
-        twice the nominal peak time, taken from 0 V, so the baseline shift is part of it.
+        twice the nominal peak time, taken from the baseline shift, so the shift is not counted.
     error_pct: the same percentiles as a share of the peak alone, for charges of 10 fC and up.
     piled_up: pulses of 10 fC and up whose peak is more than 5% off their peak alone.
     doubles: measured pulses with another arrival within the double-pulse window before or after.
+    beyond_top: measured pulses whose peak alone reaches the peak of 300 fC in 1 ns.
+    compression_99_pct: shortfall of the peak alone from the linear chain's, at the 99th
+        percentile of the measured charges.
+    mean_equivalent_fc: the charge in 1 ns whose linear peak equals that of the mean charge.
     """
     pulses: int
     large_pulses: int
@@ -493,8 +499,10 @@ class PileUp:
     piled_up: int
     doubles: int
     double_window_s: float
-    above_300fc: int
+    beyond_top: int
+    compression_99_pct: float
     mean_charge_fc: float
+    mean_equivalent_fc: float
     settle_s: float
     nominal_peak_v: float = math.nan
     charges_fc: np.ndarray = field(default=None, repr=False)
@@ -698,12 +706,26 @@ class Channel:
             peaks.append(output[index])
         return np.array(peaks), index
 
-    def pileup(self, rate_hz=300e3, duration_s=10e-3, seed=1, mean_fc=TAIL_CHARGE_FC, shape=PILEUP_SHAPE,
+    def linear_tail_peak_v(self, step_s=PILEUP_STEP):
+        """Peak of the linear chain for 1 fC of ion-tail pulse."""
+        shape = self.charge_sign * avalanche_current(FEMTO, step_s)
+        output = self.output_sign * self.to_output.response(np.concatenate([shape, np.zeros(len(shape))]), step_s)
+        return float(output.max())
+
+    def equivalent_mean_fc(self, step_s=PILEUP_STEP):
+        """The ion-tail charge whose linear peak equals that of PILEUP_EQUIVALENT_FC in 1 ns."""
+        return PILEUP_EQUIVALENT_FC * self.unit_peak[1] / self.linear_tail_peak_v(step_s)
+
+    def pileup(self, rate_hz=300e3, duration_s=10e-3, seed=1, mean_fc=None, shape=PILEUP_SHAPE,
                settle_s=None, step_s=PILEUP_STEP):
         """Poisson train of ion-tail pulses with Polya (gamma) charges, through the chain with its
-        static transfers. Pulses are measured from settle_s on (five times the chain's slowest time
-        constant when None), so that the blocking capacitor's slow baseline has settled. See PileUp.
+        static transfers. The mean charge, when None, is the one whose pulse peaks as high as
+        PILEUP_EQUIVALENT_FC in 1 ns. Pulses are measured from settle_s on (five times the chain's
+        slowest time constant when None), so that the blocking capacitor's slow baseline has
+        settled. See PileUp.
         """
+        if mean_fc is None:
+            mean_fc = self.equivalent_mean_fc(step_s)
         if rate_hz < 0 or duration_s <= 0 or mean_fc <= 0 or shape <= 0:
             raise ValueError("the rate must not be negative, the duration, mean charge and shape must be positive")
         if settle_s is None:
@@ -771,9 +793,10 @@ class Channel:
                 next_pulse += 1
             carry = buffer[-window:]
 
-        # Compare each pulse with its charge alone
+        # Compare each pulse, from the shifted baseline, with its charge alone
         levels = np.concatenate(levels)
-        peaks, measured = np.array(peaks), np.array(measured, dtype=np.int64)
+        baseline = float(np.median(levels)) if len(levels) else 0.0
+        peaks, measured = np.array(peaks) - baseline, np.array(measured, dtype=np.int64)
         charge = charges[measured] if len(measured) else np.zeros(0)
         nominal = np.interp(charge, table, alone)
         error_fc = (peaks - nominal) / (self.unit_peak[1])
@@ -785,14 +808,21 @@ class Channel:
         double_window = window * step_s
         percentiles = (lambda values: {point: float(np.percentile(values, point)) for point in PILEUP_PERCENTILES}
                        if len(values) else {point: math.nan for point in PILEUP_PERCENTILES})
-        return PileUp(pulses=len(peaks), large_pulses=int(np.sum(large)),
-                      baseline_shift_v=float(np.median(levels)) if len(levels) else 0.0,
+
+        # How far the spectrum reaches into the compression
+        linear_tail = self.linear_tail_peak_v(step_s)
+        high = float(np.percentile(charge, 99)) if len(charge) else math.nan
+        compression_99 = 100 * (1 - np.interp(high, table, alone) / (high * linear_tail)) if len(charge) else math.nan
+        nominal_mean = float(np.interp(mean_fc, table, alone))
+        return PileUp(pulses=len(peaks), large_pulses=int(np.sum(large)), baseline_shift_v=baseline,
                       error_fc=percentiles(error_fc), error_pct=percentiles(error_pct),
                       piled_up=int(np.sum(np.abs(error_pct) > 100 * PILEUP_TOLERANCE)),
                       doubles=int(np.sum(np.minimum(before, after) < double_window)),
-                      double_window_s=double_window, above_300fc=int(np.sum(charge > 300)),
-                      mean_charge_fc=float(charge.mean()) if len(charge) else math.nan, settle_s=settle_s,
-                      nominal_peak_v=float(np.interp(mean_fc, table, alone)), charges_fc=charge)
+                      double_window_s=double_window, beyond_top=int(np.sum(nominal >= self.peak_v(INL_TOP_FC))),
+                      compression_99_pct=float(compression_99),
+                      mean_charge_fc=float(charge.mean()) if len(charge) else math.nan,
+                      mean_equivalent_fc=float(mean_fc * linear_tail / self.unit_peak[1]), settle_s=settle_s,
+                      nominal_peak_v=nominal_mean, charges_fc=charge)
 
     def figures(self, pileup_duration_s=10e-3):
         thresholds = self.thresholds_fc()

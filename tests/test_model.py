@@ -420,10 +420,11 @@ def test_channel_nearest_code_moves_with_the_target():
 # Pile-up
 
 def test_pileup_at_rate_zero():
-    result = model.load(DESIGN).pileup(rate_hz=0, duration_s=20e-6, settle_s=0)
+    example = model.load(DESIGN)
+    result = example.pileup(rate_hz=0, duration_s=20e-6, settle_s=0)
     assert result.pulses == 0
     assert result.baseline_shift_v == 0.0
-    assert 0.03 < result.nominal_peak_v < 0.1
+    assert result.nominal_peak_v == pytest.approx(example.peak_v(model.PILEUP_EQUIVALENT_FC), rel=0.02)
 
 
 def test_pileup_repeats_with_its_seed():
@@ -449,9 +450,32 @@ def test_isolated_pulses_measure_their_charge_alone():
 def test_spectrum_reaches_the_compression():
     example = channel(detector__r_bias=20e3)
     result = example.pileup(duration_s=2e-3, seed=1)
-    print(f"{result.pulses} pulses, mean {result.mean_charge_fc:.1f} fC, {result.above_300fc} above 300 fC")
-    assert result.mean_charge_fc == pytest.approx(100, rel=0.1)
-    assert result.above_300fc >= 5
+    print(f"{result.pulses} pulses, mean {result.mean_charge_fc:.1f} fC (as {result.mean_equivalent_fc:.1f} fC in "
+          f"1 ns), {result.beyond_top} beyond the 300 fC peak, {result.compression_99_pct:.2f}% compression at the "
+          f"99th percentile")
+    assert result.mean_charge_fc == pytest.approx(example.equivalent_mean_fc(), rel=0.1)
+    assert result.mean_equivalent_fc == pytest.approx(model.PILEUP_EQUIVALENT_FC, rel=1e-9)
+    assert result.beyond_top >= 5
+    assert result.compression_99_pct > example.compression_pct()
+
+
+def test_tail_pulse_peaks_lower_than_its_charge_in_1_ns():
+    # the ion tail spreads most of the charge past the shaping time
+    example = model.load(DESIGN)
+    ratio = example.linear_tail_peak_v() / example.unit_peak[1]
+    print(f"tail pulse peak per fC against 1 ns: {ratio:.3f}")
+    assert 0.2 < ratio < 0.45
+    assert example.equivalent_mean_fc() == pytest.approx(model.PILEUP_EQUIVALENT_FC / ratio, rel=1e-9)
+
+
+def test_baseline_shift_is_not_counted_as_pileup():
+    # 100 kohm shortens the coupling to 49 us; the shift is then large against the median error
+    example = channel(detector__r_bias=100e3)
+    result = example.pileup(rate_hz=300e3, duration_s=1.2e-3, seed=1)
+    shift_fc = result.baseline_shift_v / example.unit_peak[1]
+    print(f"baseline {shift_fc:.3f} fC, median error {result.error_fc[50]:.3f} fC")
+    assert shift_fc < -0.5
+    assert abs(result.error_fc[50]) < 0.2 * abs(shift_fc)
 
 
 def test_pileup_baseline_balances_the_pulse_area():
