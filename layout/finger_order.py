@@ -114,11 +114,13 @@ def measure(path, cell_name=CELL):
     expected = expected_order(len(array))
     wrong = sum(1 for (_, name), want in zip(array, expected) if name != want)
 
-    # Centroids of each side's channels
+    # Centroids of each side's channels, blind to any swap that keeps both
     centres = {side: [box.center().x for box, name in array if name == net] for side, net in SIDES.items()}
     centroid = {side: sum(xs) / len(xs) for side, xs in centres.items()}
 
-    # Current direction: the source is the diffusion on ground beside the channel
+    # Current direction: the source is the diffusion on ground beside the channel. Where the two
+    # fingers beside every drain belong to one side, as LVS requires here, each side sums to zero,
+    # so the count only moves for fingers that have drains of their own.
     direction = {side: 0 for side in SIDES}
     for box, name in array:
         side = next((side for side, net in SIDES.items() if net == name), None)

@@ -79,9 +79,31 @@ def test_dummy_on_an_input_counts_as_wrong(cases):
     assert figures["centroid_distance_um"] == pytest.approx(37 / 6 - 41 / 7, abs=1e-3)
 
 
+def draw_pairs(folder, name, order):
+    """A pair array of the given side order, drawn with the case generator's own functions."""
+    script = (f"import sys; from pathlib import Path; sys.path.insert(0, {str(GENERATE.parent)!r}); import generate; "
+              f"generate.HERE = Path({str(folder)!r}); generate.draw({name!r}, *generate.pairs_array({order!r}))")
+    done = subprocess.run([klayout_python(), "-c", script], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return folder / name
+
+
+def test_swapped_middle_pairs_keep_the_centroids_and_are_counted(tmp_path):
+    # ABBAABBAAB with pairs 5 and 6 swapped: A's centroid moves 0.4 um right and B's as far left,
+    # so their distance stays 0.4 um
+    gds = draw_pairs(tmp_path, "swapped_10pairs.gds", "ABBABABAAB")
+    figures = measured(gds)
+    print(f"swapped middle pairs: {figures}")
+    assert figures["centroid_distance_um"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["wrong_fingers"] == 4
+
+
 def test_shared_drains_balance_the_current_direction(cases):
     figures = measured(cases / "abba_6pairs.gds")
     assert figures["direction_a"] == figures["direction_b"] == figures["direction_imbalance"] == 0
+
+    # any order of pairs around shared drains balances, however wrong the order
+    assert measured(cases / "split_6pairs.gds")["direction_imbalance"] == 0
 
 
 def test_current_direction_signs_and_worse_side_in_both_orders(cases):
