@@ -13,7 +13,8 @@ import blocks  # noqa: E402
 from blocks import BenchFailure, progress, simulate  # noqa: E402
 import olotail_model as model  # noqa: E402
 
-# Shaper stages whose transfer is taken on pulses
+# Stages whose transfer is taken on pulses
+PREAMP_MAPPED = True
 MAPPED_STAGES = ("stage1", "stage2", "stage3")
 
 # Preamplifier pulses for them, smallest first: it is the reference
@@ -24,6 +25,11 @@ PULSE_WINDOW = 150e-9
 BASELINE_WINDOW = 40e-9
 PWL_FINE = (0.5e-9, 30e-9)
 PWL_COARSE = 2e-9
+PWL_EDGE = 0.05e-9
+PULSE_STEP = 0.05e-9
+
+# Swing points closer than this to the pulse map's ends are left out where the two join
+JOIN_GAP_V = 1e-6
 
 # Span around zero for small-signal slopes
 SLOPE_SPAN = 0.02
@@ -117,26 +123,44 @@ def pulse_peaks(time, trace, starts, sign):
     return np.array(peaks)
 
 
-def pulse_map(time, stage_input, stage_output, starts, charges, section, step=0.05e-9):
+def pulse_map(time, stage_input, stage_output, starts, charges, chain, name, step=PULSE_STEP):
     """A stage's static transfer on its output level, from the pulse train. Each output peak is set
-    against the peak of the stage's fitted linear section driven by the measured input, so that the
+    against the peak of the stage's fitted linear chain driven by the measured input, so that the
     model, which drives each section with its own input, meets the measured peaks; the levels are
     scaled so that the smallest pulse lies on the line."""
     sign = np.sign(charges)
     grid = np.arange(time[0], time[-1], step)
-    linear = model.section_chain(section).response(np.interp(grid, time, stage_input) - stage_input[0], step)
+    linear = chain.response(np.interp(grid, time, stage_input) - stage_input[0], step)
     linear_peaks = pulse_peaks(grid, linear, starts, sign)
     output_peaks = pulse_peaks(time, stage_output, starts, sign)
     if np.any(linear_peaks * sign <= 0) or np.any(output_peaks * sign <= 0):
-        raise BenchFailure(f"a pulse through {section['name']} has the wrong sign")
+        raise BenchFailure(f"a pulse through the {name} has the wrong sign")
     ratio = output_peaks[0] / linear_peaks[0]
     level = np.concatenate([[0.0], ratio * linear_peaks])
     mapped = np.concatenate([[0.0], output_peaks])
     order = np.argsort(level)
     level, mapped = level[order], mapped[order]
     if np.any(np.diff(level) <= 0) or np.any(np.diff(mapped) < 0):
-        raise BenchFailure(f"the pulse peaks of {section['name']} do not rise with the pulse")
+        raise BenchFailure(f"the pulse peaks of the {name} do not rise with the pulse")
     return {"at": "output", "level_v": level.tolist(), "output_v": mapped.tolist()}
+
+
+def joined_map(pulses, swing):
+    """The preamplifier's static transfer: its pulse peaks over their range, and beyond it its dc
+    swing, moved to meet them at each end."""
+    level, output = np.asarray(pulses["level_v"]), np.asarray(pulses["output_v"])
+    swing_level, swing_output = np.asarray(swing["level_v"]), np.asarray(swing["output_v"])
+    below, above = swing_level < level[0] - JOIN_GAP_V, swing_level > level[-1] + JOIN_GAP_V
+    lower = swing_output[below] - np.interp(level[0], swing_level, swing_output) + output[0]
+    upper = swing_output[above] - np.interp(level[-1], swing_level, swing_output) + output[-1]
+    return {"level_v": np.concatenate([swing_level[below], level, swing_level[above]]).tolist(),
+            "output_v": np.concatenate([lower, output, upper]).tolist()}
+
+
+def describe_map(name, mapping):
+    return f"{name} on pulses, peak against its linear part: " + ", ".join(
+        f"{level * 1e3:+.1f} mV {100 * (output / level - 1):+.2f}%"
+        for level, output in zip(mapping["level_v"], mapping["output_v"]) if level)
 
 
 def describe_ratio(inputs, outputs):
@@ -144,23 +168,41 @@ def describe_ratio(inputs, outputs):
     return ", ".join(f"{charge:g} fC {100 * (value - 1):+.2f}%" for charge, value in zip(PULSE_CHARGES_FC, ratio))
 
 
-def pulse_train(preamp, step=0.05e-9):
-    """Linear preamplifier output for the pulse charges, as PWL times and levels."""
-    chain = model.preamp_chain(blocks.DETECTOR, preamp)
-    stop = PULSE_START + len(PULSE_CHARGES_FC) * PULSE_SPACING
-    length = int(round(stop / step))
+def pulse_starts():
+    return PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
+
+
+def detector_current(step=PULSE_STEP):
+    """Times and the current into the wire of the pulse charges, each in 1 ns."""
+    length = int(round((PULSE_START + len(PULSE_CHARGES_FC) * PULSE_SPACING) / step))
     current = np.zeros(length)
-    starts = PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
     unit = model.rectangle_current(model.FEMTO, model.PULSE_WIDTH, step, int(round(2 * model.PULSE_WIDTH / step)))
-    for start, charge in zip(starts, PULSE_CHARGES_FC):
+    for start, charge in zip(pulse_starts(), PULSE_CHARGES_FC):
         index = int(round(start / step))
         current[index:index + len(unit)] += blocks.DETECTOR["charge_sign"] * charge * unit
-    level = chain.response(current, step)
-    time = np.arange(length) * step
-    fine = np.zeros(length, dtype=bool)
+    return np.arange(length) * step, current
+
+
+def detector_pwl():
+    """The pulse charges as PWL times and levels of the deck's detector source, which draws its
+    current out of the wire: each a 1 ns trapezoid with 50 ps edges, which carries the whole charge."""
+    times, levels = [0.0], [0.0]
+    for start, charge in zip(pulse_starts(), PULSE_CHARGES_FC):
+        amps = -blocks.DETECTOR["charge_sign"] * charge * model.FEMTO / model.PULSE_WIDTH
+        times += [start, start + PWL_EDGE, start + model.PULSE_WIDTH, start + model.PULSE_WIDTH + PWL_EDGE]
+        levels += [0.0, amps, amps, 0.0]
+    return np.array(times), np.array(levels)
+
+
+def pulse_train(preamp, step=PULSE_STEP):
+    """Linear preamplifier output for the pulse charges, as PWL times and levels, and the starts."""
+    time, current = detector_current(step)
+    level = model.preamp_chain(blocks.DETECTOR, preamp).response(current, step)
+    starts = pulse_starts()
+    fine = np.zeros(len(time), dtype=bool)
     for start in starts:
         fine |= (time >= start - PWL_FINE[0]) & (time < start + PWL_FINE[1])
-    keep = np.zeros(length, dtype=bool)
+    keep = np.zeros(len(time), dtype=bool)
     keep[::int(round(PWL_FINE[0] / step))] = fine[::int(round(PWL_FINE[0] / step))]
     keep[::int(round(PWL_COARSE / step))] = True
     keep[-1] = True
@@ -272,25 +314,34 @@ def main():
     progress(f"corner {corner}")
 
     # Blocks alone, in the channel's order
-    values, linear = blocks.linear_blocks(folder, header, netlist, pulse_train=lambda preamp: pulse_train(preamp)[:2])
+    values, linear = blocks.linear_blocks(folder, header, netlist, detector_pulses=detector_pwl(),
+                                          pulse_train=lambda preamp: pulse_train(preamp)[:2])
     preamp = linear["preamp"]
-    starts = PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
+    starts = pulse_starts()
+    charges = np.array(PULSE_CHARGES_FC, dtype=float)
+
+    # Preamplifier on the pulses, and its dc swing beyond them
     swing, slope = swing_map(*blocks.sweep_pair(folder / "preamp_swing.txt"))
     progress(f"preamp swing: {-slope / 1e3:.1f} kohm at dc, {swing['output_v'][0] * 1e3:.0f} to "
              f"{swing['output_v'][-1] * 1e3:.0f} mV over the sweep")
+    if PREAMP_MAPPED:
+        time, current = detector_current()
+        measured = blocks.columns(folder / "preamp_pulses.txt", 2)
+        peaks = pulse_map(time, current, np.interp(time, measured[:, 0], measured[:, 1]), starts, charges,
+                          model.preamp_chain(linear["detector"], preamp), "preamp")
+        progress(describe_map("preamp", peaks))
+        swing = joined_map(peaks, swing)
 
     # Shaper stages on the pulses
     pulses = blocks.columns(folder / "stage_pulses.txt", 1 + len(blocks.PULSE_NETS))
     traces = {name: pulses[:, 1 + index] for index, (name, _) in enumerate(blocks.PULSE_NETS)}
-    charges = np.array(PULSE_CHARGES_FC, dtype=float)
     ends = {name: (start, end) for name, start, end, *_ in blocks.SECTIONS}
     for section in linear["shaper"]:
         if section["name"] in MAPPED_STAGES:
             start, end = ends[section["name"]]
-            section["map"] = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges, section)
-            progress(f"{section['name']} on pulses, peak against its linear part: " + ", ".join(
-                f"{level * 1e3:+.1f} mV {100 * (output / level - 1):+.2f}%"
-                for level, output in zip(section["map"]["level_v"], section["map"]["output_v"]) if level))
+            section["map"] = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges,
+                                       model.section_chain(section), section["name"])
+            progress(describe_map(section["name"], section["map"]))
     peaks = {name: pulse_peaks(pulses[:, 0], traces[name], starts, np.sign(charges)) for name in ("shp", "out")}
 
     # Driver at dc

@@ -52,6 +52,10 @@ COMPARATOR_NODES = (("shp", "v(shp_p) - v(shp_n)"), ("comparator", "v(xdisc.cp) 
 # The preamplifier's noise is taken with the wire's capacitance all but gone
 BARE_WIRE = 1e-18
 
+# The pulse transients run on past the last pulse by one pulse spacing. The preamplifier's own
+# transient takes steps of up to 0.5 ns, which moves its peaks by 0.03% against 0.2 ns in half the time.
+PULSE_TAIL_NS = 300
+
 # The threshold deck takes the comparator's transfer at the code the channel's pins set
 NOMINAL_CODE = 14
 
@@ -290,10 +294,12 @@ wrdata series_side.txt inoise_spectrum"""
     return deck("olotail preamp open loop", header, netlist, body, control)
 
 
-def preamp_deck(header, netlist, full=True):
+def preamp_deck(header, netlist, pulses=None):
     """The preamplifier with the detector and its shaper load: operating levels, output impedance and
-    the replicas; with full, also its noise with no wire capacitance and its dc swing."""
-    body = f"""{detector()}iswing 0 in dc 0
+    the replicas. With pulses, PWL times and levels of the detector source, also its noise with no
+    wire capacitance, its dc swing and its output on the pulses."""
+    source = "dc 0 ac 1" if pulses is None else f"dc 0 ac 1 pwl({pwl(*pulses)})"
+    body = f"""{detector(source=source)}iswing 0 in dc 0
 izpa 0 pre_a dc 0 ac 0
 izpb 0 pre_b dc 0 ac 0
 
@@ -325,7 +331,7 @@ alter vcd ac = 0
 * output impedance with the detector on the input and the shaper on the output
 {impedance("z_pre_a", "izpa", "pre_a")}
 {impedance("z_pre_b", "izpb", "pre_b")}"""
-    if full:
+    if pulses is not None:
         control += f"""
 * noise with no wire capacitance
 alter cwire = {BARE_WIRE:g}
@@ -337,7 +343,14 @@ wrdata preamp_noise.txt onoise_spectrum
 * output against a dc input current, which Rf carries
 dc iswing -5u 5u 0.05u
 let swing = v(pre_a) - v(pre_b)
-wrdata preamp_swing.txt swing"""
+wrdata preamp_swing.txt swing
+
+* output on the pulses, with the wire back
+alter cwire = {DETECTOR["c_wire"]:g}
+save v(pre_a) v(pre_b)
+tran 0.5n {pulses[0][-1] * 1e9 + PULSE_TAIL_NS:.1f}n 0 0.5n
+let pre = v(pre_a) - v(pre_b)
+wrdata preamp_pulses.txt pre"""
     return deck("olotail preamp alone", header, netlist, body, control)
 
 
@@ -657,20 +670,23 @@ PREAMP_VALUES = ("r_f", "r_coupling", "c_f", "c_dummy", "pre_a_v", "pre_b_v",
 SHAPER_VALUES = ("shp_p_v", "shp_n_v", "z_shp_p_re", "z_shp_p_im", "z_shp_n_re", "z_shp_n_im")
 
 
-def linear_blocks(folder, header, netlist, pulse_train=None):
+def linear_blocks(folder, header, netlist, detector_pulses=None, pulse_train=None):
     """Run the block decks in the channel's order, each driven at the levels and from the impedance
-    that the block before it gives, and fit every linear block. pulse_train, when given, takes the
-    fitted preamplifier and returns the times and levels of a pulse train for the shaper; the decks
-    then also take every block's noise, the preamplifier's swing, the shaper's stages on the train
-    and the driver's dc transfer."""
+    that the block before it gives, and fit every linear block. With detector_pulses, the PWL times
+    and levels of a pulse train at the detector, and pulse_train, which takes the fitted
+    preamplifier and returns the times and levels of the same train at its output, the decks also
+    take every block's noise, the preamplifier's swing, the preamplifier and the shaper's stages on
+    the train, and the driver's dc transfer."""
     full = pulse_train is not None
+    if full != (detector_pulses is not None):
+        raise BenchFailure("the pulse trains at the detector and at the preamplifier output go together")
     progress("preamp open loop" + (" and series noise" if full else ""))
     simulate(folder, "open_loop", open_loop_deck(header, netlist, full))
     preamp = fit_preamp(table(folder / "open.txt", ["gain", "admittance"]))
 
     progress("preamp alone with the shaper as its load: levels, output impedance, replicas"
-             + (", noise without wire capacitance, dc swing" if full else ""))
-    values = simulate(folder, "preamp", preamp_deck(header, netlist, full), PREAMP_VALUES)
+             + (", noise without wire capacitance, dc swing, pulses" if full else ""))
+    values = simulate(folder, "preamp", preamp_deck(header, netlist, detector_pulses), PREAMP_VALUES)
     preamp.update({"r_f": values["r_f"], "c_f": values["c_f"], "c_dummy": values["c_dummy"]})
 
     # Shaper alone, driven from the preamplifier's output impedance

@@ -168,7 +168,7 @@ THROUGH = {"name": "stage", "gain": 1.0, "zeros": [], "poles": [1e-12]}
 def test_pulse_map_recovers_the_peak_compression(baseline):
     charges = np.array([5.0, 100.0, 300.0, -100.0, -300.0])
     time, gate, output, starts = pulse_train(charges, 2.0, 1.0, baseline)
-    mapping = bench.pulse_map(time, gate, output, starts, charges, THROUGH)
+    mapping = bench.pulse_map(time, gate, output, starts, charges, model.section_chain(THROUGH), "stage")
     reference = 2.0 - 1.0 * 5e-3
     assert mapping["at"] == "output"
     expected_level = np.sort(np.concatenate([[0.0], reference * 1e-3 * charges]))
@@ -181,16 +181,27 @@ def test_pulse_map_drives_the_fitted_section_with_the_measured_input():
     # a section of gain 3 ahead of a linear stage: the map is the identity on the levels
     charges = np.array([5.0, 100.0, 300.0])
     time, gate, output, starts = pulse_train(charges, 3.0, 0.0)
-    mapping = bench.pulse_map(time, gate, output, starts, charges, dict(THROUGH, gain=3.0))
+    mapping = bench.pulse_map(time, gate, output, starts, charges, model.section_chain(dict(THROUGH, gain=3.0)),
+                              "stage")
     assert mapping["output_v"] == pytest.approx(mapping["level_v"], rel=1e-3, abs=1e-9)
     assert mapping["level_v"][-1] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_joined_map_takes_the_pulses_inside_and_the_swing_beyond():
+    pulses = {"at": "output", "level_v": [-0.2, 0.0, 0.3], "output_v": [-0.21, 0.0, 0.28]}
+    level = np.linspace(-0.5, 0.5, 11)
+    swing = {"level_v": level.tolist(), "output_v": np.clip(level, -0.45, 0.45).tolist()}
+    joined = bench.joined_map(pulses, swing)
+    assert joined["level_v"] == pytest.approx([-0.5, -0.4, -0.3, -0.2, 0.0, 0.3, 0.4, 0.5])
+    assert joined["output_v"] == pytest.approx([-0.46, -0.41, -0.31, -0.21, 0.0, 0.28, 0.38, 0.43])
+    model.check_map(joined, "joined", "swing")
 
 
 def test_pulse_map_refuses_a_pulse_of_the_wrong_sign():
     charges = np.array([5.0, 100.0, 300.0])
     time, gate, output, starts = pulse_train(charges, 2.0, 0.0)
     with pytest.raises(bench.BenchFailure, match="wrong sign"):
-        bench.pulse_map(time, gate, -output, starts, charges, THROUGH)
+        bench.pulse_map(time, gate, -output, starts, charges, model.section_chain(THROUGH), "stage")
 
 
 def test_pulse_outside_the_transient_fails():
@@ -396,7 +407,7 @@ def test_printed_values_with_plot_names_are_read(tmp_path, monkeypatch):
 RUN = CASES / "bench_tt"
 DECK_FILES = {
     "open_loop": ["open.txt", "series_pair.txt", "series_side.txt"],
-    "preamp": ["preamp_noise.txt", "preamp_swing.txt"],
+    "preamp": ["preamp_noise.txt", "preamp_swing.txt", "preamp_pulses.txt"],
     "shaper": ["shaper_transfer.txt", "shaper_noise.txt", "stage_pulses.txt"],
     "driver": ["driver_transfer.txt", "driver_noise.txt", "driver_sweep.txt"],
     "threshold": ["comparator_transfer.txt"], "channel": ["channel_transfer.txt"],
@@ -485,11 +496,18 @@ def test_stage_maps_set_the_300_fc_peak(tmp_path, monkeypatch, capsys):
     assert squeezed["peak_err_300_pct"] == pytest.approx(
         100 * abs(squeezed["model_peak_300_mv"] / squeezed["transistor_peak_300_mv"] - 1), abs=2e-3)
 
-    # Without the stage maps the model's 300 fC peak rises
+    # The preamplifier's output squeezed the same way takes its share too
+    preamp, _ = run_bench(tmp_path, monkeypatch, capsys, "preamp_squeezed",
+                          {"preamp_pulses.txt": squeeze_column("pre", 0.1)})
+    print(f"preamp squeezed: {preamp['model_peak_300_mv']:.2f} mV")
+    assert preamp["model_peak_300_mv"] < 0.985 * base["model_peak_300_mv"]
+
+    # Without the maps on pulses the model's 300 fC peak rises
     monkeypatch.setattr(bench, "MAPPED_STAGES", ())
+    monkeypatch.setattr(bench, "PREAMP_MAPPED", False)
     unmapped, _ = run_bench(tmp_path, monkeypatch, capsys, "unmapped")
-    print(f"without stage maps: {unmapped['model_peak_300_mv']:.2f} mV, inl {unmapped['inl_pct']:.3f} %")
-    assert unmapped["model_peak_300_mv"] > 1.02 * base["model_peak_300_mv"]
+    print(f"without maps on pulses: {unmapped['model_peak_300_mv']:.2f} mV, inl {unmapped['inl_pct']:.3f} %")
+    assert unmapped["model_peak_300_mv"] > 1.025 * base["model_peak_300_mv"]
     assert unmapped["inl_pct"] < base["inl_pct"] - 0.3
 
 
