@@ -91,7 +91,7 @@ def header(title, arguments, seconds):
         "|---|---|",
         f"| run of the model testbench | `{arguments.run_command}` |",
         f"| its revision | {arguments.run_revision} |",
-        f"| its exit status | {'not given' if arguments.run_status is None else arguments.run_status} |",
+        f"| its exit status | {exit_status(arguments)} |",
         f"| run folder | `{arguments.run}` |",
         f"| record command | `{arguments.target}` |",
         f"| record revision | {revision()} |",
@@ -99,6 +99,14 @@ def header(title, arguments, seconds):
         f"| wall time | {seconds:.0f} s |",
         "",
     ]
+
+
+def exit_status(arguments):
+    if arguments.run_status is None:
+        return "not given"
+    if arguments.run_status == 0:
+        return "0"
+    return f"{arguments.run_status}, a row missed or a run failed: see `{arguments.run / 'spec' / 'table.md'}`"
 
 
 def status_lines(channels):
@@ -150,11 +158,12 @@ def linearity_record(channels, arguments):
         "## Method",
         "",
         "The model is the linear chain fitted to simulations of each block alone at the corner, with",
-        "a static transfer where each block compresses: the preamplifier's dc output swing after the",
-        "preamplifier, the peak transfer of each shaper stage (from a train of preamplifier pulses",
-        "through the shaper alone) after that stage, and the driver's dc transfer ahead of the",
-        "driver. A 1 ns charge is run through the chain in 0.05 ns steps and its peak is taken. No",
-        "transistor run of the whole channel enters the model.",
+        "a static transfer where each block compresses. The preamplifier's peak transfer comes from",
+        "a train of 1 ns charges through the preamplifier alone, joined to its dc output swing beyond",
+        "them. Each shaper stage's peak transfer comes from the same train at the preamplifier output",
+        "through the shaper alone, and the driver's dc transfer sits ahead of the driver. A 1 ns",
+        "charge is run through the chain in 0.05 ns steps and its peak is taken. No transistor run of",
+        "the whole channel enters the model.",
         "",
         "The integral nonlinearity is the largest deviation of the peaks from their least-squares",
         "straight line (free offset) over 0 to 300 fC, as a share of the 300 fC peak. The",
@@ -225,9 +234,9 @@ def pileup_record(channels, arguments):
                       + " | " + " | ".join(f"{result.error_pct[point]:+.2f}" for point in model.PILEUP_PERCENTILES) + " |")
 
     if arguments.mean_fc is None:
-        spectrum = (f"a mean set at each corner so that a pulse of the mean charge peaks as high as "
-                    f"{model.PILEUP_EQUIVALENT_FC:g} fC in 1 ns (the ion tail leaves about a third of the charge "
-                    f"inside the shaping time)")
+        spectrum = (f"a mean whose pulse peaks as high as {model.PILEUP_EQUIVALENT_FC:g} fC in 1 ns at the same "
+                    f"corner. The ion tail leaves about a third of the charge inside the shaping time, so the "
+                    f"mean is about three times that charge")
     else:
         spectrum = f"a mean of {arguments.mean_fc:g} fC"
     lines = header("Model pile-up", arguments, time.monotonic() - start)
@@ -237,8 +246,8 @@ def pileup_record(channels, arguments):
         "Avalanche pulses with their ion tail (I0/(1 + t/t0), t0 = 1 ns, cut at 1 us) arrive at",
         f"{arguments.rate_hz / 1e3:g} kHz with Poisson statistics over {arguments.duration_ms:g} ms (numpy generator,",
         f"seed {arguments.seed}). Their charges follow a Polya (gamma) spectrum with a shape parameter of",
-        f"{arguments.shape:g} and {spectrum}, so that the upper few percent of the pulses peak",
-        "above 300 fC in 1 ns and reach the compression. The train passes the model's whole chain",
+        f"{arguments.shape:g} and {spectrum}. The upper few percent of the pulses then peak above",
+        "300 fC in 1 ns and reach the compression. The train passes the model's whole chain",
         f"with its static transfers, sampled every {arguments.step_ns:g} ns. Pulses that arrive within five",
         "times the chain's slowest time constant, that of the blocking capacitor and bias resistor,",
         "are not measured, so that the baseline has settled.",
