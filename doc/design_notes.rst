@@ -674,6 +674,94 @@ but that impedance already holds the shaper's own input, and the pulses are the 
 node's voltage, so every stage saw about 3% less. The pulses now drive the inputs straight,
 and the impedance is kept for the noise run.
 
+Model fits taken from the front end's run
+-----------------------------------------
+
+The shaper's and driver's linear sections were fitted to ratios of the transfers at their
+ports in one AC run of the whole front end, and the comparator's transfer came from the same
+run, so the model's gain was that run's gain fitted again. Each section is now fitted to an
+AC run of its block alone, and each block is driven at the levels and from the impedance that
+the block before it gives. The preamplifier with the detector and the shaper as its load gives
+those for the shaper alone, which carries the driver and limiter as its load. The shaper alone
+gives those for the driver alone. The timing path alone, driven through the shaper's 1 kohm
+output resistors at code 14, gives the transfer to the comparator inputs. The whole channel's
+transfer from the detector is now simulated in the compared run only, and the model testbench
+prints the largest difference from the model's linear chain where that transfer is at least a
+tenth of its largest (transfer_err_pct, 9.5 to 10.3% near 70 MHz, 3.2% rms at tt). At tt the
+block-alone sections agree with the old fits within 0.1%, because both are ratios of node
+voltages in the same loaded network: the linear gain is 1.9480 mV/fC against 1.9484. The
+model_gain testbench runs the four block decks without noise or pulses, in 16 s at tt in
+place of about 40 s.
+
+Nothing judged the stage maps. Without them every row was still met and the INL stretch row
+fell from 1.41% to 0.61%. The new row model_300 holds the model's 300 fC peak within 3% of the
+whole-channel run. Without the maps the model gives 574.3 mV at tt against 550.3 mV on
+transistors (4.4%), which the row catches, and a unit test squeezes the stage pulses and drops
+the maps.
+
+The first five-corner run with the row showed the model's 300 fC peak 1.0 to 2.3% above the
+transistors (2.28% at ss_hot), while its 100 fC peak was within 1%. The preamplifier's dc swing
+is linear to about 0.49 V, but a 300 fC charge through the preamplifier alone peaks 1.5% short
+of its linear response at ss_hot (0.5% at tt), and the shaped peak loses the same share. The
+preamplifier deck now drives the detector with the shaper's pulse train (5 to 500 fC and -100
+and -300 fC in 1 ns), and the preamplifier's peaks set its map over that range, joined to the
+dc swing beyond it. Its transient takes steps of up to 0.5 ns, which moves the peaks by 0.03%
+against 0.2 ns in half the time.
+
+In the run ``make model-records`` on revision 69f82be, which is
+``signoff sim signoff/olotail.toml model model_gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 2 --out build/sim/model5`` (7.8 minutes on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - model 100 fC peak against the channel run (%)
+     - 0.41
+     - 0.15
+     - 0.74
+     - 0.01
+     - 0.62
+   * - model 300 fC peak against the channel run (%)
+     - 0.76
+     - 0.62
+     - 0.76
+     - 0.63
+     - 0.97
+   * - 300 fC short of 3x the 100 fC peak, model (%)
+     - 4.30
+     - 6.04
+     - 5.20
+     - 4.75
+     - 4.11
+   * - INL over 0 to 300 fC, model (%)
+     - 1.50
+     - 2.18
+     - 1.76
+     - 1.81
+     - 1.45
+   * - model_gain (mV/fC)
+     - 1.948
+     - 2.119
+     - 1.620
+     - 2.320
+     - 1.792
+
+The row model_gain is missed at ss_hot and ff_cold in this run, with the gain rows of the
+channel, since the gain still follows gm there.
+
+The pile-up record counted the blocking capacitor's baseline shift as pile-up, because it took
+each peak from 0 V (-0.45 mV at tt, 3.2 of the 5.0 points of its piled-up share), and its
+spectrum, a mean of 100 fC of ion-tail charge, peaked like about 30 fC in 1 ns and reached 2%
+compression at most. Each peak is now taken from the shifted baseline, and the spectrum's mean
+is set at each corner so that its pulse peaks as high as 100 fC in 1 ns (309 to 350 fC). The
+pulses at its 99th percentile lose 6.6 to 12.6% to the compression.
+
 Trimmed threshold on the wire at 85 C
 -------------------------------------
 
