@@ -687,7 +687,8 @@ gives those for the driver alone. The timing path alone, driven through the shap
 output resistors at code 14, gives the transfer to the comparator inputs. The whole channel's
 transfer from the detector is now simulated in the compared run only, and the model testbench
 prints the largest difference from the model's linear chain where that transfer is at least a
-tenth of its largest (transfer_err_pct, 9.5 to 10.3% near 70 MHz, 3.2% rms at tt). At tt the
+tenth of its largest (transfer_err_pct). The largest difference, 9.5 to 10.3%, lies at the top
+of that band (59 to 83 MHz), and the rms difference over it is 3.1 to 3.5%. At tt the
 block-alone sections agree with the old fits within 0.1%, because both are ratios of node
 voltages in the same loaded network: the linear gain is 1.9480 mV/fC against 1.9484. The
 model_gain testbench runs the four block decks without noise or pulses, in 16 s at tt in
@@ -752,8 +753,8 @@ In the run ``make model-records`` on revision 69f82be, which is
      - 2.320
      - 1.792
 
-The row model_gain is missed at ss_hot and ff_cold in this run, with the gain rows of the
-channel, since the gain still follows gm there.
+The row model_gain is missed at ss_hot (1.620 mV/fC) and ff_cold (2.320 mV/fC) in this run.
+The model follows the blocks, whose gain still spreads over the corners on this revision.
 
 The pile-up record counted the blocking capacitor's baseline shift as pile-up, because it took
 each peak from 0 V (-0.45 mV at tt, 3.2 of the 5.0 points of its piled-up share), and its
