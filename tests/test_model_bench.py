@@ -584,6 +584,20 @@ def test_gain_bench_prints_the_linear_gain_of_the_fits(tmp_path, monkeypatch, ca
     assert halved["gain_mv_fc"] < 1.7
 
 
+def test_pulse_trains_go_together(tmp_path):
+    with pytest.raises(blocks.BenchFailure, match="go together"):
+        blocks.linear_blocks(tmp_path, Path("header.spice"), Path("netlist.spice"), detector_pulses=bench.detector_pwl())
+
+
+def test_detector_pulses_carry_each_charge():
+    times, levels = bench.detector_pwl()
+    charges = [np.trapezoid(levels[index:index + 4], times[index:index + 4]) / 1e-15
+               for index in range(1, len(times), 4)]
+    # the source draws current out of the wire, so a negative charge is a positive level
+    assert charges == pytest.approx(list(bench.PULSE_CHARGES_FC), rel=1e-9)
+    assert np.all(np.diff(times) > 0)
+
+
 def test_bench_fails_when_a_deck_leaves_out_a_figure(tmp_path, monkeypatch, capsys):
     with pytest.raises(blocks.BenchFailure, match="left out transistor_enc_40pf_e"):
         run_bench(tmp_path, monkeypatch, capsys, "short",
