@@ -537,7 +537,8 @@ class Channel:
         self.mode = self.params["mode"]
         self.charge_sign = self.params["detector"]["charge_sign"]
 
-        # Build the chain
+        # Build the chain. The swing table is the preamplifier's static transfer on its output level,
+        # from pulse peaks where the testbench has them and from the dc swing beyond.
         swing = self.params["swing"]
         self.stages = [Stage("preamp", preamp_chain(self.params["detector"], self.params["preamp"]),
                              after=StaticMap(swing["level_v"], swing["output_v"]))]
