@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := signoff/olotail.toml signoff/olotail_dualpre.toml
 
-.PHONY: all test unit layout signoff channel fit crossings wake-mismatch model-records clean
+.PHONY: all test unit layout signoff channel fit crossings wake-mismatch budget mixed-passives model-records clean
 
 all: test
 
@@ -47,6 +47,14 @@ crossings: layout
 # Run the wake rows over mismatch samples
 wake-mismatch: layout
 	$(call record,wake_mismatch,wake-mismatch)
+
+# Print each block's gain, load drop and margins over supply, temperature and the corners
+budget: layout
+	$(call record,budget,budget)
+
+# Run gain and noise with the resistors and capacitors on opposite corners
+mixed-passives: layout
+	$(call record,mixed_passives,mixed-passives)
 
 # Run the model testbench at the five corners, then write its linearity and pile-up records
 MODEL_RUN := build/sim/model5

@@ -28,7 +28,7 @@ GROUPS = {
     "driver": ("xdriver", "olotail_driver", ["XTa", "XTb", "XMa", "XMb2", "XPap", "XPbn", "XPat", "XPbt",
                                              "XNan", "XNbp"]),
     "bias": ("xbias", "olotail_bias", ["XMo1", "XMo2", "XMo3", "XMo4", "XMo5", "XMo6", "XMo7", "XMo8",
-                                       "XMk1", "XMk2", "XMk3", "XMk4", "XMk5", "XMk6", "XMk7", "XMk8"]),
+                                       "XMk1", "XMk3", "XMk4", "XMk5", "XMk6", "XMk7", "XMk9", "XMk10", "XMo9", "XMo10"]),
     "disc_bias": ("xdisc", "olotail_disc", ["XPT0", "XPT", "XNV", "XPV"]),
 }
 SIGNAL_PATH = ("preamp", "shaper", "driver")
@@ -78,12 +78,12 @@ def extracted_names(schematic, layout, wanted):
     return mapping
 
 
-def probes(netlist_text, preamp_text):
+def probes(netlist_text, preamp_text, groups=GROUPS):
     """Vector of each device's Vds - Vdsat, by group and schematic name; and whether the preamp is drawn."""
     schematic_preamp = devices(subcircuit(preamp_text, "olotail_dualpre"))
     drawn = False
     result = {}
-    for group, (instance, cell, names) in GROUPS.items():
+    for group, (instance, cell, names) in groups.items():
         present = devices(subcircuit(netlist_text, cell))
         mapping = {name: name for name in names}
         if cell == "olotail_dualpre" and set(present) != set(schematic_preamp):

@@ -3,8 +3,8 @@
 .subckt olotail_driver vdd vss ib en inp inn outp outn vmid
 
 * bias master
-* 20 uA from the bias block, half of it from its Vgs/R branch, so the tails hold their current
-* at the cold corner where 300 fC needs it
+* 20 uA from the bias block, 1.25 times the constant-gm current less a quarter of Vgs/R, so the pairs'
+* gm follows 1/R of the rppd degeneration and the gain is a resistor ratio
 XMb ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * transconductor
@@ -14,8 +14,8 @@ XTb sb ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 * 200 um at 0.4 mA, so 2/gm, the part of the degeneration that bends, stays small
 XMa da inp sa vss sg13_lv_nmos w=200u l=0.2u ng=20
 XMb2 db inn sb vss sg13_lv_nmos w=200u l=0.2u ng=20
-* 0.9 kohm for a gain of 2.2 with the copies' output resistance; 300 fC steers 0.17 of 0.4 mA
-XRdeg sa sb vss rppd w=1u l=3.3u
+* 0.82 kohm for a gain of 2.3 with the copies' output resistance; 300 fC steers about half of 0.4 mA
+XRdeg sa sb vss rppd w=1u l=2.97u
 
 * PMOS mirror masters
 * 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.2 V, so an

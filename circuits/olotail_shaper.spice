@@ -3,23 +3,20 @@
 .subckt olotail_shaper vdd vss ib ib3 en pre_a pre_b outp outn
 
 * bias masters
-* 20 uA from the bias block, half of it from its Vgs/R branch, on two 4 um fingers; stages 2
-* and 3 copy it plain, since their single tails only add common-mode noise
-XMn0 ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2
-* stage 3's own 20 uA, three quarters of it Vgs/R, so its load drop holds over the corners
+* Stage 1's split tails copy a degenerated master on the 20 uA at ib, which comes straight from
+* the bias block's cascoded outputs: a PMOS turnaround here moved the tails 9% over the supply.
+XMn3 ib ib nm vss sg13_lv_nmos w=8u l=1u ng=2
+XRn3 nm vss vss rppd w=0.5u l=14.4u
+* stages 2 and 3 copy the 20 uA at ib3 plain, since their single tails only add common-mode noise
 XMn4 ib3 ib3 vss vss sg13_lv_nmos w=8u l=1u ng=2
-* a half copy, 10 uA, feeds a second master with 0.15 V of degeneration for the split tails of stage 1
-XMn1 pg ib vss vss sg13_lv_nmos w=4u l=1u ng=1
+* a half copy, 10 uA, feeds the PMOS master of the gate bias
+XMn1 pg ib3 vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMp0 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMp2 ibt pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMn3 ibt ibt nm vss sg13_lv_nmos w=4u l=1u ng=1
-XRn3 nm vss vss rppd w=0.5u l=28.8u
 
 * power-down clamps on both masters, so the wide tails do not leak at 85 C
 XEi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XEi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XEc1 ib enb vss vss sg13_lv_nmos w=1u l=0.13u
-XEc2 ibt enb vss vss sg13_lv_nmos w=1u l=0.13u
 XEc3 ib3 enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * stage 1 gate bias
@@ -55,9 +52,9 @@ XR1 s1p s1n vss rppd w=0.5u l=30u
 XR2p s1p d1p vss rppd w=4u l=2.7u
 XC2 d1p d1n cap_cmim w=55u l=55u
 XR2n d1n s1n vss rppd w=4u l=2.7u
-XT1p s1p ibt t1p vss sg13_lv_nmos w=160u l=1u ng=40
+XT1p s1p ib t1p vss sg13_lv_nmos w=160u l=1u ng=40
 XRt1p t1p vss vss rppd w=4u l=5.77u
-XT1n s1n ibt t1n vss sg13_lv_nmos w=160u l=1u ng=40
+XT1n s1n ib t1n vss sg13_lv_nmos w=160u l=1u ng=40
 XRt1n t1n vss vss rppd w=4u l=5.77u
 * 743 ohm loads, 0.3 V of drop, with 1.1 pF across for the first real pole
 XRl1p vdd y1p vss rppd w=2u l=5.48u
@@ -71,14 +68,15 @@ XM2p y2n y1p s2p vss sg13_lv_nmos w=80u l=0.2u ng=8
 XM2n y2p y1n s2n vss sg13_lv_nmos w=80u l=0.2u ng=8
 XRs2p s2p t2 vss rppd w=2u l=2.7u
 XRs2n s2n t2 vss rppd w=2u l=2.7u
-XT2 t2 ib vss vss sg13_lv_nmos w=200u l=1u ng=50
+XT2 t2 ib3 vss vss sg13_lv_nmos w=200u l=1u ng=50
 XRl2p vdd y2p vss rppd w=1u l=4.62u
 XRl2n vdd y2n vss rppd w=1u l=4.62u
 XCl2 y2p y2n cap_cmim w=12u l=12u
 
 * stage 3
-* 0.3 mA a side on 1.1 kohm: the output sits 0.33 V below vdd, so neither this pair nor the
-* driver's leaves saturation at 300 fC; 160 um pairs for the same reason as stage 1
+* 0.3 mA a side at tt on 1.1 kohm puts the output 0.33 V below vdd. The constant-gm current
+* grows with temperature, so at ff_hot the drop reaches 0.44 V and this pair leaves saturation
+* near 300 fC (margins testbench); 160 um pairs for the same reason as stage 1
 XM3p y3n y2p s3p vss sg13_lv_nmos w=160u l=0.2u ng=16
 XM3n y3p y2n s3n vss sg13_lv_nmos w=160u l=0.2u ng=16
 XRs3p s3p t3 vss rppd w=2u l=2.46u
