@@ -842,8 +842,8 @@ raised and quiet, so a trip that moves outside its bounds leaves its row without
 The preamplifier output's swing at the largest positive charge that left the flag quiet is
 the room left for the strip mode, whose 60 fC at Cf = 0.2 pF needs about 300 mV. In
 ``signoff sim signoff/olotail.toml overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
-on revision 056a231, and the wake rows from ``signoff sim signoff/olotail.toml channel wake
-stability`` at the same corners on revision e9d305a:
+and ``signoff sim signoff/olotail.toml channel wake stability`` at the same corners, both on
+revision 8b5b1c0:
 
 .. list-table::
    :header-rows: 1
@@ -855,8 +855,8 @@ stability`` at the same corners on revision e9d305a:
      - ff_cold
      - ff_hot
    * - smallest positive charge that trips (fC)
-     - 563
-     - 518
+     - 548
+     - 503
      - 648
      - 476
      - 685
@@ -867,11 +867,11 @@ stability`` at the same corners on revision e9d305a:
      - 1972
      - 2399
    * - output swing below the trip, positive (mV)
-     - 330
-     - 329
-     - 351
-     - 309
-     - 325
+     - 327
+     - 326
+     - 350
+     - 310
+     - 327
    * - resets during the wake testbench
      - 0
      - 0
@@ -879,25 +879,25 @@ stability`` at the same corners on revision e9d305a:
      - 0
      - 0
    * - wrong-sign pulse after two 20 pC, outp - outn (mV)
-     - -353
-     - -613
-     - -381
      - -376
-     - -203
+     - -539
+     - -546
+     - -377
+     - -263
    * - dead time after 300 fC (ns)
-     - 390
-     - 419
-     - 436
-     - 337
-     - 356
+     - 381
+     - 398
+     - 430
+     - 324
+     - 352
 
-The room for the strip mode is therefore 309 mV at ff_cold, 3% above its 300 mV, and
-325 mV or more elsewhere. The figure marks where the regulated cascode gives up, not where
+The room for the strip mode is therefore 310 mV at ff_cold, 3% above its 300 mV, and
+326 mV or more elsewhere. The figure marks where the regulated cascode gives up, not where
 the output stops being linear, and the strip mode's own preamplifier will set both.
 
 With the NMOS switch the wrong-sign pulse was -0.93 V at 20 pC (design review, section
 "Review of the repaired channel"). The dead time after 300 fC was 309 to 497 ns over three
-corners with the constant-gm sink in the sign-off run of 6aa22ad, and is 337 to 436 ns over
-the five. The two testbenches cost CPU time: the channel testbench's transient grew from 10
-to 14 us, and it took 224 to 254 s a corner on the shared machine, and the overload
-testbench took 107 to 141 s a corner.
+corners with the constant-gm sink in the sign-off run of 6aa22ad, and is 324 to 430 ns over
+the five. The channel testbench's transient grew from 10 to 14 us and took 224 to 254 s a corner on
+the shared machine, and the overload testbench took 107 to 141 s a corner (runs on revision
+056a231).

@@ -136,25 +136,24 @@ The sense trips at the charges below, each from a search in 2.8% steps on 1 ns c
 
 | corner | positive (fC) | negative (fC) | preamp output swing just below the positive trip (mV) |
 |---|---|---|---|
-| tt | 563 | 1865 | 330 |
-| ss_cold | 518 | 1371 | 329 |
-| ss_hot | 648 | 1763 | 351 |
-| ff_cold | 476 | 1972 | 309 |
-| ff_hot | 685 | 2399 | 325 |
+| tt | 548 | 1865 | 327 |
+| ss_cold | 503 | 1371 | 326 |
+| ss_hot | 648 | 1763 | 350 |
+| ff_cold | 476 | 1972 | 310 |
+| ff_hot | 685 | 2399 | 327 |
 
 The reset cannot pull the preamplifier output below ground: a negative overload is cleared
 through a PMOS switch, which stops a threshold above ground, and a positive one through an
 NMOS switch from an output that is already near ground. The analog output still shows a
 clipped pulse followed by a pulse of the wrong sign as the preamplifier leaves the rail.
-After two 20 pC charges 150 ns apart the wrong-sign pulse reaches -353 mV (tt), -613 mV
-(ss_cold), -381 mV (ss_hot), -376 mV (ff_cold) and -203 mV (ff_hot) at outp - outn, and the
-preamplifier output stays at or above 50 mV. The comparator's hold-off is a time constant of
-rppd and cmim, and the dead time from the charge until a new hit can fire is 337 to 436 ns
-after 300 fC and 353 to 412 ns after 10 pC over the five corners. These figures come from
+After two 20 pC charges 150 ns apart the wrong-sign pulse reaches -376 mV (tt), -539 mV
+(ss_cold), -546 mV (ss_hot), -377 mV (ff_cold) and -263 mV (ff_hot) at outp - outn, and the
+preamplifier output stays at or above 60 mV. The comparator's hold-off is a time constant of
+rppd and cmim, and the dead time from the charge until a new hit can fire is 324 to 430 ns
+after 300 fC and 332 to 397 ns after 10 pC over the five corners. These figures come from
 `signoff sim signoff/olotail.toml channel wake stability --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on revision e9d305a and `signoff sim
-signoff/olotail.toml overload` at the same corners on revision 056a231, with the drawn
-preamplifier's extraction.
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and `signoff sim signoff/olotail.toml overload` at the
+same corners, on revision 8b5b1c0 with the drawn preamplifier's extraction.
 
 Each preamplifier output rests 21% above its input (80 to 100 mV), because 480 kohm from each
 input to vss draws its current through Rf. This gives the input device and cascode their
