@@ -777,3 +777,133 @@ resistor is 56 kohm in place of 63 to keep code 14 near 5 fC. Over the first 16 
 is then 0.025 to 0.425 fC, with the 85 C end at -0.1 fC on average. A smaller share that
 centres the 85 C end would move sample 16 past 0.5 fC, so the share balances it against
 samples 5 and 15 at -0.375 fC.
+
+Gain over supply and temperature
+--------------------------------
+
+The gain rows hold at five corners since the slow and fast corners were split into cold and
+hot ends. Before, the three corners paired slow with cold and fast with hot, and the
+temperature term cancelled the process term. The budget testbench (``make budget``,
+``doc/budget.md``) takes the peak of a 10 fC pulse at each block's output, so each block's
+gain is a ratio of peaks and the gains multiply to the channel's gain. On the circuits of
+revision fb15871 it gave these channel gains (mV/fC) and spreads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before (fb15871)
+     - after (``make budget``)
+   * - tt at -20, 27, 85 C
+     - 2.17, 1.94, 1.67
+     - 2.02, 2.00, 1.89
+   * - tt at 1.08, 1.2, 1.32 V
+     - 1.79, 1.94, 2.08
+     - 1.84, 2.00, 2.14
+   * - ss_cold, ss_hot, ff_cold, ff_hot
+     - 2.11, 1.61, 2.32, 1.78
+     - 1.79, 1.75, 2.28, 2.08
+   * - stage 2 and stage 3 from -20 to 85 C
+     - -7.2% and -8.6%
+     - -0.5% and -1.8%
+   * - driver from -20 to 85 C
+     - -5.1%
+     - -0.5%
+
+The budget starts from the passives. The cmim sets Cf, so a gain of Q/Cf times resistor
+ratios is 0.909 times its typical value at both ss corners and 1.111 times at both ff
+corners. With 2% of margin the limit then needs tt between 1.91 and 2.03 mV/fC and leaves
+about +-3% for everything else. The preamplifier's charge gain follows 1/Cf to 0.3% and
+holds within 1.5% over supply and temperature. The pole-zero network and the passive
+output pole hold within 1%, and move about 2.5% with the RC corner through the ballistic
+deficit, so the ss corners gain and the ff corners lose.
+
+Each shaper stage and the driver have a gain of load over degeneration plus 1/gm. Their
+pairs ran on half constant-gm and half Vgs/R current, whose gm fell 24% from -20 to 85 C.
+They now run on the constant-gm current, whose gm follows 1/R of the same rppd, so each
+gain is a resistor ratio. The pairs sit in moderate inversion and at 0.2 um, where gm per
+current still falls with temperature (pure constant-gm tails left -12% over temperature
+in an exploratory ``signoff sim records/budget.toml budget`` run). Each share is therefore
+1.25 times the constant-gm current less a quarter of the Vgs/R current, which rises faster
+with temperature and, because Vgs/R is larger at ss, also takes out part of the RC
+corners' ballistic deficit.
+
+What is left is the supply, +16% from 1.08 to 1.32 V at tt. The bias core moved 10% with
+the supply (see the next note), stage 1 moved 5% and the driver 4.5%. The driver's part did
+not come from its mirrors: copies of 1 um in place of 0.7 um left the same 4.7% and cost 6%
+of gain, so it was reverted. At the corners the supply term meets the process term, and
+the sign-off figures (``signoff sim signoff/olotail.toml ... --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` on revision 2486387) are 1.978 (tt), 1.767 (ss_cold),
+1.733 (ss_hot), 2.263 (ff_cold) and 2.058 mV/fC (ff_hot). The margin to the limit is 1.9%
+at ss_hot and 1.6% at ff_cold, short of the 2% aim, which is listed in signoff/pending.
+
+The load drops now follow the constant-gm current, 0.21 V at ss_cold to 0.47 V at ff_hot
+for stage 3. The PMOS bleed beside each load, which would hold the drop flat while gm
+follows 1/R, is not built.
+
+Bias core moved with the supply
+-------------------------------
+
+The constant-gm core's current rose 10% from 1.08 to 1.32 V, because the drain of the
+8x device (XMn2) followed the supply and its drain-induced barrier lowering moved the
+current-setting Vgs difference. Longer core devices (3 um) and an 8 um PMOS mirror each
+left about 7% in exploratory runs. The 8x device now has a cascode whose gate sits on two
+diodes fed from vdd through 130 kohm, and the core's ng-side PMOS has a cascode on the
+output cascodes' gate. The core moves 4% over the supply. The cascode also lowered the
+core's current from 20 to 18 uA at tt.
+
+Stage 1 bias through a PMOS turnaround
+--------------------------------------
+
+Stage 1's split tails took their current through an NMOS copy and a PMOS copy inside the
+shaper, each at a drain level that followed the supply, and they moved 21% from 1.08 to
+1.32 V. The degenerated master now takes the bias block's 20 uA directly, and stages 2 and
+3 share the other 20 uA (5% over the supply). The master sits 0.15 V higher on its
+degeneration, which left the cascode of its bias output 35 mV into triode at ss_hot, so
+that output has no cascode.
+
+Gain at 100 fC at 1.08 V
+------------------------
+
+With the constant-gm tails the stage currents fall to about 0.66 of typical at ss_cold,
+and the project row linearity_100 (100 fC within 1% of the gain at 10 fC) is missed at the
+two 1.08 V corners. At ss_hot it was missed before the change too (1.16% on revision
+fb15871, exploratory ``signoff sim ... linearity --corner ss_hot``). A run of the budget
+testbench at 100 fC spreads the 1.3% loss at ss_cold over every block: preamplifier
+0.25%, stage 1 0.2%, stage 2 0.3%, stage 3 0.6% and driver 0.3%. In weak inversion a
+pair's linear output range at a fixed gain and degeneration ratio is proportional to
+nkT/q, whatever its current, so only more degeneration, which costs headroom at 1.08 V, or
+a flatter current, which costs the gain's tracking, widens it. Four arrangements were run
+(``signoff sim signoff/olotail.toml gain linearity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tails
+     - gain, lowest and highest (mV/fC)
+     - linearity_100 at ss_cold and ss_hot (%)
+   * - every share 1.25 constant-gm less 0.25 Vgs/R (the design)
+     - 1.733, 2.263
+     - 1.53, 1.18
+   * - the same, driver on half constant-gm and half Vgs/R
+     - 1.723, 2.285
+     - 1.33, 1.18
+   * - the same, stage 3 on constant-gm alone
+     - 1.712, 2.307
+     - 1.20, 1.27
+   * - stage 3 on constant-gm alone, driver as the design
+     - 1.721, 2.285
+     - 1.48, 1.22
+
+The design keeps the gain inside its limit with the most margin, and the row is listed in
+signoff/pending with these attempts.
+
+ENC at ss_hot
+-------------
+
+With the gain repaired the ENC at ss_hot was 3074 e against 3000 e, because the input
+device's gm follows 1/R at the wcs resistors and its thermal noise follows the temperature.
+The preamplifier's bias output has a quarter more current (XMo14), 1.5 mA a side in
+place of 1.2 mA. The ENC is 2973 e at ss_hot and 2801 e at ff_hot, short of the 2800 e aim,
+and the active power is 10.32 mW at tt. An eighth more gave 3017 e. The preamplifier's
+worst margin at rest fell from 63 to 27 mV at ss_cold.

@@ -22,5 +22,5 @@ locked corners. vmid is half the supply at every point.
 | ff_cold | ff | 1.32 | -20 | bcs |
 | ff_hot | ff | 1.32 | 85 | bcs |
 
-Every row is reported and none has a bound, so the verdict judges nothing. The design notes
+Every row is reported without a bound but the channel gain, the product of the blocks' gains, which is held to the gain row's 1.7 to 2.3 mV/fC. The design notes
 explain the figures.
