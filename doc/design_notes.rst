@@ -903,7 +903,7 @@ ENC at ss_hot
 
 With the gain repaired the ENC at ss_hot was 3074 e against 3000 e, because the input
 device's gm follows 1/R at the wcs resistors and its thermal noise follows the temperature.
-The preamplifier's bias output has a quarter more current (XMo14), 1.5 mA a side in
-place of 1.2 mA. The ENC is 2973 e at ss_hot and 2801 e at ff_hot, short of the 2800 e aim,
+The preamplifier's bias output has a quarter more current (XMo14), about 1.35 mA a side
+in place of the 1.08 mA that the cascoded core left it. The ENC is 2973 e at ss_hot and 2801 e at ff_hot, short of the 2800 e aim,
 and the active power is 10.32 mW at tt. An eighth more gave 3017 e. The preamplifier's
 worst margin at rest fell from 63 to 27 mV at ss_cold.
