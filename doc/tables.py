@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 EXTRACTED = "transistors, extracted preamp"
 MODEL = "model"
 
@@ -161,17 +161,17 @@ def sampled_text(entries, decimals):
 
 
 def readme_table(values):
-    lines = ["| row | limit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row, words, limit, decimals in README_ROWS:
         entries = values.get(row)
         if not entries:
-            lines.append(f"| {words} | {limit} | not run | | |")
+            lines.append(f"| {words} | {limit} | not run |" + " |" * (len(CORNERS) - 1))
             continue
         cells = [number(per_corner(entries, corner)[0], decimals) if per_corner(entries, corner) else ""
                  for corner in CORNERS]
         sampled = [where for where, _ in entries if where not in CORNERS]
         if sampled:
-            cells = [sampled_text(entries, decimals), "", ""]
+            cells = [sampled_text(entries, decimals)] + [""] * (len(CORNERS) - 1)
         lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
     return lines
 
@@ -203,7 +203,7 @@ def datasheet_table(values, units):
 def printed_table(run, bench, log, figures):
     """Figures that a testbench prints at each corner, one row each."""
     printed = {corner: read_printed(run / "spec" / bench / corner / log) for corner in CORNERS}
-    lines = ["| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, words, decimals in figures:
         missing = [corner for corner in CORNERS if name not in printed[corner]]
         if missing:

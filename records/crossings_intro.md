@@ -1,13 +1,13 @@
 # Crossing corners
 
-The crossings run each block's shortest bench once, outside CI, at five corners where the
-specification's ranges of process, supply, temperature and passives cross. The three locked
-corners (tt, ss_cold and ff_hot) are judged by CI and are not repeated here. At every corner
-vmid is half the supply.
+The crossings run each block's shortest bench once, outside CI, at four corners where the
+specification's ranges of process, supply, temperature and passives cross and which the five
+locked corners do not cover. The locked corners (tt, ss_cold, ss_hot, ff_cold and ff_hot)
+are judged by CI with every row and are not repeated here. ss_hot, a crossing until it was
+locked, left this record then. At every corner vmid is half the supply.
 
 | corner | process | supply (V) | temperature (C) | res, cap, hbt |
 |---|---|---|---|---|
-| ss_hot | ss | 1.08 | 85 | wcs |
 | ff_hot_low | ff | 1.08 | 85 | bcs |
 | ss_cold_high | ss | 1.32 | -20 | wcs |
 | ss_cold_bcs | ss | 1.08 | -20 | bcs |
@@ -48,8 +48,8 @@ levels.
 Two short benches are left out although they contain the timing path:
 - The offset bench runs the whole channel, but its only row is the project's 3-sigma
   limiter offset over 20 mismatch samples, which a single run cannot give.
-- The trim bench trims at 27 C and checks at -20 C and 85 C whatever the corner, so it cannot
-  run at a crossing's temperature.
+- The trim bench trims at 27 C and 1.2 V and checks at -20 C and 85 C, each at 1.08 V and
+  1.32 V, whatever the corner, so it cannot run at a crossing's supply and temperature.
 
 The wake bench is not used for the DAC. Its 100 fC pulse is twenty times the 5 fC
 threshold, so its figures hardly move with the DAC current. The 10 fC pulse of the walk
@@ -64,7 +64,7 @@ through it.
 The rows are the specification's rows of these benches, with the same limits, and the
 project's rows wake_hit and wake_hit_delay. The configuration includes no locked limits, so
 signoff notes that its limits are its own. The power_down row is binding at ff_hot_low and
-ff_hot_wcs, the fast corner at 85 C where the specification sets it. At the three slow
+ff_hot_wcs, the fast corner at 85 C where the specification sets it. At the two slow
 crossings the same limit is printed as the stretch row power_down_slow. The walk row stays a
 stretch row, as in the specification. A stretch row is printed and gates nothing.
 
