@@ -369,3 +369,128 @@ Review of the plan for the repairs and the cathode-strip mode
      - Scans, sweeps and settling waits shortened; the wake reference from the operating
        point; model_gain on a short bench.
      - CI time of the clean-clone run (README).
+
+Findings of the review of the repaired channel
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The gain follows temperature and supply, and three corners pairing slow with cold and fast with hot hide it (1.65 mV/fC at tt and 85 C, 1.59 at ss_hot, 2.30 at ff_cold).
+     - high
+     - Five locked corners. Signal-path tails on the constant-gm current with a Vgs/R correction, so each stage's gain is a resistor ratio; cascoded bias core; stage 1 fed from the bias block. The budget testbench and its record give each block's gain over supply, temperature and the corners. The supply term (+16% at tt) is left, and the 2% margin aim is missed (1.9% at ss_hot, 1.6% at ff_cold).
+     - Rows gain, peaking_min and peaking_max at five corners (signoff run); ``make budget`` (doc/budget.md); ``make mixed-passives`` before and after.
+   * - 36
+     - ENC 3091 e at ss_hot, peaking 15.1 ns there.
+     - high
+     - A quarter more preamplifier current; 2973 e at ss_hot. The 2800 e aim is missed at ss_hot and ff_hot and listed.
+     - Row enc at five corners (signoff run).
+   * - 37
+     - The trimmed threshold follows the supply: the limiter's gain moves 7.8 to 9.3 and the DAC only 3.4%.
+     - high
+     - The limiter and the DAC run on their own references, flat over the supply to 0.5%; the trim bench checks the kept code at -20 and 85 C, each at 1.08 and 1.32 V. The shaper's pulse still rises about 11% from 1.08 to 1.32 V.
+     - Row trim and the four signed-error rows; the threshold-over-supply row.
+   * - 38
+     - The DAC's constant-gm share was tuned on the sign-off's samples.
+     - medium
+     - Design values tuned on seed base 3 only, named in the design notes; the DAC's temperature share set again from the pulse of the shaper of ratios; the comparator's input pair of twice the area.
+     - Row trim (seed base 0 judges); design notes.
+   * - 39
+     - A positive overload fires twice.
+     - medium
+     - A booster replica on the input drain flags a positive overload and resets through its own switch.
+     - Channel testbench (+2 and +10 pC, one hit each, every corner); rows overload_positive and overload_negative.
+   * - 40
+     - Two 20 pC charges 150 ns apart leave the hit high for 2.2 us at ss_cold.
+     - medium
+     - The reset ends on its flag, with a limit of about 250 ns, and re-arms while the flag is low.
+     - Channel testbench: two 20 pC charges 150 ns apart, one hit, low within 600 ns, every corner.
+   * - 41
+     - The reset pulls the preamplifier output below ground and leaves a -0.93 V wrong-sign pulse.
+     - low
+     - A PMOS switch for negative and an NMOS switch for positive overloads, so the output stays above ground; the pulse left is stated in the datasheet.
+     - Rows overload_preamp_low and overload_wrong_sign.
+   * - 42
+     - The hold-off runs 153 to 330 ns over the corners.
+     - low
+     - The hold-off's sink is an rppd on its cmim, so it tracks the limiter's coupling; its range is stated.
+     - Rows dead_time_300 and dead_time_10p.
+   * - 43
+     - The shaper's last pair leaves saturation from about 240 fC at ff_hot, and its comment says it does not.
+     - medium
+     - The comment is corrected. The constant-gm tails raise the last load's drop to 0.47 V at ff_hot, so the margin is worse (-77 mV); the PMOS bleed that would hold the drop flat is not built.
+     - Row margin_signal (aim, listed); row linearity.
+   * - 44
+     - The model's shaper and driver sections were fitted from the front end's whole AC run.
+     - medium
+     - Shaper, driver and comparator sections fitted from the block-alone decks; the front end's run is only compared.
+     - Rows model and model_gain.
+   * - 45
+     - Nothing judged guards the model's INL.
+     - medium
+     - Project row model_300 (the model's 300 fC peak within 3% of the transistors) and a test that squeezes a stage map.
+     - Row model_300; tests/test_model_bench.py.
+   * - 46
+     - The noise-parameter test passes a doubled series noise.
+     - medium
+     - Relative tolerances.
+     - tests/test_model.py.
+   * - 47
+     - The linearity record names an old method; the pile-up share counts the baseline shift.
+     - low
+     - The records name their run and method; peaks taken from the shifted baseline; a spectrum that reaches the compression.
+     - doc/model_linearity.md and doc/pileup.md (``make model-records``).
+   * - 48
+     - current_direction cannot fail for a drawing that passes LVS; gate_centroids misses a swapped middle pair; the picture does not show A and B.
+     - low
+     - The rows' words say what each covers; a test shows the swapped pair caught by finger_order; the picture colours the two gates.
+     - signoff/olotail_dualpre.toml; tests/test_finger_order.py; doc/olotail_dualpre_layout.png.
+   * - 49
+     - The trim documents are stale and the injector's calibration source is unnamed.
+     - low
+     - The datasheet names the wafer's measured MIM capacitance as the calibration and its cost; the pulse-count advice recomputed; a record of the trim at both cmim corners.
+     - doc/trim.rst; doc/datasheet.md; the cmim-corner trim record.
+   * - 50
+     - The routine trims from one pulse a point on a noisy channel.
+     - low
+     - The routine asks for a minimum pulse count unless the pulser declares itself noiseless.
+     - tests/test_trim.py.
+
+Review of the plan for the five corners
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - P6
+     - With the cmim at 0.909 and 1.111 times typical, a 1.85 to 2.15 aim cannot be met; RC spreads 1.49x against a 1.48x peaking aim.
+     - The budget starts from the cmim factors and puts tt near 1.98 mV/fC; gain rows carry a 2% margin aim; peaking has no narrower aim than its limits.
+     - doc/budget.md; signoff/pending (gain_margin).
+   * - P7
+     - Plain constant-gm tails raise the load drop with temperature.
+     - The budget prints each stage's drop and margin at five corners. The bleed beside each load is not built, and the last stage's margin at ff_hot is listed.
+     - doc/budget.md; row margin_signal.
+   * - P8
+     - The DAC's temperature share must be set again after the gain repair.
+     - Set again on the shaper of ratios, on tuning seeds; more area in the comparator's pair.
+     - Row trim.
+   * - P9
+     - A low-side sense on the input drain trips at rest and at every wake.
+     - A booster replica on the input drain; the smallest tripping charge of each sign printed; resets counted at wake.
+     - Rows overload_positive, overload_negative, wake_resets.
+   * - P10
+     - Five corners and four trim ends take CI near 32 minutes.
+     - One operating point per trim end, shorter slots and scans, a shorter overload search.
+     - CI time of the clean-clone run (README).
