@@ -25,14 +25,14 @@ user guide to the macro.
 
 | block | file | what it does |
 |---|---|---|
-| dual preamplifier | circuits/olotail_dualpre.spice | NMOS input 500 um / 0.13 um at 1.2 mA, of which 0.78 mA comes from a degenerated PMOS bleed source into its drain; regulated NMOS cascode and one degenerated PMOS output source at 0.42 mA; Rf 100 kohm parallel Cf 1 pF; the input drains da and db are brought out for the range sense |
+| dual preamplifier | circuits/olotail_dualpre.spice | NMOS input 500 um / 0.13 um at about 1.35 mA at tt, of which 65% comes from a degenerated PMOS bleed source into its drain; regulated NMOS cascode and one degenerated PMOS output source; Rf 100 kohm parallel Cf 1 pF; the input drains da and db are brought out for the range sense |
 | dummy load | circuits/olotail_cdummy.spice | 19.2 pF of cap_cmim on the second preamp input |
-| shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole |
-| line driver | circuits/olotail_driver.spice | degenerated NMOS pair, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
+| shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole; every gain is load over degeneration with gm set by the bias, so it is a resistor ratio |
+| line driver | circuits/olotail_driver.spice | degenerated NMOS pair on the same bias as the shaper's pairs, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
 | limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9 |
 | discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a hold-off of about 200 ns, an rppd-cmim time constant, follows each hit and restarts on any firing inside it |
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step |
-| bias | circuits/olotail_bias.spice | constant-gm reference with start-up, power-down and a ready flag; a Vgs/R branch adds a nearly flat share to the shaper's and driver's bias, and three quarters of the shaper's last stage; cascode gates from a diode replica |
+| bias | circuits/olotail_bias.spice | cascoded constant-gm reference on rppd with start-up, power-down and a ready flag; the shaper and driver get 1.25 times its current less a quarter of a Vgs/R current, so their gm follows 1/R over temperature; cascode gates from a diode replica |
 | hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense for either sign on the input drains (a level for negative charge, a booster replica for positive), which on an overload resets both preamps through switches across their feedback networks until the flag falls, for at most about 250 ns; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
 | injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
 | channel | circuits/olotail_channel.spice | the blocks wired together with the pins below |
@@ -54,8 +54,8 @@ user guide to the macro.
 ## Results
 
 The figures below come from `signoff run signoff/olotail.toml` at tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), in the run
-named in the table's first line. Every testbench simulates the extracted dual preamplifier,
+ss_cold (1.08 V, -20 C, passives wcs), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, -20 C,
+bcs) and ff_hot (1.32 V, 85 C, bcs), in the run named in the table's first line. Every testbench simulates the extracted dual preamplifier,
 and every other block as its schematic. The same run leaves the figures with their verdicts
 in `build/signoff/olotail/spec/table.md`, and `doc/tables.py` copies them into this table
 and into the datasheet.
@@ -142,8 +142,8 @@ table lists the dead time after 300 fC and after 10 pC.
 The margins testbench `benches/margins.py` prints the worst Vds - Vdsat of the signal path's
 devices over a 300 fC pulse, and of the bias block's and discriminator's bias devices, at
 every corner. It finds the drawn preamplifier's devices by their nets in the extracted
-netlist. The aim is 50 mV. The shaper's last pair misses it at ff_hot and tt and the driver's
-input pair at every corner, which the design notes explain.
+netlist. The aim is 50 mV, and the signal path misses it at every corner, which the design
+notes explain.
 
 ![Gain against charge](doc/gain_charge.png)
 
@@ -338,9 +338,14 @@ redraw the curves (`doc/plot_enc.py` and `doc/plot_trim.py` read the sign-off ru
 runs the doublet fit of the first cut's chain (`model/tailfit.py`); the doublet of the
 present shaper was tuned on the transistors against the tail testbench.
 
-Two records are run outside CI, and their results, failures included, are committed in
-`doc/`. `make crossings` runs each block's shortest bench once at five corners where the
-specification's ranges cross, and writes `doc/crossings.md`. `make wake-mismatch` runs the
+Four records are run outside CI, and their results, failures included, are committed in
+`doc/`. `make budget` prints each block's gain, load drop and worst margin at tt over the
+supply and temperature ends and at the five corners (`doc/budget.md`), which is the gain
+row's budget. `make mixed-passives` runs gain and noise at ss_hot and ff_cold with the
+resistors and capacitors on opposite corners (`doc/mixed_passives.md`, and
+`doc/mixed_passives_before.md` from the circuits before the gain repair). `make crossings`
+runs each block's shortest bench once at the four crossings that the locked corners leave
+out, and writes `doc/crossings.md`. `make wake-mismatch` runs the
 wake rows over 20 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and writes
 `doc/wake_mismatch.md`. Their configurations are in `records/`, outside `signoff/`, so CI
 does not run them. Both simulate the extracted preamplifier, as CI does, so each target draws
@@ -348,9 +353,8 @@ the layout first. Each target calls `signoff run` with `-j 3` into `build/record
 `records/record.py` writes the record from the run's `report.json` and `spec/` tables. The
 target succeeds whenever the record is written, whatever the verdict, so you must read the
 verdict and the rows in the record. A missing or unreadable report writes nothing and fails.
-After a change to the circuits, run the target again and commit the new record. The
-committed records were run on the circuits of this revision. Every row is met at the five
-crossings, and every wake row in all 60 mismatch samples.
+After a change to the circuits, run the target again and commit the new record. Each
+record names the revision whose circuits it ran.
 
 ## Layout of the repository
 
