@@ -22,6 +22,8 @@ def progress(text):
 class LadderPulser:
     """A noiseless channel whose code n fires above thresholds[n]."""
 
+    noiseless = True
+
     def __init__(self, thresholds):
         self.thresholds = thresholds
         self.calls = []
@@ -175,7 +177,7 @@ def test_scan_moves_its_window_to_the_crossing(tmp_path, threshold, center):
 
 
 def test_scan_of_a_noisy_curve(tmp_path):
-    value = routine.scan(NoisyPulser(5.12, 0.3, seed=3), 15, 27, tmp_path, center=4.9, pulses=500)
+    value = routine.scan(NoisyPulser(5.12, 0.3, seed=3), 15, 27, tmp_path, center=4.9, pulses=routine.MIN_PULSES)
     progress(f"noisy scan: {value:.4f} fC against 5.12 fC")
     assert value == pytest.approx(5.12, abs=0.04)
 
@@ -187,6 +189,8 @@ def test_scan_out_of_range_fails(tmp_path):
 
 def test_pulser_with_too_many_hits_fails(tmp_path):
     class Broken:
+        noiseless = True
+
         def fire(self, code, charges, pulses, temperature):
             return [pulses + 1 for _ in charges]
 
@@ -235,7 +239,7 @@ class NoisyLadderPulser:
 
 def test_noisy_ladder_is_trimmed_within_budget(tmp_path):
     # Twenty ladders with the target at evenly spread places inside a step
-    sigma, pulses, step = 0.45, 100, 0.2
+    sigma, pulses, step = 0.45, routine.MIN_PULSES, 0.2
     worst = 0.0
     for trial in range(20):
         thresholds = ladder(14, step)
@@ -255,6 +259,57 @@ def test_noisy_ladder_is_trimmed_within_budget(tmp_path):
     # Half a step, and a wrong choice only between codes nearly equally far
     assert worst <= step / 2 + 0.1
     progress(f"noisy ladder: worst true error {worst:.3f} fC")
+
+
+# Pulse count on a channel with noise
+
+def test_pulses_for_a_margin():
+    # 0.2 fC of margin at 0.42 fC of noise needs 125 pulses; half the margin, four times as many
+    assert routine.pulses_for(0.2, 0.42) == 125
+    assert routine.pulses_for(0.1, 0.42) == 497
+    assert routine.pulses_for(0.42, 0.1) == 2
+    assert routine.MIN_PULSES == routine.pulses_for(routine.MARGIN_FC, routine.NOISE_FC)
+    for margin, noise in ((0.0, 0.42), (-0.1, 0.42), (0.1, 0.0)):
+        with pytest.raises(ValueError):
+            routine.pulses_for(margin, noise)
+
+
+def test_one_pulse_a_point_on_a_noisy_channel_is_refused(tmp_path):
+    # Each of these ladders was trimmed from one pulse a point before the count was asked for
+    refused = 0
+    for trial in range(50):
+        pulser = NoisyLadderPulser(ladder(14), 0.45, seed=trial)
+        with pytest.raises(ValueError) as refusal:
+            routine.trim(pulser, tmp_path, 27, pulses=1)
+        refused += "noiseless" in str(refusal.value)
+    progress(f"one pulse a point: {refused} of 50 noisy ladders refused")
+    assert refused == 50
+
+
+@pytest.mark.parametrize("pulses", [1, 200, routine.MIN_PULSES - 1])
+def test_too_few_pulses_are_refused_by_every_entry(tmp_path, pulses):
+    pulser = NoisyLadderPulser(ladder(14), 0.45, seed=1)
+    with pytest.raises(ValueError):
+        routine.search_code(pulser, 27, pulses=pulses)
+    with pytest.raises(ValueError):
+        routine.scan(pulser, 14, 27, tmp_path, 4.9, pulses=pulses)
+    with pytest.raises(ValueError):
+        routine.trim(pulser, tmp_path, 27, pulses=pulses)
+
+
+def test_the_least_pulse_count_is_accepted(tmp_path):
+    pulser = NoisyLadderPulser(ladder(14), 0.45, seed=1)
+    code = routine.search_code(pulser, 27, pulses=routine.MIN_PULSES)
+    assert code in (13, 14, 15)
+
+
+@pytest.mark.parametrize("declared", [False, "yes", 1, None])
+def test_noiseless_must_be_declared_true(tmp_path, declared):
+    class Pulser(LadderPulser):
+        noiseless = declared
+
+    with pytest.raises(ValueError):
+        routine.trim(Pulser(ladder(14)), tmp_path, 27, pulses=1)
 
 
 @pytest.mark.parametrize("pairs, expected", [

@@ -19,6 +19,10 @@ WALK = 3
 # give thresholds that differ only by rounding.
 TIE_FC = 1e-6
 
+# Noise and margin behind the least pulse count on a channel with noise
+NOISE_FC = 0.42
+MARGIN_FC = 0.08
+
 
 class RecordError(ValueError):
     """A record that cannot be used, with the file and line at fault."""
@@ -91,9 +95,30 @@ def tp_step(charge, injector_ff, wire_pf=WIRE_PF, blocking_pf=BLOCKING_PF):
     return charge * collection(wire_pf, blocking_pf) / injector_ff
 
 
-def check_pulses(pulses):
+def pulses_for(margin_fc, noise_fc=NOISE_FC):
+    """Pulses a point that keep three times the noise error of a kept code within margin_fc.
+
+    Each 50% point carries 1.25 sigma/sqrt(N) of error, and a wrong choice between the two
+    bracketing codes costs at most the sum of their errors, 1.77 sigma/sqrt(N) rms.
+    """
+    if not margin_fc > 0 or not noise_fc > 0:
+        raise ValueError(f"margin {margin_fc} fC and noise {noise_fc} fC must be positive")
+    return math.ceil((3 * 1.25 * math.sqrt(2) * noise_fc / margin_fc) ** 2)
+
+
+MIN_PULSES = pulses_for(MARGIN_FC)
+
+
+def noiseless(pulser):
+    return getattr(pulser, "noiseless", False) is True
+
+
+def check_pulses(pulses, pulser=None):
     if isinstance(pulses, bool) or not isinstance(pulses, int) or pulses < 1:
         raise ValueError(f"pulses must be a whole number of at least 1, not {pulses!r}")
+    if pulses < MIN_PULSES and not noiseless(pulser):
+        raise ValueError(f"{pulses} pulses a point on a channel with noise; give at least {MIN_PULSES}, "
+                         f"or a pulser with noiseless = True")
 
 
 def crossing(points):
@@ -244,7 +269,7 @@ def fire(pulser, code, charges, pulses, temperature):
 
 def search_code(pulser, temperature, target=TARGET_FC, *, pulses, log=None):
     """Highest code that fires at the target charge, bit by bit from the top."""
-    check_pulses(pulses)
+    check_pulses(pulses, pulser)
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
@@ -264,7 +289,7 @@ def grid(values, step):
 def scan(pulser, code, temperature, folder, center, *, pulses, coarse=0.4, fine=0.05, span=2,
          windows=6, lowest=0.1, highest=20.0, comment=None, log=None):
     """50% point of one code: a coarse window moved until it holds the crossing, then finer passes inside it."""
-    check_pulses(pulses)
+    check_pulses(pulses, pulser)
     if coarse < fine or abs(coarse / fine - round(coarse / fine)) > 1e-9:
         raise ValueError("the coarse step must be a whole multiple of the fine step")
     points = {}
@@ -321,6 +346,7 @@ def scan(pulser, code, temperature, folder, center, *, pulses, coarse=0.4, fine=
 
 def trim(pulser, folder, temperature, *, pulses, target=TARGET_FC, fine=0.05, walk=WALK, comment=None, log=None):
     """Search the code at the target charge, then keep the nearer of two adjacent codes that bracket it."""
+    check_pulses(pulses, pulser)
     searched = search_code(pulser, temperature, target, pulses=pulses, log=log)
     if log:
         log(f"binary search at {target:g} fC gives code {searched}")
