@@ -18,7 +18,9 @@ CHANNEL = ROOT / "circuits" / "olotail_channel.spice"
 DESIGN_CODE = 14
 LSB_FC = 0.2
 TRIM_TEMP = 27
-CHECK_TEMPS = (-20, 85)
+
+# Check ends: temperature in C, supply in V, and the name of each figure
+ENDS = ((-20, 1.08, "cold_low"), (-20, 1.32, "cold_high"), (85, 1.08, "hot_low"), (85, 1.32, "hot_high"))
 
 # The transient carries no noise, so one pulse a point draws the whole S-curve
 PULSES = 1
@@ -37,10 +39,11 @@ CALIBRATION_END = 30e-9
 CALIBRATION_MAX_STEP = "0.5n"
 
 # Pulse train timing
-# A slot of 500 ns lets the limiter's 100 ns coupling and the 200 ns hold-off recover, and tp
-# returns over 150 ns, so the return leaves only a slow undershoot of about 7% of the pulse.
+# A slot of 320 ns outlasts the hold-off after a hit (about 200 ns at 27 C, 250 ns at -20 C), and
+# tp returns over 150 ns, so the return leaves only a slow undershoot of about 7% of the pulse. Every
+# run checks that the hold-off has ended before each pulse.
 FIRST_PULSE = 50e-9
-SLOT = 500e-9
+SLOT = 320e-9
 FALL = 1e-9
 LOW_TIME = 40e-9
 RETURN = 150e-9
@@ -54,22 +57,29 @@ MAX_STEP = "10n"
 # Scans
 # The design code's threshold is guessed from the bracket and the nominal step, and is wanted only for
 # its spread over the samples. On the wire, the kept code's threshold at 27 C lies within a scan step of
-# the injector's, and drift moves it by under 0.4 fC at the ends.
+# the injector's, so three charges hold its crossing. Each end starts from the last threshold found at
+# its supply, or from the 27 C one, with five charges 0.15 fC apart, and fills the bracket found in a
+# second run.
 DESIGN_STEP_FC = 0.1
 FINE_FC = 0.05
-END_WINDOW_FC = 0.2
+TRIM_SPAN = 1
+END_COARSE_FC = 0.15
 
 # Checks on every run
-# Temperature must move this node's level between the check temperatures, and runs of one sample at
-# one temperature must give it the same level, or the mismatch draw has changed between runs.
-TEMPERATURE_PROBE = "xchannel.lim_p"
+# Temperature and supply must move this node's level between the points, and runs of one sample at
+# one point must give it the same level, or the mismatch draw has changed between runs.
+PROBE = "xchannel.lim_p"
 TEMPERATURE_MOVE = 2e-3
+SUPPLY_MOVE = 0.05
 SAME_SAMPLE = 1e-5
+SUPPLY_TOLERANCE = 1e-6
+HOLD_OFF = "xchannel.xdisc.inh"
 
-# The first run keeps its operating point, and every later run starts from it as a nodeset. Without it
-# each operating point takes gmin stepping, about 3 s of a 6 to 15 s run, and ends at the same levels.
-OPERATING_POINT = "op.txt"
-NODESET = "nodeset.inc"
+# The first run at each point keeps its operating point, and every later run there starts from it as a
+# nodeset. An operating point from a nodeset of another temperature still takes gmin stepping, about
+# 2.4 s, and one from its own point about 5 iterations.
+OPERATING_POINT = "op_{tag}.txt"
+NODESET = "nodeset_{tag}.inc"
 
 
 def progress(text):
@@ -108,13 +118,17 @@ def wire_train(charges, pulses):
     return starts, stop, " ".join(f"{time * 1e9:.4f}n {level:.6e}" for time, level in points)
 
 
+def point_tag(temperature, vdd):
+    return f"{temperature:g}C_{vdd:g}V"
+
+
 def deck(header, netlist, code, temperature, stop, vdd, vmid, source, saves, title, max_step=MAX_STEP,
-         nodeset=None):
+         nodeset=None, operating_point=None):
     pins = "".join(f"vthr{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}\nrthr{bit} code{bit} thr{bit} 1k\n"
                    for bit in range(routine.BITS))
     start = f'.include "{nodeset}"' if nodeset else "* no operating point to start from yet"
-    keep = "" if nodeset else f"op\nprint all > {OPERATING_POINT}\n"
-    return f"""* olotail threshold trim, {title}, code {code} at {temperature:g} C
+    keep = f"op\nprint all > {operating_point}\n" if operating_point else ""
+    return f"""* olotail threshold trim, {title}, code {code} at {temperature:g} C and {vdd:g} V
 .include "{header}"
 .include "{netlist}"
 .include "{CHANNEL}"
@@ -147,10 +161,12 @@ cload_hit hit 0 50f
 .control
 set num_threads=1
 option temp={temperature}
-{keep}save {" ".join(saves)} v({TEMPERATURE_PROBE})
+{keep}save {" ".join(saves)} v({PROBE}) v(vdd) v(vmid)
 tran {max_step} {stop * 1e9:.4f}n 0 {max_step}
-let probe_level = v({TEMPERATURE_PROBE})[0]
-print probe_level
+let probe_level = v({PROBE})[0]
+let supply_level = v(vdd)[0]
+let mid_level = v(vmid)[0]
+print probe_level supply_level mid_level
 wrdata wave.txt {" ".join(saves)}
 .endc
 .end
@@ -186,7 +202,7 @@ def read_temperatures(output):
     return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", output)})
 
 
-def count_hits(time, hit, starts, stop, level):
+def count_hits(time, hit, starts, stop, level, hold_off=None):
     """Rising edges of hit through level in each pulse's slot, one at most."""
     rising = time[1:][(hit[1:] > level) & (hit[:-1] <= level)]
     counts = []
@@ -194,6 +210,8 @@ def count_hits(time, hit, starts, stop, level):
         end = starts[index + 1] if index + 1 < len(starts) else stop
         if np.interp(start, time, hit) > level:
             raise BenchFailure(f"hit is still high when pulse {index + 1} starts at {start * 1e9:.0f} ns")
+        if hold_off is not None and np.interp(start, time, hold_off) > level:
+            raise BenchFailure(f"the hold-off still runs when pulse {index + 1} starts at {start * 1e9:.0f} ns")
         edges = int(np.count_nonzero((rising >= start) & (rising < end)))
         if edges > 1:
             raise BenchFailure(f"pulse {index + 1} at {start * 1e9:.0f} ns gave {edges} hits")
@@ -244,7 +262,7 @@ def charge_per_volt(time, current, start, end, step):
 
 
 class SpiceChannel:
-    """The whole channel in ngspice: one run for each call, at one code and one temperature."""
+    """The whole channel in ngspice: one run for each call, at one code, temperature and supply."""
 
     def __init__(self):
         try:
@@ -259,22 +277,40 @@ class SpiceChannel:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
         self.levels = {}
-        self.nodeset = None
+        self.nodesets = {}
 
-    def simulate(self, title, code, temperature, source, stop, saves, max_step=MAX_STEP):
-        """Run one deck; check its temperature, its sample and its length, and return its waveforms."""
+    def supplies(self, vdd):
+        """Supply and mid-supply of a point: the corner's own at its supply, vdd/2 elsewhere."""
+        if vdd is None or vdd == self.vdd:
+            return self.vdd, self.vmid
+        return vdd, vdd / 2
+
+    def simulate(self, title, code, temperature, source, stop, saves, max_step=MAX_STEP, vdd=None):
+        """Run one deck; check its temperature, supply, sample and length, and return its waveforms."""
+        vdd, vmid = self.supplies(vdd)
+        point = (float(temperature), vdd)
+        tag = point_tag(temperature, vdd)
         self.runs += 1
-        name = f"{self.runs:02d}_{title}_code{code}_{temperature:g}C"
-        text = deck(self.header, self.netlist, code, temperature, stop, self.vdd, self.vmid, source, saves, title,
-                    max_step, self.nodeset)
+        name = f"{self.runs:02d}_{title}_code{code}_{tag}"
+
+        # Start from this point's operating point, or keep it in the first run here
+        own = self.nodesets.get(point)
+        start = own or next(iter(self.nodesets.values()), None)
+        keep = None if own else OPERATING_POINT.format(tag=tag)
+        text = deck(self.header, self.netlist, code, temperature, stop, vdd, vmid, source, saves, title,
+                    max_step, start, keep)
         output = simulate(name, text, self.folder)
-        if self.nodeset is None:
-            self.nodeset = write_nodeset(self.folder / OPERATING_POINT, self.folder / NODESET)
+        if keep:
+            self.nodesets[point] = write_nodeset(self.folder / keep, self.folder / NODESET.format(tag=tag))
 
         temps = read_temperatures(output)
         if temps != [float(temperature)]:
             raise BenchFailure(f"run {name} simulated at {temps} C instead of {temperature:g} C")
-        self.check_sample(name, temperature, read_level(output, "probe_level", name))
+        for figure, wanted in (("supply_level", vdd), ("mid_level", vmid)):
+            level = read_level(output, figure, name)
+            if abs(level - wanted) > SUPPLY_TOLERANCE:
+                raise BenchFailure(f"run {name} gives {figure} {level:.6f} V instead of {wanted:g} V")
+        self.check_sample(name, point, read_level(output, "probe_level", name))
 
         waveform = self.folder / "wave.txt"
         data = np.loadtxt(waveform, ndmin=2)
@@ -283,17 +319,28 @@ class SpiceChannel:
             raise BenchFailure(f"run {name} stopped before {stop * 1e9:.0f} ns")
         return name, data
 
-    def check_sample(self, name, temperature, level):
-        first = self.levels.setdefault(temperature, level)
+    def check_sample(self, name, point, level):
+        first = self.levels.setdefault(point, level)
         if abs(level - first) > SAME_SAMPLE:
-            raise BenchFailure(f"run {name} gives {TEMPERATURE_PROBE} {level:.6f} V where the first run at "
-                               f"{temperature:g} C gave {first:.6f} V, so its mismatch draw differs")
+            raise BenchFailure(f"run {name} gives {PROBE} {level:.6f} V where the first run at "
+                               f"{point_tag(*point)} gave {first:.6f} V, so its mismatch draw differs")
 
-    def check_temperatures(self):
-        levels = [self.levels[temp] for temp in CHECK_TEMPS]
-        progress("temperature probe " + ", ".join(f"{level:.4f} V at {temp} C" for level, temp in zip(levels, CHECK_TEMPS)))
-        if abs(levels[-1] - levels[0]) < TEMPERATURE_MOVE:
-            raise BenchFailure(f"{TEMPERATURE_PROBE} did not move with temperature, so the header's .temp still holds")
+    def check_points(self):
+        """Temperature and supply must each have moved the probe between the ends."""
+        def level(temperature, vdd):
+            point = (float(temperature), vdd)
+            if point not in self.levels:
+                raise BenchFailure(f"no run at {point_tag(*point)}")
+            return self.levels[point]
+
+        progress("probe " + ", ".join(f"{value:.4f} V at {point_tag(*point)}" for point, value in self.levels.items()))
+        for vdd in sorted({end[1] for end in ENDS}):
+            if abs(level(-20, vdd) - level(85, vdd)) < TEMPERATURE_MOVE:
+                raise BenchFailure(f"{PROBE} did not move with temperature at {vdd:g} V, so the header's .temp still holds")
+        for temperature in sorted({end[0] for end in ENDS}):
+            supplies = sorted({end[1] for end in ENDS})
+            if abs(level(temperature, supplies[-1]) - level(temperature, supplies[0])) < SUPPLY_MOVE:
+                raise BenchFailure(f"{PROBE} did not move with the supply at {temperature:g} C")
 
     def injector_ff(self):
         """The injector's charge per volt of fall on tp, from its current into the input."""
@@ -304,27 +351,33 @@ class SpiceChannel:
                                    [INJECTOR_CURRENT], CALIBRATION_MAX_STEP)
         return charge_per_volt(data[:, 0], data[:, 1], 0.0, CALIBRATION_END, CALIBRATION_STEP)
 
-    def hits(self, name, data, starts, stop, count, pulses):
-        counts = count_hits(data[:, 0], data[:, 1], starts, stop, self.vdd / 2)
+    def hits(self, name, data, starts, stop, count, pulses, vdd):
+        counts = count_hits(data[:, 0], data[:, 1], starts, stop, vdd / 2, data[:, 2])
         return [sum(counts[index * pulses:(index + 1) * pulses]) for index in range(count)]
 
     def fire_tp(self, code, steps, pulses, temperature):
         starts, stop, points = tp_train(steps, pulses)
-        name, data = self.simulate("tp", code, temperature, tp_source(points, self.vdd), stop, ["v(hit)"])
-        hits = self.hits(name, data, starts, stop, len(steps), pulses)
+        name, data = self.simulate("tp", code, temperature, tp_source(points, self.vdd), stop,
+                                   ["v(hit)", f"v({HOLD_OFF})"])
+        hits = self.hits(name, data, starts, stop, len(steps), pulses, self.vdd)
         progress(f"run {name}: " + ", ".join(f"{step * 1e3:.2f} mV {hit}/{pulses}" for step, hit in zip(steps, hits)))
         return hits
 
-    def fire_wire(self, code, charges, pulses, temperature):
+    def fire_wire(self, code, charges, pulses, temperature, vdd=None):
+        vdd = self.supplies(vdd)[0]
         starts, stop, points = wire_train(charges, pulses)
-        name, data = self.simulate("wire", code, temperature, wire_source(points), stop, ["v(hit)"])
-        hits = self.hits(name, data, starts, stop, len(charges), pulses)
+        name, data = self.simulate("wire", code, temperature, wire_source(points), stop,
+                                   ["v(hit)", f"v({HOLD_OFF})"], vdd=vdd)
+        hits = self.hits(name, data, starts, stop, len(charges), pulses, vdd)
         progress(f"run {name}: " + ", ".join(f"{charge:g} fC {hit}/{pulses}" for charge, hit in zip(charges, hits)))
         return hits
 
 
 class InjectorPulser:
     """Detector charges sent through the injector, converted as the slow control does."""
+
+    # The transient carries no noise
+    noiseless = True
 
     def __init__(self, channel, injector_ff):
         self.channel = channel
@@ -336,15 +389,20 @@ class InjectorPulser:
 
 
 class WirePulser:
-    def __init__(self, channel):
+    """Detector charges on the wire at one supply."""
+
+    noiseless = True
+
+    def __init__(self, channel, vdd=None):
         self.channel = channel
+        self.vdd = vdd
 
     def fire(self, code, charges, pulses, temperature):
-        return self.channel.fire_wire(code, charges, pulses, temperature)
+        return self.channel.fire_wire(code, charges, pulses, temperature, self.vdd)
 
 
 def run(channel, folder, note, log=progress):
-    """Trim through the injector at 27 C, then scan the kept code on the wire at 27 C and both ends."""
+    """Trim through the injector at 27 C, then scan the kept code on the wire there and at the four ends."""
     target = routine.TARGET_FC
     folder = Path(folder)
 
@@ -366,29 +424,35 @@ def run(channel, folder, note, log=progress):
         untrimmed = routine.scan(injected, DESIGN_CODE, TRIM_TEMP, folder, guess, pulses=PULSES,
                                  coarse=DESIGN_STEP_FC, fine=DESIGN_STEP_FC, comment=note, log=log)
 
-    # Scan the kept code on the wire
-    wire_folder = folder / "wire"
-    wire_folder.mkdir(exist_ok=True)
-    wire = WirePulser(channel)
-    thresholds = {TRIM_TEMP: routine.scan(wire, kept, TRIM_TEMP, wire_folder, result.thresholds[kept], pulses=PULSES,
-                                          coarse=FINE_FC, fine=FINE_FC, comment=note, log=log)}
-    for temp in CHECK_TEMPS:
-        thresholds[temp] = routine.scan(wire, kept, temp, wire_folder, thresholds[TRIM_TEMP], pulses=PULSES,
-                                        coarse=END_WINDOW_FC, fine=FINE_FC, comment=note, log=log)
-    channel.check_temperatures()
+    # Scan the kept code on the wire at 27 C
+    def wire_folder(vdd):
+        path = folder / "wire" / f"{vdd:g}V"
+        path.mkdir(parents=True, exist_ok=True)
+        return path
 
-    errors = {temp: value - target for temp, value in thresholds.items()}
+    trimmed = routine.scan(WirePulser(channel), kept, TRIM_TEMP, wire_folder(channel.vdd), result.thresholds[kept],
+                           pulses=PULSES, coarse=FINE_FC, fine=FINE_FC, span=TRIM_SPAN, comment=note, log=log)
+
+    # Scan it at each end, starting from the last threshold found at the same supply
+    ends = {}
+    latest = {}
+    for temperature, vdd, name in ENDS:
+        start = latest.get(vdd, trimmed)
+        ends[name] = latest[vdd] = routine.scan(WirePulser(channel, vdd), kept, temperature, wire_folder(vdd), start,
+                                                pulses=PULSES, coarse=END_COARSE_FC, fine=FINE_FC,
+                                                comment=f"{note}, checked at {vdd:g} V", log=log)
+    channel.check_points()
+
+    errors = {name: value - target for name, value in ends.items()}
+    residual = trimmed - target
     log(f"code {kept}: {result.thresholds[kept]:.3f} fC through the injector at {TRIM_TEMP} C; on the wire "
-        + ", ".join(f"{thresholds[temp]:.3f} fC at {temp} C" for temp in (TRIM_TEMP, *CHECK_TEMPS))
+        f"{trimmed:.3f} fC there, " + ", ".join(f"{ends[name]:.3f} fC at {temperature} C and {vdd:g} V"
+                                               for temperature, vdd, name in ENDS)
         + f"; {channel.runs} ngspice runs")
-    return {
-        "error_fc": max(abs(error) for error in errors.values()),
-        "error_cold_fc": errors[CHECK_TEMPS[0]],
-        "error_hot_fc": errors[CHECK_TEMPS[1]],
-        "residual_fc": errors[TRIM_TEMP],
-        "untrimmed_fc": untrimmed - target,
-        "injector_ff": injector,
-    }
+    figures = {"error_fc": max(abs(error) for error in (residual, *errors.values()))}
+    figures.update({f"error_{name}_fc": error for name, error in errors.items()})
+    figures.update({"residual_fc": residual, "untrimmed_fc": untrimmed - target, "injector_ff": injector})
+    return figures
 
 
 def main():

@@ -12,19 +12,20 @@ sys.path.insert(0, str(ROOT / "trim"))
 import olotail_trim  # noqa: E402
 
 DESIGN_CODE = 14
-TRIM_TEMPERATURE = 27
-CHECK_TEMPERATURES = (-20, 85)
+TRIM_POINT = (27, 1.2)
+ENDS = ((-20, 1.08), (-20, 1.32), (85, 1.08), (85, 1.32))
 
 
 def thresholds(folder):
-    """50% points of one sample: the design code untrimmed, and the kept code on the wire at each temperature."""
+    """50% points of one sample: the design code untrimmed, and the kept code on the wire at each point."""
     untrimmed = olotail_trim.half_point(olotail_trim.read_record(folder / f"code{DESIGN_CODE}_27C.scurve"))
-    checks = sorted((folder / "wire").glob(f"code*_{CHECK_TEMPERATURES[0]}C.scurve"))
+    temperature, vdd = TRIM_POINT
+    checks = sorted((folder / "wire" / f"{vdd:g}V").glob(f"code*_{temperature}C.scurve"))
     if len(checks) != 1:
-        sys.exit(f"plot: {folder / 'wire'} does not hold exactly one record at {CHECK_TEMPERATURES[0]} C")
+        sys.exit(f"plot: {folder / 'wire'} does not hold exactly one record at {temperature} C and {vdd:g} V")
     kept = olotail_trim.read_record(checks[0]).code
-    trimmed = {temperature: olotail_trim.half_point(olotail_trim.read_record(
-        folder / "wire" / f"code{kept}_{temperature}C.scurve")) for temperature in (TRIM_TEMPERATURE, *CHECK_TEMPERATURES)}
+    trimmed = {(temperature, vdd): olotail_trim.half_point(olotail_trim.read_record(
+        folder / "wire" / f"{vdd:g}V" / f"code{kept}_{temperature}C.scurve")) for temperature, vdd in (TRIM_POINT, *ENDS)}
     return untrimmed, trimmed
 
 
@@ -56,9 +57,9 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     untrimmed = [result[0] for result in results]
     axis.plot(charges, population(untrimmed, charges), label=f"code {DESIGN_CODE}, 27 C, before trim, injector")
-    for temperature in (TRIM_TEMPERATURE, *CHECK_TEMPERATURES):
-        values = [result[1][temperature] for result in results]
-        axis.plot(charges, population(values, charges), label=f"trimmed code, {temperature} C, wire")
+    for point in (TRIM_POINT, *ENDS):
+        values = [result[1][point] for result in results]
+        axis.plot(charges, population(values, charges), label=f"trimmed code, {point[0]} C, {point[1]:g} V, wire")
     axis.axvspan(4.5, 5.5, color="0.92")
     axis.set(xlabel="detector charge (fC)", ylabel="share of channels that fire",
              title=f"{len(results)} mismatch samples at tt, transistors with the extracted preamp\n"

@@ -1,6 +1,7 @@
 """Trim bench tests"""
 
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -27,10 +28,10 @@ def progress(text):
 def test_tp_train_falls_by_each_step_in_1_ns():
     starts, stop, text = bench.tp_train([0.1, 0.05], 1)
     points = np.array(levels(text))
-    assert starts == pytest.approx([50e-9, 550e-9])
-    assert stop == pytest.approx(650e-9)
+    assert starts == pytest.approx([50e-9, 370e-9])
+    assert stop == pytest.approx(470e-9)
     np.testing.assert_allclose(points[1:5], [[50e-9, 0.6], [51e-9, 0.5], [91e-9, 0.5], [241e-9, 0.6]], atol=1e-12)
-    np.testing.assert_allclose(points[6], [551e-9, 0.55], atol=1e-12)
+    np.testing.assert_allclose(points[6], [371e-9, 0.55], atol=1e-12)
 
 
 def test_tp_train_repeats_each_step():
@@ -47,13 +48,13 @@ def test_tp_train_refuses_a_step_outside_the_injector():
 def test_wire_train_carries_each_charge_in_1_ns():
     starts, stop, text = bench.wire_train([5.0, 2.5], 2)
     points = np.array(levels(text))
-    assert starts == pytest.approx([50e-9, 550e-9, 1050e-9, 1550e-9])
-    assert stop == pytest.approx(1650e-9)
+    assert starts == pytest.approx([50e-9, 370e-9, 690e-9, 1010e-9])
+    assert stop == pytest.approx(1110e-9)
 
     # Charge of each pulse from its current, and its width at half height
     for index, expected in enumerate([5.0, 5.0, 2.5, 2.5]):
         start = starts[index]
-        inside = points[(points[:, 0] >= start) & (points[:, 0] <= start + 1e-9)]
+        inside = points[(points[:, 0] >= start - 1e-15) & (points[:, 0] <= start + 1e-9 + 1e-15)]
         charge = np.trapezoid(inside[:, 1], inside[:, 0]) * 1e15
         assert charge == pytest.approx(expected, rel=1e-6)
         assert inside[:, 1].max() == pytest.approx(expected * 1e-15 / 0.9e-9, rel=1e-6)
@@ -156,6 +157,17 @@ def test_hit_high_at_a_pulse_start_fails():
         bench.count_hits(time, hit, starts, 650e-9, 0.6)
 
 
+def test_a_pulse_inside_the_hold_off_fails():
+    starts = [50e-9, 370e-9]
+    time, hit = hit_wave([62e-9], 470e-9)
+    _, short = hit_wave([67e-9], 470e-9, width=250e-9)
+    assert bench.count_hits(time, hit, starts, 470e-9, 0.6, short) == [1, 0]
+    _, long = hit_wave([67e-9], 470e-9, width=320e-9)
+    with pytest.raises(bench.BenchFailure) as failure:
+        bench.count_hits(time, hit, starts, 470e-9, 0.6, long)
+    assert "pulse 2" in str(failure.value)
+
+
 def fake_ngspice(monkeypatch, log_text, exit_code=0):
     class Done:
         returncode = exit_code
@@ -208,21 +220,38 @@ def bare_channel(tmp_path, monkeypatch):
 
 def test_a_changed_mismatch_draw_fails(tmp_path, monkeypatch):
     channel = bare_channel(tmp_path, monkeypatch)
-    channel.check_sample("one", 27, 0.961260)
-    channel.check_sample("two", 27, 0.961262)
-    channel.check_sample("three", -20, 0.995594)
+    channel.check_sample("one", (27.0, 1.2), 0.961260)
+    channel.check_sample("two", (27.0, 1.2), 0.961262)
+    channel.check_sample("three", (-20.0, 1.08), 0.995594)
     with pytest.raises(bench.BenchFailure):
-        channel.check_sample("four", 27, 0.961300)
+        channel.check_sample("four", (27.0, 1.2), 0.961300)
 
 
-def test_a_temperature_that_does_not_take_fails(tmp_path, monkeypatch):
+# Probe levels at the four ends of a channel whose temperature and supply both took
+ENDS_TOOK = {(-20.0, 1.08): 0.8922, (-20.0, 1.32): 1.1024, (85.0, 1.08): 0.8124, (85.0, 1.32): 1.0156}
+
+
+@pytest.mark.parametrize("stuck", ["temperature", "supply", "missing"])
+def test_an_end_that_does_not_take_fails(tmp_path, monkeypatch, stuck):
     channel = bare_channel(tmp_path, monkeypatch)
-    channel.check_sample("cold", -20, 0.9613)
-    channel.check_sample("hot", 85, 0.9610)
-    with pytest.raises(bench.BenchFailure):
-        channel.check_temperatures()
-    channel.levels[85] = 0.9157
-    channel.check_temperatures()
+    channel.levels.update(ENDS_TOOK)
+    channel.check_points()
+    if stuck == "temperature":
+        channel.levels[(85.0, 1.08)] = 0.8925
+    elif stuck == "supply":
+        channel.levels[(85.0, 1.32)] = 0.8130
+    else:
+        del channel.levels[(-20.0, 1.32)]
+    with pytest.raises(bench.BenchFailure) as failure:
+        channel.check_points()
+    progress(str(failure.value))
+
+
+def test_the_ends_take_their_own_supply_and_half_of_it_as_vmid(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    assert channel.supplies(None) == (1.2, 0.6)
+    assert channel.supplies(1.08) == (1.08, 0.54)
+    assert channel.supplies(1.32) == (1.32, 0.66)
 
 
 # Main run against a channel of known thresholds
@@ -231,12 +260,13 @@ COLLECTION = 470 / 490
 
 
 class FakeChannel:
-    """Fires above known thresholds: through the injector in V of tp at 27 C, on the wire in fC at each temperature."""
+    """Fires above known thresholds: through the injector in V of tp at 27 C, on the wire in fC at each point."""
 
     def __init__(self, injector_ff, detector_thresholds, wire_thresholds):
         self.injector = injector_ff
         self.tp = {code: value * COLLECTION / injector_ff for code, value in detector_thresholds.items()}
         self.wire = wire_thresholds
+        self.vdd = 1.2
         self.runs = 0
         self.seen = []
         self.checked = False
@@ -251,12 +281,13 @@ class FakeChannel:
         assert temperature == 27
         return [pulses if step > self.tp[code] else 0 for step in steps]
 
-    def fire_wire(self, code, charges, pulses, temperature):
+    def fire_wire(self, code, charges, pulses, temperature, vdd=None):
+        vdd = self.vdd if vdd is None else vdd
         self.runs += 1
-        self.seen.append(("wire", code, temperature))
-        return [pulses if charge > self.wire[(code, temperature)] else 0 for charge in charges]
+        self.seen.append(("wire", code, temperature, vdd))
+        return [pulses if charge > self.wire[(code, temperature, vdd)] else 0 for charge in charges]
 
-    def check_temperatures(self):
+    def check_points(self):
         self.checked = True
 
 
@@ -265,42 +296,66 @@ def ladder(lowest_code_below, below=0.125, step=0.2):
     return {code: 5.0 - below + (code - lowest_code_below) * step for code in range(32)}
 
 
+def wire_ladder(code, residual, ends):
+    """Wire thresholds of one code at 27 C and 1.2 V and at the four ends, as errors from 5 fC."""
+    points = {(code, 27, 1.2): 5.0 + residual}
+    for (temperature, vdd, _), error in zip(bench.ENDS, ends):
+        points[(code, temperature, vdd)] = 5.0 + error
+    return points
+
+
 # Thresholds sit halfway between the scan's 0.05 fC points, so each 50% point comes out exact.
-# The wire's 27 C residual and both ends are set so that a bench which drops one of them, swaps the
-# ends or loses a sign prints other figures.
-@pytest.mark.parametrize("residual, cold, hot, error", [
-    (0.075, -0.325, 0.125, 0.325),
-    (-0.025, 0.125, -0.375, 0.375),
-    (0.275, -0.125, 0.175, 0.275),
-    (-0.175, -0.075, -0.125, 0.175),
+# Every end has its own error, so a bench that drops an end, swaps two of them or loses a sign
+# prints other figures; the worst sits at a different end in each case, and once at 27 C.
+@pytest.mark.parametrize("residual, ends, error", [
+    (0.075, (-0.325, 0.125, 0.225, -0.175), 0.325),
+    (-0.025, (0.125, -0.375, 0.025, 0.275), 0.375),
+    (0.075, (0.125, -0.075, 0.425, -0.175), 0.425),
+    (0.025, (-0.125, 0.175, 0.025, -0.475), 0.475),
+    (0.275, (-0.125, 0.175, 0.075, -0.025), 0.275),
 ])
-def test_main_run_reports_the_detector_error_at_both_ends(tmp_path, residual, cold, hot, error):
+def test_main_run_reports_the_detector_error_at_the_four_ends(tmp_path, residual, ends, error):
     # Code 13 at 4.875 fC and code 14 at 5.075 fC, so code 14 is kept
     # A bench that takes the design's 50 fF or leaves out the collection keeps code 16 or 15.
     thresholds = ladder(13)
-    wire = {(14, 27): 5.0 + residual, (14, -20): 5.0 + cold, (14, 85): 5.0 + hot}
-    channel = FakeChannel(55.0, thresholds, wire)
+    channel = FakeChannel(55.0, thresholds, wire_ladder(14, residual, ends))
     figures = bench.run(channel, tmp_path, "fake channel", log=progress)
     progress(f"figures {figures}")
 
     assert figures["error_fc"] == pytest.approx(error, abs=1e-9)
-    assert figures["error_cold_fc"] == pytest.approx(cold, abs=1e-9)
-    assert figures["error_hot_fc"] == pytest.approx(hot, abs=1e-9)
+    for (_, _, name), expected in zip(bench.ENDS, ends):
+        assert figures[f"error_{name}_fc"] == pytest.approx(expected, abs=1e-9)
     assert figures["residual_fc"] == pytest.approx(residual, abs=1e-9)
     assert figures["untrimmed_fc"] == pytest.approx(0.075, abs=1e-9)
     assert figures["injector_ff"] == pytest.approx(55.0)
     assert channel.checked
-    assert {entry for entry in channel.seen if entry[0] == "wire"} == {("wire", 14, 27), ("wire", 14, -20),
-                                                                        ("wire", 14, 85)}
+    assert {entry for entry in channel.seen if entry[0] == "wire"} == {
+        ("wire", 14, 27, 1.2), ("wire", 14, -20, 1.08), ("wire", 14, -20, 1.32), ("wire", 14, 85, 1.08),
+        ("wire", 14, 85, 1.32)}
     assert (tmp_path / "code14_27C.scurve").exists()
-    assert sorted(path.name for path in (tmp_path / "wire").iterdir()) == [
-        "code14_-20C.scurve", "code14_27C.scurve", "code14_85C.scurve"]
+    assert sorted(str(path.relative_to(tmp_path / "wire")) for path in (tmp_path / "wire").rglob("*.scurve")) == [
+        "1.08V/code14_-20C.scurve", "1.08V/code14_85C.scurve", "1.2V/code14_27C.scurve",
+        "1.32V/code14_-20C.scurve", "1.32V/code14_85C.scurve"]
+
+
+def test_the_ends_carry_the_names_of_their_rows():
+    assert [(temperature, vdd) for temperature, vdd, _ in bench.ENDS] == [(-20, 1.08), (-20, 1.32), (85, 1.08),
+                                                                          (85, 1.32)]
+    assert [name for _, _, name in bench.ENDS] == ["cold_low", "cold_high", "hot_low", "hot_high"]
+
+
+def test_an_end_far_from_the_trim_point_is_still_found(tmp_path):
+    # Both 1.08 V ends lie 0.6 fC above the 27 C threshold, outside the first window
+    thresholds = ladder(13)
+    channel = FakeChannel(50.7, thresholds, wire_ladder(14, 0.075, (0.625, -0.525, 0.575, -0.475)))
+    figures = bench.run(channel, tmp_path, "fake channel", log=progress)
+    assert figures["error_fc"] == pytest.approx(0.625, abs=1e-9)
+    assert figures["error_hot_low_fc"] == pytest.approx(0.575, abs=1e-9)
 
 
 def test_main_run_scans_the_design_code_when_it_is_not_in_the_bracket(tmp_path):
     thresholds = ladder(17)
-    wire = {(18, 27): 5.025, (18, -20): 4.875, (18, 85): 5.175}
-    channel = FakeChannel(48.0, thresholds, wire)
+    channel = FakeChannel(48.0, thresholds, wire_ladder(18, 0.025, (-0.125, 0.075, 0.175, -0.025)))
     figures = bench.run(channel, tmp_path, "fake channel", log=progress)
     assert ("tp", 14, 27) in channel.seen
     assert figures["untrimmed_fc"] == pytest.approx(-0.725, abs=0.05 + 1e-9)
@@ -335,44 +390,65 @@ def test_a_bad_operating_point_fails(tmp_path, name):
     progress(str(failure.value))
 
 
-def test_deck_prints_its_operating_point_only_without_a_nodeset():
-    arguments = ("header.spice", "cells.spice", 14, -20, 1e-6, 1.2, 0.6, "* source\n", ["v(hit)"], "wire")
-    first = bench.deck(*arguments)
-    later = bench.deck(*arguments, nodeset="nodeset.inc")
-    assert first.index("option temp=-20") < first.index("\nop\nprint all > op.txt") < first.index("\ntran ")
-    assert ".include \"nodeset.inc\"" not in first
-    assert ".include \"nodeset.inc\"" in later
+def test_deck_prints_its_operating_point_only_when_asked():
+    arguments = ("header.spice", "cells.spice", 14, -20, 1e-6, 1.08, 0.54, "* source\n", ["v(hit)"], "wire")
+    first = bench.deck(*arguments, operating_point="op_-20C_1.08V.txt")
+    later = bench.deck(*arguments, nodeset="nodeset_-20C_1.08V.inc")
+    assert first.index("option temp=-20") < first.index("\nop\nprint all > op_-20C_1.08V.txt") < first.index("\ntran ")
+    assert ".include \"nodeset" not in first
+    assert ".include \"nodeset_-20C_1.08V.inc\"" in later
     assert "print all" not in later
+    assert "vdd vdd 0 1.08\nvmid vmid 0 0.54" in first
+    assert "ven enable 0 1.08" in first
 
 
 # One channel run with ngspice replaced
 
-def fake_run(tmp_path, edges, temperature, level=0.9613):
+def fake_run(tmp_path, edges, temperature, level=0.9613, supply=None):
     """A stand-in for simulate that writes hit edges and an operating point as ngspice would."""
     decks = []
 
     def run(name, text, folder):
         decks.append(text)
+        vdd = float(re.search(r"(?m)^vdd vdd 0 (\S+)$", text).group(1))
+        vmid = float(re.search(r"(?m)^vmid vmid 0 (\S+)$", text).group(1))
         time = np.linspace(0, 3e-6, 30001)
         hit = np.zeros_like(time)
         for edge in edges:
             hit[(time >= edge) & (time < edge + 5e-9)] = 1.2
-        np.savetxt(folder / "wave.txt", np.column_stack([time, hit]))
-        (folder / "op.txt").write_text((CASES / "operating_point.txt").read_text())
-        return f"Doing analysis at TEMP = {temperature:.6f}\nprobe_level = {level}\n"
+        np.savetxt(folder / "wave.txt", np.column_stack([time, hit, np.zeros_like(time)]))
+        kept = re.search(r"print all > (\S+)", text)
+        if kept:
+            (folder / kept.group(1)).write_text((CASES / "operating_point.txt").read_text())
+        return (f"Doing analysis at TEMP = {temperature:.6f}\nprobe_level = {level}\n"
+                f"supply_level = {vdd if supply is None else supply}\nmid_level = {vmid}\n")
 
     return decks, run
 
 
 def test_wire_run_counts_each_charge_and_carries_its_operating_point(tmp_path, monkeypatch):
     channel = bare_channel(tmp_path, monkeypatch)
-    decks, run = fake_run(tmp_path, [62e-9, 1063e-9], 85)
+    decks, run = fake_run(tmp_path, [62e-9, 703e-9], 85)
     monkeypatch.setattr(bench, "simulate", run)
-    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85) == [1, 0, 1]
-    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85) == [1, 0, 1]
+    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85, 1.32) == [1, 0, 1]
+    assert channel.fire_wire(12, [4.8, 4.9, 5.0], 1, 85, 1.32) == [1, 0, 1]
     assert "idet wire 0 pwl(" in decks[0]
-    assert "print all > op.txt" in decks[0] and "nodeset.inc" in decks[1]
-    assert (tmp_path / "01_wire_code12_85C.wave").exists()
+    assert "print all > op_85C_1.32V.txt" in decks[0] and "nodeset_85C_1.32V.inc" in decks[1]
+    assert "print all" not in decks[1]
+    assert (tmp_path / "01_wire_code12_85C_1.32V.wave").exists()
+
+    # A new point keeps its own operating point, starting from one it has
+    channel.fire_wire(12, [4.8], 1, 85, 1.08)
+    assert "print all > op_85C_1.08V.txt" in decks[2] and "nodeset_85C_1.32V.inc" in decks[2]
+
+
+def test_a_supply_that_does_not_take_fails(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    _, run = fake_run(tmp_path, [], 85, supply=1.2)
+    monkeypatch.setattr(bench, "simulate", run)
+    with pytest.raises(bench.BenchFailure) as failure:
+        channel.fire_wire(12, [4.8], 1, 85, 1.08)
+    assert "supply_level" in str(failure.value)
 
 
 def test_run_at_another_temperature_than_asked_fails(tmp_path, monkeypatch):
