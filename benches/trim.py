@@ -342,6 +342,17 @@ class SpiceChannel:
             if abs(level(temperature, supplies[-1]) - level(temperature, supplies[0])) < SUPPLY_MOVE:
                 raise BenchFailure(f"{PROBE} did not move with the supply at {temperature:g} C")
 
+    def check_supplies(self, temperature, supplies):
+        """The supply must have moved the probe between the lowest and highest supply at one temperature."""
+        levels = []
+        for vdd in (min(supplies), max(supplies)):
+            point = (float(temperature), vdd)
+            if point not in self.levels:
+                raise BenchFailure(f"no run at {point_tag(*point)}")
+            levels.append(self.levels[point])
+        if abs(levels[1] - levels[0]) < SUPPLY_MOVE:
+            raise BenchFailure(f"{PROBE} did not move with the supply at {temperature:g} C")
+
     def injector_ff(self):
         """The injector's charge per volt of fall on tp, from its current into the input."""
         ramp_end = CALIBRATION_START + CALIBRATION_RAMP

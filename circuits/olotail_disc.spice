@@ -31,9 +31,10 @@ Xw4 ithr vss cparasitic c=5f
 * preamplifier
 * 80 uA tail
 XPT0 t0 pb vdd vdd sg13_lv_pmos w=64u l=1u ng=32
-* 10 um2 for 1 mV pair offset, W/L 40 for weak inversion
-XM1 pa cp t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
-XM2 pn ithr t0 t0 sg13_lv_pmos w=20u l=0.5u ng=4
+* 19.6 um2, twice the former pair, for 0.7 mV of offset and less of its drift; W/L 40 for weak
+* inversion. A larger pair divides the 0.4 pF coupling further (about 0.12 pF of gate here).
+XM1 pa cp t0 t0 sg13_lv_pmos w=28u l=0.7u ng=4
+XM2 pn ithr t0 t0 sg13_lv_pmos w=28u l=0.7u ng=4
 * 8 kohm for a gain of 3.4 at a 0.3 V output level
 XRL1 pa vss vss rppd w=1u l=30u
 XRL2 pn vss vss rppd w=1u l=30u

@@ -457,3 +457,59 @@ def test_run_at_another_temperature_than_asked_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", run)
     with pytest.raises(bench.BenchFailure):
         channel.fire_wire(12, [4.8], 1, 85)
+
+
+# Threshold over the supply
+
+THRESHOLD = Path(__file__).resolve().parents[1] / "benches" / "threshold.py"
+threshold_spec = importlib.util.spec_from_file_location("threshold_bench", THRESHOLD)
+threshold = importlib.util.module_from_spec(threshold_spec)
+threshold_spec.loader.exec_module(threshold)
+
+
+class SupplyChannel:
+    """Fires on the wire above a known threshold at each supply, at 27 C only."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.runs = 0
+        self.checked = None
+
+    def fire_wire(self, code, charges, pulses, temperature, vdd=None):
+        assert (code, temperature) == (14, 27)
+        self.runs += 1
+        return [pulses if charge > self.thresholds[vdd] else 0 for charge in charges]
+
+    def check_supplies(self, temperature, supplies):
+        self.checked = (temperature, tuple(supplies))
+
+
+# The highest threshold sits at the low supply in one case and at the high supply in the other,
+# and the nominal one is never an end, so a bench that takes two fixed supplies or drops a sign fails.
+@pytest.mark.parametrize("low, nominal, high, move", [
+    (5.275, 5.025, 4.725, 0.55),
+    (4.975, 5.025, 5.075, 0.1),
+    (5.125, 4.925, 5.025, 0.2),
+])
+def test_threshold_over_the_supply(tmp_path, low, nominal, high, move):
+    channel = SupplyChannel({1.08: low, 1.2: nominal, 1.32: high})
+    figures = threshold.run(channel, tmp_path, log=progress)
+    assert figures["low_fc"] == pytest.approx(low, abs=1e-9)
+    assert figures["nominal_fc"] == pytest.approx(nominal, abs=1e-9)
+    assert figures["high_fc"] == pytest.approx(high, abs=1e-9)
+    assert figures["supply_move_fc"] == pytest.approx(move, abs=1e-9)
+    assert channel.checked == (27, (1.08, 1.2, 1.32))
+    assert sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*.scurve")) == [
+        "1.08V/code14_27C.scurve", "1.2V/code14_27C.scurve", "1.32V/code14_27C.scurve"]
+
+
+def test_a_supply_without_a_run_fails_the_supply_check(tmp_path, monkeypatch):
+    channel = bare_channel(tmp_path, monkeypatch)
+    channel.levels[(27.0, 1.08)] = 0.8931
+    with pytest.raises(bench.BenchFailure):
+        channel.check_supplies(27, (1.08, 1.2, 1.32))
+    channel.levels[(27.0, 1.32)] = 0.8950
+    with pytest.raises(bench.BenchFailure):
+        channel.check_supplies(27, (1.08, 1.2, 1.32))
+    channel.levels[(27.0, 1.32)] = 1.1012
+    channel.check_supplies(27, (1.08, 1.2, 1.32))
