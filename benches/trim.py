@@ -57,9 +57,8 @@ MAX_STEP = "10n"
 # Scans
 # The design code's threshold is guessed from the bracket and the nominal step, and is wanted only for
 # its spread over the samples. On the wire, the kept code's threshold at 27 C lies within a scan step of
-# the injector's, so three charges hold its crossing. Each end starts from the last threshold found at
-# its supply, or from the 27 C one, with five charges 0.15 fC apart, and fills the bracket found in a
-# second run.
+# the injector's, so three charges hold its crossing. Each end starts from a guess made of the ends
+# already found, with five charges 0.15 fC apart, and fills the bracket found in a second run.
 DESIGN_STEP_FC = 0.1
 FINE_FC = 0.05
 TRIM_SPAN = 1
@@ -412,6 +411,25 @@ class WirePulser:
         return self.channel.fire_wire(code, charges, pulses, temperature, self.vdd)
 
 
+def end_guess(found, trimmed, temperature, vdd):
+    """Threshold expected at an end, taking drift as linear in temperature and the supply step as alike at both ends.
+
+    found maps (temperature, vdd) to the thresholds already scanned at the ends, and trimmed is the one at the
+    trim point. Until both supplies of another temperature are known, the guess is the trim point's threshold.
+    """
+    others = {point: value for point, value in found.items() if point[0] != temperature}
+    if len(others) < 2:
+        return trimmed
+    (other, low), (_, high) = sorted(others)
+    half_step = (others[(other, low)] - others[(other, high)]) / 2
+    sign = 1 if vdd == low else -1
+    for (seen_temperature, seen_vdd), value in found.items():
+        if seen_temperature == temperature and seen_vdd != vdd:
+            return value + sign * 2 * half_step
+    drift = (others[(other, low)] + others[(other, high)]) / 2 - trimmed
+    return trimmed + drift * (temperature - TRIM_TEMP) / (other - TRIM_TEMP) + sign * half_step
+
+
 def run(channel, folder, note, log=progress):
     """Trim through the injector at 27 C, then scan the kept code on the wire there and at the four ends."""
     target = routine.TARGET_FC
@@ -444,14 +462,14 @@ def run(channel, folder, note, log=progress):
     trimmed = routine.scan(WirePulser(channel), kept, TRIM_TEMP, wire_folder(channel.vdd), result.thresholds[kept],
                            pulses=PULSES, coarse=FINE_FC, fine=FINE_FC, span=TRIM_SPAN, comment=note, log=log)
 
-    # Scan it at each end, starting from the last threshold found at the same supply
-    ends = {}
-    latest = {}
+    # Scan it at each end, starting from a guess made of the ends already found
+    found = {}
     for temperature, vdd, name in ENDS:
-        start = latest.get(vdd, trimmed)
-        ends[name] = latest[vdd] = routine.scan(WirePulser(channel, vdd), kept, temperature, wire_folder(vdd), start,
-                                                pulses=PULSES, coarse=END_COARSE_FC, fine=FINE_FC,
-                                                comment=f"{note}, checked at {vdd:g} V", log=log)
+        start = end_guess(found, trimmed, temperature, vdd)
+        found[(temperature, vdd)] = routine.scan(WirePulser(channel, vdd), kept, temperature, wire_folder(vdd), start,
+                                                 pulses=PULSES, coarse=END_COARSE_FC, fine=FINE_FC,
+                                                 comment=f"{note}, checked at {vdd:g} V", log=log)
+    ends = {name: found[(temperature, vdd)] for temperature, vdd, name in ENDS}
     channel.check_points()
 
     errors = {name: value - target for name, value in ends.items()}

@@ -2,10 +2,10 @@
 .subckt olotail_dac vdd vss ib thr4 thr3 thr2 thr1 thr0 ithr
 
 * start-up and power-down
-* ib only starts and stops the reference. A 20 nA copy of it lifts d1 out of the zero state, and
+* ib only starts and stops the reference. A 70 nA copy of it lifts d1 out of the zero state, and
 * while ib is off, z rises and holds d1 low, so the reference stops with the bias.
 XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
-XQN qd ib vss vss sg13_lv_nmos w=0.15u l=20u
+XQN qd ib vss vss sg13_lv_nmos w=0.15u l=10u
 XQD qd qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XQP d1 qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XZP z vss vdd vdd sg13_lv_pmos w=0.15u l=10u

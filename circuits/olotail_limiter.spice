@@ -2,15 +2,18 @@
 .subckt olotail_limiter vdd vss ib inp inn outp outn
 
 * start-up and power-down
-* ib only starts and stops the reference. A 20 nA copy of it lifts d0 out of the zero state, and
-* while ib is off, z rises and holds d0 low, so the reference stops with the bias.
+* ib only starts and stops the reference. A 0.6 uA copy of it lifts d0 out of the zero state
+* within the wake time (20 nA took past 2 us at ss_cold), and while ib is off, z rises and holds
+* d0 low, so the reference stops with the bias.
 XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
-XQN qd ib vss vss sg13_lv_nmos w=0.15u l=20u
+XQN qd ib vss vss sg13_lv_nmos w=0.5u l=4u
 XQD qd qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XQP d0 qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XZP z vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 XZN z ib vss vss sg13_lv_nmos w=1u l=1u
 XKL d0 z vss vss sg13_lv_nmos w=0.5u l=0.13u
+* pull the mirror's cascode gate low too, so pr, pf and pl keep a path to vdd while powered down
+XKP pk z vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * constant-gm reference, fed from its own output
 * The bias block's current rises 10% from 1.08 to 1.32 V, and the limiter's gain followed it by
@@ -31,7 +34,9 @@ XC0 g0 vss cap_cmim w=10u l=10u
 
 * cascode gate 0.15 V below a diode of the cascodes' size, so both mirror halves keep their
 * drains at the same level and the feed does not follow the supply
-XPK pe pe vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+XPK pe pe ps vdd sg13_lv_pmos w=32u l=0.5u ng=4
+* opens while powered down, so that XKP holds pk low without drawing current
+XPS ps z vdd vdd sg13_lv_pmos w=4u l=0.13u
 XRK pe pk vss rppd w=0.5u l=60u
 XNK pk ib vss vss sg13_lv_nmos w=4u l=2u ng=2
 

@@ -338,6 +338,20 @@ def test_main_run_reports_the_detector_error_at_the_four_ends(tmp_path, residual
         "1.32V/code14_-20C.scurve", "1.32V/code14_85C.scurve"]
 
 
+# Cold ends at 4.875 fC (1.08 V) and 4.275 fC (1.32 V) about a trim point of 4.975 fC: a supply step
+# of 0.6 fC and a cold drift of -0.4 fC, which at 85 C is +0.494 fC
+@pytest.mark.parametrize("found, temperature, vdd, expected", [
+    ({}, -20, 1.08, 4.975),
+    ({(-20, 1.08): 4.875}, -20, 1.32, 4.975),
+    ({(-20, 1.08): 4.875, (-20, 1.32): 4.275}, 85, 1.08, 4.975 + 0.4 * 58 / 47 + 0.3),
+    ({(-20, 1.08): 4.875, (-20, 1.32): 4.275}, 85, 1.32, 4.975 + 0.4 * 58 / 47 - 0.3),
+    ({(-20, 1.08): 4.875, (-20, 1.32): 4.275, (85, 1.08): 6.1}, 85, 1.32, 5.5),
+    ({(-20, 1.08): 4.875, (-20, 1.32): 4.275, (85, 1.32): 5.2}, 85, 1.08, 5.8),
+])
+def test_an_end_starts_from_the_ends_already_found(found, temperature, vdd, expected):
+    assert bench.end_guess(found, 4.975, temperature, vdd) == pytest.approx(expected, abs=1e-9)
+
+
 def test_the_ends_carry_the_names_of_their_rows():
     assert [(temperature, vdd) for temperature, vdd, _ in bench.ENDS] == [(-20, 1.08), (-20, 1.32), (85, 1.08),
                                                                           (85, 1.32)]
