@@ -275,6 +275,7 @@ class SpiceChannel:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self.pulses = 0
         self.levels = {}
         self.nodesets = {}
 
@@ -362,6 +363,7 @@ class SpiceChannel:
         return charge_per_volt(data[:, 0], data[:, 1], 0.0, CALIBRATION_END, CALIBRATION_STEP)
 
     def hits(self, name, data, starts, stop, count, pulses, vdd):
+        self.pulses += len(starts)
         counts = count_hits(data[:, 0], data[:, 1], starts, stop, vdd / 2, data[:, 2])
         return [sum(counts[index * pulses:(index + 1) * pulses]) for index in range(count)]
 
@@ -477,7 +479,7 @@ def run(channel, folder, note, log=progress):
     log(f"code {kept}: {result.thresholds[kept]:.3f} fC through the injector at {TRIM_TEMP} C; on the wire "
         f"{trimmed:.3f} fC there, " + ", ".join(f"{ends[name]:.3f} fC at {temperature} C and {vdd:g} V"
                                                for temperature, vdd, name in ENDS)
-        + f"; {channel.runs} ngspice runs")
+        + f"; {channel.runs} ngspice runs, {getattr(channel, 'pulses', 0)} pulses")
     figures = {"error_fc": max(abs(error) for error in (residual, *errors.values()))}
     figures.update({f"error_{name}_fc": error for name, error in errors.items()})
     figures.update({"residual_fc": residual, "untrimmed_fc": untrimmed - target, "injector_ff": injector})

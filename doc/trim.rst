@@ -85,21 +85,25 @@ Pulses a point
 --------------
 
 ``pulses`` is a required argument of ``trim``, ``scan`` and ``search_code``. On silicon,
-use at least 125 pulses a point, for example 200.
+give at least ``MIN_PULSES`` (776) pulses a point, for example 1000. The routine refuses a
+smaller count with ``ValueError`` unless the object that fires the pulses declares
+``noiseless = True``, as the simulation bench does, because its transients carry no noise.
 
-The number follows from the channel's ENC, about 2600 e rms (0.42 fC) at 27 C. Near its
-50% point an S-curve of noise sigma rises with a slope of 1/(sigma x 2.51) per fC, and the
-fraction of N pulses has an error of 0.5/sqrt(N) there, so each 50% point is known to
-1.25 sigma/sqrt(N). Noise does not move the kept code's threshold. It can only make the
-routine keep the farther of the two bracketing codes, and only when the two distances to
-5 fC differ by less than the sum of the two errors, so the extra error is at most that
-sum, 1.77 sigma/sqrt(N) rms. The sign-off run of revision 6e77893 found the error after
-trim at most 0.28 fC over 20 noiseless samples, half a step and the drift to -20 C and
-85 C together, which leaves about 0.2 fC of the 0.5 fC budget. Three times the sum stays
-within 0.2 fC at 0.42 fC when N is 125 or more. With 100 pulses the sum is 0.074 fC rms,
-and a single pulse a point gives no usable S-curve at all.
+The count follows from the channel's ENC, about 2600 e rms (0.42 fC) at 27 C, and from the
+margin that the trim error leaves under its 0.5 fC limit. Near its 50% point an S-curve of
+noise sigma rises with a slope of 1/(sigma x 2.51) per fC, and the fraction of N pulses has
+an error of 0.5/sqrt(N) there, so each 50% point is known to 1.25 sigma/sqrt(N). Noise does
+not move the kept code's threshold. It can only make the routine keep the farther of the
+two bracketing codes, and only when the two distances to 5 fC differ by less than the sum
+of the two errors, so the extra error is at most that sum, 1.77 sigma/sqrt(N) rms. Three
+times the sum must fit the margin, so N = (5.3 sigma / margin)^2, which
+``olotail_trim.pulses_for(margin_fc)`` returns.
 
-The simulation bench is noiseless, so it passes one pulse a point.
+The noiseless sign-off runs at 27 C, -20 C and 85 C have left between 0.05 and 0.08 fC of
+the 0.5 fC budget. The routine takes the upper end, 0.08 fC, for 776 pulses. At 0.05 fC
+the count would be 1985, and with the 0.2 fC of earlier revisions it was 125. With a single
+pulse a point the S-curve of a noisy channel is one draw of a random step, and the trim can
+land a whole noise sigma away from the target.
 
 Connecting a test system
 ------------------------
@@ -176,10 +180,11 @@ The file must end with a newline. Reading stops with ``TruncatedRecord`` or
 Trim bench
 ----------
 
-``benches/trim.py`` is the command bench of the ``trim``, ``trim_cold``, ``trim_hot`` and
-``trim_spread`` rows. It runs the routine on the whole channel, with the extracted
-preamplifier, once for each mismatch sample at tt. Each call is one ngspice run at one code
-and one temperature. The channel is wired as follows:
+``benches/trim.py`` is the command bench of the ``trim``, ``trim_cold_low``,
+``trim_cold_high``, ``trim_hot_low``, ``trim_hot_high`` and ``trim_spread`` rows. It runs the
+routine on the whole channel, with the extracted preamplifier, once for each mismatch sample
+at tt. Each call is one ngspice run at one code, one temperature and one supply. The channel
+is wired as follows:
 
 .. list-table::
    :header-rows: 1
@@ -199,33 +204,43 @@ and one temperature. The channel is wired as follows:
      - vdd through 1 kohm
    * - thr4 to thr0
      - vdd or ground through 1 kohm
+   * - vdd, vmid
+     - the corner's supply and vmid at the trim point; 1.08 or 1.32 V and half of it at the ends
    * - outp, outn
      - 3 pF each
    * - hit
      - 50 fF
 
-A sample runs in four parts:
+A sample runs in five parts:
 
 1. The injector is measured at 27 C. tp falls by 0.1 V as a 20 ns ramp, and the current
    through the injector's input plate is integrated. The ramp keeps the current nearly
    flat, so the integral does not depend on the simulator's time steps (0.1% against
    0.01 ns steps). The value must lie between 35 and 70 fF.
-2. The routine trims at 27 C through the injector, with ``tp_step`` and the measured value.
+2. The routine trims at 27 C and 1.2 V through the injector, with ``tp_step`` and the
+   measured value.
 3. The design code 14 is scanned at 27 C through the injector, unless it was one of the
    codes already scanned, for the spread before trim.
-4. The kept code is scanned with charge on the wire at 27 C, -20 C and 85 C.
+4. The kept code is scanned with charge on the wire at 27 C and 1.2 V, with three charges
+   0.05 fC apart around its threshold through the injector.
+5. The kept code is scanned on the wire at -20 C and 1.08 V, -20 C and 1.32 V, 85 C and
+   1.08 V, and 85 C and 1.32 V. Each scan starts from the last threshold found at the same
+   supply, or from the 27 C one, with five charges 0.15 fC apart, and a second run fills
+   the bracket at 0.05 fC.
 
-The pulses of a train are 500 ns apart, so the limiter's input coupling and the
-discriminator's hold-off have recovered before the next pulse. A pulse counts as a hit
-when hit rises through vdd/2 inside its slot. The bench fails when hit is already high as
-a pulse starts or when one pulse gives two hits.
+The pulses of a train are 320 ns apart. A pulse counts as a hit when hit rises through
+vdd/2 inside its slot. The bench fails when hit is already high as a pulse starts, when the
+discriminator's hold-off (node inh) still runs as a pulse starts, or when one pulse gives
+two hits.
 
-A temperature is set with ``option temp`` before each transient. The bench checks that
-ngspice reports that temperature, that the level of ``lim_p`` moves by at least 2 mV
-between -20 C and 85 C, and that every run at one temperature gives the same level within
-10 uV, which would change if a run drew other mismatch. The first run prints its operating
-point, and every later run starts from it with ``.nodeset``. The operating points end at
-the same levels within 1 uV, and each run saves the 3 s of gmin stepping.
+Every run is checked. ngspice must report the temperature asked for, and the run's supply
+and vmid levels must be those asked for within 1 uV. Every run at one point must give the
+same level of ``lim_p`` within 10 uV, which would change if a run drew other mismatch.
+Between -20 C and 85 C at one supply ``lim_p`` must move by at least 2 mV, and between
+1.08 V and 1.32 V at one temperature by at least 50 mV. The first run at each point prints
+its operating point, and every later run there starts from it with ``.nodeset``. An
+operating point started from another temperature's nodeset takes gmin stepping (about
+2.4 s), and one started from its own point about 5 iterations.
 
 The bench prints these figures:
 
@@ -235,21 +250,32 @@ The bench prints these figures:
    * - figure
      - meaning
    * - ``error_fc``
-     - the largest distance of the kept code's wire threshold from 5 fC at 27 C, -20 C
-       and 85 C
-   * - ``error_cold_fc``, ``error_hot_fc``
-     - the kept code's wire threshold minus 5 fC at -20 C and at 85 C, signed
+     - the largest distance of the kept code's wire threshold from 5 fC at 27 C and 1.2 V
+       and at the four ends
+   * - ``error_cold_low_fc``, ``error_cold_high_fc``
+     - the kept code's wire threshold minus 5 fC at -20 C, at 1.08 V and at 1.32 V, signed
+   * - ``error_hot_low_fc``, ``error_hot_high_fc``
+     - the same at 85 C
    * - ``residual_fc``
-     - the same at 27 C, signed
+     - the same at 27 C and 1.2 V
    * - ``untrimmed_fc``
      - code 14's threshold at 27 C minus 5 fC, signed, through the injector
    * - ``injector_ff``
      - the injector's charge per volt of fall on tp
 
-A sample takes 14 to 16 ngspice runs and about 2.1 minutes of one core. To run two samples
-while you work on the channel, use ``signoff sim signoff/olotail.toml trim --corner tt
---samples 2 -j 2``. The records, decks, logs and waveforms of each run are left in its
-sample folder, and the wire records in its ``wire`` folder.
+The records, decks, logs and waveforms of each run are left in its sample folder, and the
+wire records in ``wire/1.2V``, ``wire/1.08V`` and ``wire/1.32V``. To run a few samples while
+you work on the channel, use the tuning seeds, for example ``signoff sim
+signoff/olotail.toml trim --corner tt --seed 3 --samples 3 -j 3 --out build/sim/trim3``.
+
+Threshold over the supply
+-------------------------
+
+``benches/threshold.py`` is the command bench of the ``threshold_supply`` row. It scans code
+14 on the wire at 27 C with the same channel wiring and checks as the trim bench, at 1.08,
+1.2 and 1.32 V (vmid at half the supply), without mismatch, and prints each 50% point
+(``low_fc``, ``nominal_fc``, ``high_fc``) and ``supply_move_fc``, the largest minus the
+smallest of the three.
 
 Unit tests
 ----------
@@ -259,7 +285,9 @@ simulated channels with known thresholds: ladders with and without noise, near t
 both orders, a ladder that steps back at the carry, searches misled by one code, and
 ladders beyond both ends of the code range. The noisy record ``erf_code14.scurve`` is
 written by ``generate.py`` in the same folder, and a test checks that the committed file
-matches its generator. ``tests/test_trim_bench.py`` covers the pulse trains, the injector
-measurement, the hit count and the failure handling of the bench without running ngspice,
-and runs the bench's main part on a channel of known thresholds at each code and
-temperature.
+matches its generator. Further tests check that every entry refuses a channel with noise
+fewer than ``MIN_PULSES`` pulses a point, and that ``noiseless`` must be exactly ``True``.
+``tests/test_trim_bench.py`` covers the pulse trains, the injector measurement, the hit
+count, the hold-off check, the supply and temperature checks and the failure handling of
+the bench without running ngspice, and runs the bench's main part on a channel of known
+thresholds at each code, temperature and supply.
