@@ -20,7 +20,7 @@ XM1 d1 g1 vss vss sg13_lv_nmos w=0.5u l=5u
 * follower that holds Vgs across XRB
 XM2 pu d1 g1 vss sg13_lv_nmos w=4u l=1u
 * about 1.1 uA; same rppd as the coupling resistor
-XRB g1 vss vss rppd w=0.5u l=880u
+XRB g1 vss vss rppd w=0.5u l=850u
 
 * unit master
 * The reference current flows straight out of 100 fingers of the unit device, so every unit

@@ -688,3 +688,114 @@ resistor is 56 kohm in place of 63 to keep code 14 near 5 fC. Over the first 16 
 is then 0.025 to 0.425 fC, with the 85 C end at -0.1 fC on average. A smaller share that
 centres the 85 C end would move sample 16 past 0.5 fC, so the share balances it against
 samples 5 and 15 at -0.375 fC.
+
+Tuning seeds
+------------
+
+Design values that depend on mismatch are tuned on the mismatch seed base 3 (``signoff sim
+signoff/olotail.toml trim --corner tt --seed 3 --samples 3 -j 3``, samples 30001 to 30003,
+and ``--samples 6`` for the offset testbench). The sign-off's 20 samples (seed base 0) only
+judge. The DAC's constant-gm share of the previous revision was set by balancing sign-off
+samples 5, 15 and 16 against each other, and that share is gone with the new DAC reference.
+
+Threshold over the supply
+-------------------------
+
+The trimmed threshold followed the supply. With code 14 at 27 C (exploratory decks of the
+whole channel at tt without mismatch, the pulse of 5 fC at the comparator's inputs against
+the DAC voltage), the pulse at the comparator rose 27% from 1.08 to 1.32 V and the DAC
+voltage 7%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity, 1.08 / 1.2 / 1.32 V
+     - previous revision
+     - this revision
+   * - limiter bias from the bias block (uA)
+     - 9.48 / 9.98 / 10.41
+     - 9.48 / 9.98 / 10.41
+   * - shaper output for 1 fC (mV)
+     - 0.428 / 0.455 / 0.479
+     - 0.422 / 0.448 / 0.472
+   * - limiter gain at 10 MHz
+     - 8.57 / 9.41 / 10.20
+     - 8.48 / 8.51 / 8.54
+   * - DAC voltage at code 14 (mV)
+     - 22.1 / 22.9 / 23.7
+     - 21.4 / 21.5 / 21.6
+   * - DAC voltage over the pulse at the comparator per mV at the shaper output (mV)
+     - 2.35 / 2.11 / 1.95
+     - 2.008 / 2.011 / 2.022
+
+Three causes were found, in this order of size:
+
+- The bias block's current rises 9.8% from 1.08 to 1.32 V. The limiter's two pairs run in
+  moderate inversion, so its gain rose 10% with it, while the DAC took off a constant-gm
+  share and fell 1.6%.
+- With a fixed bias current the limiter's gain still rose 8%. The second tail sat at a
+  source that follows the supply (its current rose 12%), and the first pair's drain moved
+  with the supply, so its output resistance of about 35 kohm against the 6.3 kohm loads
+  changed by 20%.
+- With a fixed bias current the DAC rose 8.5%. The NMOS of its tenth copy had 0.5 V across
+  it at its input and vdd - Vsg at its output (its current rose 8.3%), and the feed of the
+  Vgs device sat 0.18 V below vdd at 1.08 V.
+
+The limiter now runs on its own reference. XM0 carries a copy of the current that its own
+Vgs, less the Vgs of the eight-finger XN0, drives through XR0, with a share of Vgs/R beside
+it, and the tails copy XM0. Its PMOS mirror is a low-voltage cascode, so both halves keep
+their drains at one level. The first pair is cascoded from a ladder taken from vss, and the
+second tail is cascoded from vlb. The bias block's current only starts the reference, and
+stops it while powered down. With the bias current fixed the gain moves 0.5% from 1.08 to
+1.32 V and 2% from -20 to 85 C (8.54, 8.59, 8.71). The DAC runs on a Vgs/R reference fed from
+a copy of its own output, with XM1 near its zero-temperature-coefficient point, and the
+units copy the reference's own 100 fingers. Its current moves 0.5% over the supply and 0.6%
+over temperature.
+
+The rest of the movement in the channel is the shaper's: its pulse per fC rises 12% from
+1.08 to 1.32 V at 27 C and falls 19% from -20 to 85 C. The DAC now holds its voltage over
+temperature, which is right for a pulse that is flat at the limiter's input, and the trimmed
+threshold will follow the shaper until its gain is set by ratios. In the trim run on the
+tuning seeds of this revision (``signoff sim signoff/olotail.toml trim --corner tt --seed 3
+--samples 3 -j 3``) the signed errors at the four ends spread by only 0.03 to 0.06 fC
+(sigma) between samples, but their means are the shaper's: -0.2 fC at -20 C and 1.08 V,
+-0.7 fC at -20 C and 1.32 V, +1.0 fC at 85 C and 1.08 V, and +0.3 fC at 85 C and 1.32 V.
+
+Local references tried for the limiter
+--------------------------------------
+
+- A self-biased beta multiplier (K = 8, PMOS mirror of 4 to 8 um, NMOS of 1 to 8 um) moved
+  its current by 3 to 6% from 1.08 to 1.32 V. The K-times device's drain follows the supply,
+  and its DIBL moves the difference of the two Vgs.
+- Difference-of-Vgs cells fed from the bias block's current pass 0.17 to 0.35 of the feed's
+  change, and a stack of two Vgs and a feed does not fit 1.08 V when the devices run in
+  strong inversion.
+- A Vgs/R reference for the limiter moved 1.1% over the supply and let its gain fall 48%
+  from -20 to 85 C, because the pairs' gm follows 1/T at a flat current.
+- The difference-of-Vgs reference alone made the gain rise 33% from -20 to 85 C. A Vgs/R
+  share beside it (XRP) flattens that to 2%.
+- The ladder that sets vlb and vcg first took its current from the bias block through an
+  NMOS sink and a PMOS copy, which moved vcg by 30 mV over the supply. It now copies the
+  reference's cascoded mirror.
+- The cascode gate of the reference's mirror first came from a copy of the reference, which
+  left a second zero state that the start-up current could not leave. It comes from the
+  bias block's current, which only sets a gate.
+
+Limiter reference at ss_cold
+----------------------------
+
+The first cut of the limiter's reference left the powered-down operating point unsolved at
+ss_cold (``signoff sim signoff/olotail.toml wake power_down --corner ss_cold``: source
+stepping failed, and the transient operating point stopped with a time step too small).
+With ib off, the mirror's cascode gate pk rested one Vth below vdd and left pr, pf and pl
+between two devices that were off. XKP now pulls pk low while ib is off, and XPS opens the
+cascode bias branch, so the pull-down draws no current. A pull-down alone drew 17 uA at
+ss_cold while powered down (20.4 uA against 3.6 uA).
+
+The reference then started from a 20 nA copy of ib, and at ss_cold the 100 fC test pulse
+2 us after enable gave no hit, because the reference was still climbing out of its zero
+state. The start-up copy is now 0.6 uA, which is 6% of the feed and moves the feed by 0.3%
+over the supply. The DAC's start-up copy is 70 nA for a 1.1 uA feed. With both, the wake
+rows are met at the five corners (``signoff sim signoff/olotail.toml wake channel
+power_down power margins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``): one hit, 0.103 ns
+of delay error at worst, 32.8 uA powered down at ff_hot.
