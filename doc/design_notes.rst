@@ -799,3 +799,88 @@ over the supply. The DAC's start-up copy is 70 nA for a 1.1 uA feed. With both, 
 rows are met at the five corners (``signoff sim signoff/olotail.toml wake channel
 power_down power margins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``): one hit, 0.103 ns
 of delay error at worst, 32.8 uA powered down at ff_hot.
+
+Trim bench at four ends, and its time
+-------------------------------------
+
+The trim row now checks the kept code at -20 C and 85 C, each at 1.08 V and 1.32 V, with
+vmid at half the supply, where the previous bench checked -20 C and 85 C at 1.2 V. Four ends
+would have doubled the end scans, so the time went where it was spent:
+
+- Each supply and temperature point keeps its own operating point. A run whose nodeset came
+  from another temperature still took gmin stepping, about 900 iterations or 2.4 s, and one
+  from its own point takes 5 iterations, so only the first run at each end pays for it.
+- The slots are 320 ns in place of 500 ns. Every run checks that the hold-off has ended
+  (node inh low) before each pulse, so a longer hold-off fails the run and cannot hide a
+  pulse.
+- The 27 C wire scan takes three charges around the injector's threshold in place of five.
+- Each end starts from a guess made of the ends already found (the trim point, then the
+  supply step and the drift of the cold ends taken as linear in temperature), with five
+  charges 0.15 fC apart and one fill run. With the shaper's drift of up to 1.1 fC, the first
+  guesses of the first two ends missed and cost a run each.
+
+The figures per sample, from the file times of the runs with 3 samples on 3 cores, on a
+machine shared with three other workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ends
+     - ngspice runs
+     - pulses
+     - time per sample (s)
+   * - before (``signoff sim signoff/olotail.toml trim --corner tt --seed 3 --samples 3 -j 3``
+       at revision fb15871)
+     - 2
+     - 13 to 14
+     - 36 to 41
+     - 123 to 134
+   * - after (``signoff sim signoff/olotail.toml trim offset threshold --corner tt -j 3``,
+       20 samples, revision 0cd2ae6)
+     - 4
+     - 19 to 21
+     - 56 to 64
+     - 151 to 237, mean 189
+
+The reltol of 1e-4, every row and every sample are kept. An end whose threshold lies within
+0.3 fC of its guess takes two runs and seven pulses. With the sign-off's 20 samples the trim
+bench takes about 3800 core-seconds, against 2600 before. The threshold-over-supply bench
+takes 7 runs, about 60 s, at tt alone.
+
+Sign-off check of this revision
+-------------------------------
+
+``signoff sim signoff/olotail.toml trim offset threshold --corner tt -j 3`` on revision
+0cd2ae6, seed base 0, 20 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+   * - trim (at most 0.5 fC)
+     - missed: 0.925 to 1.225 fC, worst at 85 C and 1.08 V (sample 6)
+   * - trim_cold_low, -20 C and 1.08 V (3 sigma)
+     - -0.36 to +0.17 fC, mean -0.10
+   * - trim_cold_high, -20 C and 1.32 V (3 sigma)
+     - -0.89 to -0.52 fC, mean -0.71
+   * - trim_hot_low, 85 C and 1.08 V (3 sigma)
+     - +0.79 to +1.36 fC, mean +1.08
+   * - trim_hot_high, 85 C and 1.32 V (3 sigma)
+     - +0.04 to +0.58 fC, mean +0.31
+   * - residual at 27 C and 1.2 V
+     - -0.125 to +0.075 fC
+   * - trim_spread (sigma)
+     - 0.43 fC, code 14 at 4.85 fC on average
+   * - limiter_offset (at most 5 mV, 3 sigma)
+     - -3.1 to +2.9 mV
+   * - threshold_supply
+     - 0.60 fC (4.98, 4.68 and 4.38 fC at 1.08, 1.2 and 1.32 V)
+
+The spread between samples at each end is 0.06 to 0.10 fC (sigma), where the previous
+revision had 0.17 fC at 85 C, so the drift that varies by sample has about halved with the
+larger pairs and the references. The means follow the shaper's pulse per fC, which rises
+12% over the supply and falls 19% over temperature. The trim row stays missed until the
+shaper's gain is set by ratios. The DAC's temperature share must then be set again from the
+pulse per fC at the comparator against temperature, on the tuning seeds.

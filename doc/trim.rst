@@ -99,11 +99,15 @@ of the two errors, so the extra error is at most that sum, 1.77 sigma/sqrt(N) rm
 times the sum must fit the margin, so N = (5.3 sigma / margin)^2, which
 ``olotail_trim.pulses_for(margin_fc)`` returns.
 
-The noiseless sign-off runs at 27 C, -20 C and 85 C have left between 0.05 and 0.08 fC of
-the 0.5 fC budget. The routine takes the upper end, 0.08 fC, for 776 pulses. At 0.05 fC
-the count would be 1985, and with the 0.2 fC of earlier revisions it was 125. With a single
-pulse a point the S-curve of a noisy channel is one draw of a random step, and the trim can
-land a whole noise sigma away from the target.
+The last sign-off run that met the trim row (revision 6aa22ad, 27 C, -20 C and 85 C at
+1.2 V) left 0.08 fC of the 0.5 fC budget at its worst sample, and held-out seeds left
+0.025 to 0.05 fC. The routine takes 0.08 fC (``MARGIN_FC``), for 776 pulses. At 0.05 fC
+the count would be 1985, and with the 0.2 fC of earlier revisions it was 125. The four
+supply and temperature ends now checked leave no margin until the shaper's gain stops
+following them, and the count must be recomputed from the margin of the first run that
+meets the row at the four ends. With a single pulse a point the S-curve of a noisy channel
+is one draw of a random step, and the trim can land a whole noise sigma away from the
+target.
 
 Connecting a test system
 ------------------------

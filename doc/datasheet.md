@@ -148,9 +148,10 @@ scans the found code and the next one up for the 50% point of each S-curve, chec
 the two 50% points straddle 5 fC, and keeps the code whose 50% point is nearer. It refuses
 a channel whose codes cannot bracket 5 fC rather than report it trimmed. It reads S-curve
 records of charge, pulses sent and hits, and refuses a truncated or garbled record. Give it
-at least 125 pulses a point (for example 200), because the channel's ENC of 0.42 fC blurs
-each S-curve. `doc/trim.rst` gives the reasoning, the record format and how to connect the
-routine to a test system.
+at least 776 pulses a point (for example 1000). The routine refuses fewer unless your pulser
+declares itself noiseless, because the channel's ENC of 0.42 fC blurs each S-curve and the
+sign-off runs leave only 0.05 to 0.08 fC of the 0.5 fC budget for it. `doc/trim.rst` gives
+the reasoning, the record format and how to connect the routine to a test system.
 
 To inject, set inj_en high and give tp a falling step. Two cmim plates in series couple
 the step to the input, 50.7 fF at typical, so each 20 mV of step puts about 1 fC on the
@@ -158,38 +159,62 @@ input pin. Charge on the wire reaches the preamplifier through the 470 pF blocki
 capacitor, against the 20 pF of the wire, so 1 fC on the wire matches 0.959 fC from the
 injector. The slow control therefore steps tp by Q x 0.959 / C for a detector charge Q,
 where C is the injector's value. Bring tp back up slowly (100 ns or more), so the return
-injects no pulse that can reach the threshold. Space the pulses at least 500 ns apart, so
+injects no pulse that can reach the threshold. Space the pulses at least 320 ns apart, so
 the baseline, the limiter's coupling and the comparator's hold-off have recovered.
 
-The trim is only as absolute as the injector's value. The PDK's cap_cmim has an area
+### Injector calibration
+
+The trim is only as absolute as the injector's value C. The PDK's cap_cmim has an area
 capacitance of 1.5 fF/um2 at typical, 0.9 and 1.1 times that at its best-case and
 worst-case corners, a statistical spread of 3.3% (one sigma) and a mismatch of 1% um over
-the square root of the area. The injector's capacitance moves by the same fraction, and a
-threshold set with the design value moves with it:
+the square root of the area. The injector moves by the same fraction as the wafer's MIM
+capacitance, and a threshold set with a wrong C moves with it by 0.05 fC for each 1%.
 
-| source | injector capacitance | threshold set at 5 fC |
+Take C from the wafer's measured MIM capacitance: the area capacitance of the MIM test
+structure of the same wafer, times the injector's design value at typical, 50.7 fF, over
+the typical 1.5 fF/um2. Only the measurement's own error and the mismatch between the
+test structure and the injector's plates remain:
+
+| source of C | error in C | trimmed threshold |
 |---|---|---|
-| cap_cmim best-case corner | -10% | 0.5 fC low |
-| cap_cmim worst-case corner | +10% | 0.5 fC high |
-| cap_cmim process spread | 3.3% sigma | 0.17 fC sigma |
-| mismatch of the two 8.2 um plates | 0.09% sigma | under 0.01 fC sigma |
+| design value, cap_cmim at its worst-case corner | +10% | 0.5 fC high (0.575 fC in a trim run) |
+| design value, cap_cmim at its best-case corner | -10% | 0.5 fC low |
+| design value, process spread | 3.3% sigma | 0.17 fC sigma |
+| wafer's measured MIM capacitance, measured to 1% | 1% | 0.05 fC, the same on every channel |
+| mismatch of the injector's 8.2 um plates to the wafer's mean | 0.09% sigma | under 0.01 fC sigma |
 
-A corner alone uses the whole 0.5 fC budget, so the slow control must not use the design
-value. Take the injector's value from a measurement of the MIM capacitance on the same
-wafer, or from a known charge on one channel. Each 1% of error in that value moves every
-trimmed threshold by 0.05 fC, in the same direction on every channel. Mismatch between
-channels is negligible. The trim testbench measures the injector's charge in the
-simulation itself, so its figures assume a measured injector.
+With the design value, a capacitor corner alone uses the whole 0.5 fC budget, so never trim
+with it. With the measured value, the calibration costs 0.05 fC of the budget. A known
+external charge on one channel (a calibrated capacitor on the tp line) serves as well, at
+the accuracy of that capacitor. The trim testbench measures the injector's charge inside
+each simulation, which is the measured calibration without its 1% error. The record of the
+trim at both capacitor corners, `doc/trim_cmim.md`, shows what remains.
 
-The DAC's threshold voltage falls by 30% from -20 to 85 C, as the pulse at the comparator
-does, so a code trimmed at 27 C holds at both ends. In a check run of the trim testbench
-over four mismatch samples at tt (`signoff sim signoff/olotail.toml trim --corner tt
---samples 4 -j 2`), the kept code's threshold on the wire stayed within 0.075 fC of 5 fC at
-27 C and within 0.225 fC at -20 C and 85 C. The signed errors were -0.175 to +0.075 fC at
--20 C and -0.075 to +0.225 fC at 85 C, and the injector measured 50.71 to 50.86 fF. The
-trim rows of the table above come from the sign-off run of revision 6e77893, whose
-testbench referred the threshold to the injector's nominal 50 fF and checked both ends
-through the injector.
+### Threshold over supply and temperature
+
+The DAC's reference and the limiter's reference are fed from their own output, so neither
+the DAC voltage nor the limiter's gain follows the supply. With code 14 at 27 C the DAC
+voltage moves 0.5% from 1.08 to 1.32 V and the limiter's gain 0.5%. The DAC voltage holds
+within 1% from -20 to 85 C, and the limiter's gain within 2%, so the threshold holds for a
+pulse at the limiter's input that is flat over temperature and supply. The shaper's pulse
+per fC still rises 12% from 1.08 to 1.32 V and falls 19% from -20 to 85 C, and the trimmed
+threshold follows it. In the run of revision 0cd2ae6 over the 20 mismatch samples at tt
+(`signoff sim signoff/olotail.toml trim offset threshold --corner tt -j 3`), every sample
+trimmed to within 0.125 fC of 5 fC on the wire at 27 C and 1.2 V, and the kept code's
+threshold moved as follows:
+
+| end | mean error (fC) | 3 sigma about the mean (fC) |
+|---|---|---|
+| -20 C, 1.08 V | -0.10 | -0.36 to +0.17 |
+| -20 C, 1.32 V | -0.71 | -0.89 to -0.52 |
+| 85 C, 1.08 V | +1.08 | +0.79 to +1.36 |
+| 85 C, 1.32 V | +0.31 | +0.04 to +0.58 |
+
+The error after trim reaches 0.93 to 1.23 fC, against the specification's 0.5 fC, so the
+trim row is not met in this revision. The spread between samples is 0.06 to 0.10 fC
+(sigma) at each end, half that of the previous revision at 85 C, and the means are the
+shaper's. Code 14's threshold moves 0.60 fC from 1.08 to 1.32 V at 27 C (4.98, 4.68 and
+4.38 fC). The limiter's input offset is -3.1 to +2.9 mV at 3 sigma over the same samples.
 
 ## Model
 
