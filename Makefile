@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := signoff/olotail.toml signoff/olotail_dualpre.toml
 
-.PHONY: all test unit layout signoff channel fit crossings wake-mismatch model-records clean
+.PHONY: all test unit layout signoff channel fit crossings wake-mismatch budget mixed-passives model-records clean
 
 all: test
 
@@ -48,10 +48,24 @@ crossings: layout
 wake-mismatch: layout
 	$(call record,wake_mismatch,wake-mismatch)
 
-# Write the model's linearity and pile-up records from the sign-off run's parameter files
-MODEL_RUN := build/signoff/olotail
-model-records:
-	$(PYTHON) model/records.py $(MODEL_RUN) --target "make model-records"
+# Print each block's gain, load drop and margins over supply, temperature and the corners
+budget: layout
+	$(call record,budget,budget)
+
+# Run gain and noise with the resistors and capacitors on opposite corners
+mixed-passives: layout
+	$(call record,mixed_passives,mixed-passives)
+
+# Run the model testbench at the five corners, then write its linearity and pile-up records
+MODEL_RUN := build/sim/model5
+MODEL_JOBS := 2
+MODEL_COMMAND := signoff sim signoff/olotail.toml model model_gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	-j $(MODEL_JOBS) --out $(MODEL_RUN)
+model-records: layout
+	rm -rf $(MODEL_RUN)
+	$(MODEL_COMMAND); status=$$?; \
+	$(PYTHON) model/records.py $(MODEL_RUN) --target "make model-records" --run-command "$(strip $(MODEL_COMMAND))" \
+		--run-status $$status || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -13,7 +13,8 @@ import blocks  # noqa: E402
 from blocks import BenchFailure, progress, simulate  # noqa: E402
 import olotail_model as model  # noqa: E402
 
-# Shaper stages whose transfer is taken on pulses
+# Stages whose transfer is taken on pulses
+PREAMP_MAPPED = True
 MAPPED_STAGES = ("stage1", "stage2", "stage3")
 
 # Preamplifier pulses for them, smallest first: it is the reference
@@ -24,6 +25,11 @@ PULSE_WINDOW = 150e-9
 BASELINE_WINDOW = 40e-9
 PWL_FINE = (0.5e-9, 30e-9)
 PWL_COARSE = 2e-9
+PWL_EDGE = 0.05e-9
+PULSE_STEP = 0.05e-9
+
+# Swing points closer than this to the pulse map's ends are left out where the two join
+JOIN_GAP_V = 1e-6
 
 # Span around zero for small-signal slopes
 SLOPE_SPAN = 0.02
@@ -35,6 +41,8 @@ COMPARE_FC = (100, 300)
 COMPARE_START = (60e-9, 360e-9)
 COMPARE_STOP = 470e-9
 COMPARE_STEP = "0.2n"
+# The compared transfer's band: where it is at least this share of its largest
+TRANSFER_BAND = 0.1
 NOISE_FLOOR = 1e-3
 
 # The parallel noise (Rf, the bias resistor, gate leakage) is white. It is taken where the series
@@ -115,26 +123,44 @@ def pulse_peaks(time, trace, starts, sign):
     return np.array(peaks)
 
 
-def pulse_map(time, stage_input, stage_output, starts, charges, section, step=0.05e-9):
+def pulse_map(time, stage_input, stage_output, starts, charges, chain, name, step=PULSE_STEP):
     """A stage's static transfer on its output level, from the pulse train. Each output peak is set
-    against the peak of the stage's fitted linear section driven by the measured input, so that the
+    against the peak of the stage's fitted linear chain driven by the measured input, so that the
     model, which drives each section with its own input, meets the measured peaks; the levels are
     scaled so that the smallest pulse lies on the line."""
     sign = np.sign(charges)
     grid = np.arange(time[0], time[-1], step)
-    linear = model.section_chain(section).response(np.interp(grid, time, stage_input) - stage_input[0], step)
+    linear = chain.response(np.interp(grid, time, stage_input) - stage_input[0], step)
     linear_peaks = pulse_peaks(grid, linear, starts, sign)
     output_peaks = pulse_peaks(time, stage_output, starts, sign)
     if np.any(linear_peaks * sign <= 0) or np.any(output_peaks * sign <= 0):
-        raise BenchFailure(f"a pulse through {section['name']} has the wrong sign")
+        raise BenchFailure(f"a pulse through the {name} has the wrong sign")
     ratio = output_peaks[0] / linear_peaks[0]
     level = np.concatenate([[0.0], ratio * linear_peaks])
     mapped = np.concatenate([[0.0], output_peaks])
     order = np.argsort(level)
     level, mapped = level[order], mapped[order]
     if np.any(np.diff(level) <= 0) or np.any(np.diff(mapped) < 0):
-        raise BenchFailure(f"the pulse peaks of {section['name']} do not rise with the pulse")
+        raise BenchFailure(f"the pulse peaks of the {name} do not rise with the pulse")
     return {"at": "output", "level_v": level.tolist(), "output_v": mapped.tolist()}
+
+
+def joined_map(pulses, swing):
+    """The preamplifier's static transfer: its pulse peaks over their range, and beyond it its dc
+    swing, moved to meet them at each end."""
+    level, output = np.asarray(pulses["level_v"]), np.asarray(pulses["output_v"])
+    swing_level, swing_output = np.asarray(swing["level_v"]), np.asarray(swing["output_v"])
+    below, above = swing_level < level[0] - JOIN_GAP_V, swing_level > level[-1] + JOIN_GAP_V
+    lower = swing_output[below] - np.interp(level[0], swing_level, swing_output) + output[0]
+    upper = swing_output[above] - np.interp(level[-1], swing_level, swing_output) + output[-1]
+    return {"level_v": np.concatenate([swing_level[below], level, swing_level[above]]).tolist(),
+            "output_v": np.concatenate([lower, output, upper]).tolist()}
+
+
+def describe_map(name, mapping):
+    return f"{name} on pulses, peak against its linear part: " + ", ".join(
+        f"{level * 1e3:+.1f} mV {100 * (output / level - 1):+.2f}%"
+        for level, output in zip(mapping["level_v"], mapping["output_v"]) if level)
 
 
 def describe_ratio(inputs, outputs):
@@ -142,23 +168,41 @@ def describe_ratio(inputs, outputs):
     return ", ".join(f"{charge:g} fC {100 * (value - 1):+.2f}%" for charge, value in zip(PULSE_CHARGES_FC, ratio))
 
 
-def pulse_train(preamp, step=0.05e-9):
-    """Linear preamplifier output for the pulse charges, as PWL times and levels."""
-    chain = model.preamp_chain(blocks.DETECTOR, preamp)
-    stop = PULSE_START + len(PULSE_CHARGES_FC) * PULSE_SPACING
-    length = int(round(stop / step))
+def pulse_starts():
+    return PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
+
+
+def detector_current(step=PULSE_STEP):
+    """Times and the current into the wire of the pulse charges, each in 1 ns."""
+    length = int(round((PULSE_START + len(PULSE_CHARGES_FC) * PULSE_SPACING) / step))
     current = np.zeros(length)
-    starts = PULSE_START + PULSE_SPACING * np.arange(len(PULSE_CHARGES_FC))
     unit = model.rectangle_current(model.FEMTO, model.PULSE_WIDTH, step, int(round(2 * model.PULSE_WIDTH / step)))
-    for start, charge in zip(starts, PULSE_CHARGES_FC):
+    for start, charge in zip(pulse_starts(), PULSE_CHARGES_FC):
         index = int(round(start / step))
         current[index:index + len(unit)] += blocks.DETECTOR["charge_sign"] * charge * unit
-    level = chain.response(current, step)
-    time = np.arange(length) * step
-    fine = np.zeros(length, dtype=bool)
+    return np.arange(length) * step, current
+
+
+def detector_pwl():
+    """The pulse charges as PWL times and levels of the deck's detector source, which draws its
+    current out of the wire: each a 1 ns trapezoid with 50 ps edges, which carries the whole charge."""
+    times, levels = [0.0], [0.0]
+    for start, charge in zip(pulse_starts(), PULSE_CHARGES_FC):
+        amps = -blocks.DETECTOR["charge_sign"] * charge * model.FEMTO / model.PULSE_WIDTH
+        times += [start, start + PWL_EDGE, start + model.PULSE_WIDTH, start + model.PULSE_WIDTH + PWL_EDGE]
+        levels += [0.0, amps, amps, 0.0]
+    return np.array(times), np.array(levels)
+
+
+def pulse_train(preamp, step=PULSE_STEP):
+    """Linear preamplifier output for the pulse charges, as PWL times and levels, and the starts."""
+    time, current = detector_current(step)
+    level = model.preamp_chain(blocks.DETECTOR, preamp).response(current, step)
+    starts = pulse_starts()
+    fine = np.zeros(len(time), dtype=bool)
     for start in starts:
         fine |= (time >= start - PWL_FINE[0]) & (time < start + PWL_FINE[1])
-    keep = np.zeros(length, dtype=bool)
+    keep = np.zeros(len(time), dtype=bool)
     keep[::int(round(PWL_FINE[0] / step))] = fine[::int(round(PWL_FINE[0] / step))]
     keep[::int(round(PWL_COARSE / step))] = True
     keep[-1] = True
@@ -221,7 +265,8 @@ def noise_parameters(folder, detector, preamp):
 # Compared channel run
 
 def channel_deck(header, netlist):
-    """The whole channel with 100 and 300 fC in 1 ns, and its noise at 20 and 40 pF."""
+    """The whole channel with 100 and 300 fC in 1 ns, its transfer from the detector, and its noise
+    at 20 and 40 pF."""
     points = ["0 0"]
     for start, charge in zip(COMPARE_START, COMPARE_FC):
         amps = charge * 1e-15 / 1e-9
@@ -233,7 +278,9 @@ def channel_deck(header, netlist):
         measures.append(f"meas tran top_{charge} max out from={start * 1e9:g}n to={(start + 100e-9) * 1e9:g}n")
         measures.append(f"let transistor_peak_{charge}_mv = (top_{charge} - base_{charge}) * 1e3")
     first = COMPARE_START[0] * 1e9
-    control = f"""* noise first, since the transients save only the outputs
+    control = f"""* transfer and noise first, since the transients save only the outputs
+ac {blocks.SWEEP}
+{blocks.write_complex("channel_transfer.txt", [("out", "v(outp) - v(outn)")])}
 noise v(outp, outn) idet {blocks.SWEEP}
 alter cwire = {blocks.SECOND_WIRE:g}
 noise v(outp, outn) idet {blocks.SWEEP}
@@ -266,51 +313,38 @@ def main():
     header, netlist, folder, corner, vdd = environment()
     progress(f"corner {corner}")
 
-    # Linear blocks
-    values, transfer, linear = blocks.linear_blocks(folder, header, netlist)
+    # Blocks alone, in the channel's order
+    values, linear = blocks.linear_blocks(folder, header, netlist, detector_pulses=detector_pwl(),
+                                          pulse_train=lambda preamp: pulse_train(preamp)[:2])
     preamp = linear["preamp"]
-    progress("threshold of every code")
-    codes = simulate(folder, "threshold", blocks.threshold_deck(header, netlist, vdd,
-                                                                (values["shp_p_v"] + values["shp_n_v"]) / 2),
-                     [f"threshold_{code}" for code in range(blocks.CODES)])
-    threshold = blocks.fit_comparator(transfer, values["r_coupling"])
-    threshold["dac_a"] = [codes[f"threshold_{code}"] / values["r_coupling"] for code in range(blocks.CODES)]
+    starts = pulse_starts()
+    charges = np.array(PULSE_CHARGES_FC, dtype=float)
 
-    # Preamplifier alone
-    progress("preamp alone: noise without wire capacitance, dc swing")
-    simulate(folder, "preamp", blocks.preamp_deck(header, netlist))
+    # Preamplifier on the pulses, and its dc swing beyond them
     swing, slope = swing_map(*blocks.sweep_pair(folder / "preamp_swing.txt"))
     progress(f"preamp swing: {-slope / 1e3:.1f} kohm at dc, {swing['output_v'][0] * 1e3:.0f} to "
              f"{swing['output_v'][-1] * 1e3:.0f} mV over the sweep")
+    if PREAMP_MAPPED:
+        time, current = detector_current()
+        measured = blocks.columns(folder / "preamp_pulses.txt", 2)
+        peaks = pulse_map(time, current, np.interp(time, measured[:, 0], measured[:, 1]), starts, charges,
+                          model.preamp_chain(linear["detector"], preamp), "preamp")
+        progress(describe_map("preamp", peaks))
+        swing = joined_map(peaks, swing)
 
-    # Shaper alone, driven from the preamplifier's output impedance
-    times, levels, starts = pulse_train(preamp)
-    drive = blocks.ShaperDrive(values["pre_a_v"], values["pre_b_v"],
-                               complex(values["z_pre_a_re"], values["z_pre_a_im"]),
-                               complex(values["z_pre_b_re"], values["z_pre_b_im"]), times, levels)
-    progress(f"shaper alone: noise, every stage on {len(PULSE_CHARGES_FC)} preamp pulses")
-    shaper_values = simulate(folder, "shaper", blocks.shaper_deck(header, netlist, drive),
-                             ["z_shp_p_re", "z_shp_p_im", "z_shp_n_re", "z_shp_n_im"])
+    # Shaper stages on the pulses
     pulses = blocks.columns(folder / "stage_pulses.txt", 1 + len(blocks.PULSE_NETS))
     traces = {name: pulses[:, 1 + index] for index, (name, _) in enumerate(blocks.PULSE_NETS)}
-    charges = np.array(PULSE_CHARGES_FC, dtype=float)
-    stage_maps = {}
     ends = {name: (start, end) for name, start, end, *_ in blocks.SECTIONS}
     for section in linear["shaper"]:
         if section["name"] in MAPPED_STAGES:
             start, end = ends[section["name"]]
-            mapping = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges, section)
-            stage_maps[section["name"]] = mapping
-            progress(f"{section['name']} on pulses, peak against its linear part: " + ", ".join(
-                f"{level * 1e3:+.1f} mV {100 * (output / level - 1):+.2f}%"
-                for level, output in zip(mapping["level_v"], mapping["output_v"]) if level))
+            section["map"] = pulse_map(pulses[:, 0], traces[start], traces[end], starts, charges,
+                                       model.section_chain(section), section["name"])
+            progress(describe_map(section["name"], section["map"]))
     peaks = {name: pulse_peaks(pulses[:, 0], traces[name], starts, np.sign(charges)) for name in ("shp", "out")}
 
-    # Driver alone, driven from the shaper's output impedance
-    progress("driver alone: noise and dc transfer")
-    simulate(folder, "driver", blocks.driver_deck(header, netlist, (values["shp_p_v"], values["shp_n_v"]),
-                                                  complex(shaper_values["z_shp_p_re"], shaper_values["z_shp_p_im"]),
-                                                  complex(shaper_values["z_shp_n_re"], shaper_values["z_shp_n_im"])))
+    # Driver at dc
     driver_map, slope = input_map(*blocks.sweep(folder / "driver_sweep.txt"),
                                   offset=values["shp_p_v"] - values["shp_n_v"])
     dc = np.interp(peaks["shp"], driver_map["level_v"], driver_map["output_v"]) / peaks["shp"]
@@ -318,20 +352,25 @@ def main():
              + ", ".join(f"{charge:g} fC {100 * (value / dc[0] - 1):+.2f}%" for charge, value in zip(PULSE_CHARGES_FC, dc))
              + "; on the pulses it loses " + describe_ratio(peaks["shp"], peaks["out"]))
 
+    # Timing path alone, at the shaper's output level
+    progress("timing path alone: threshold of every code, transfer to the comparator")
+    codes = simulate(folder, "threshold", blocks.threshold_deck(header, netlist, vdd,
+                                                                (values["shp_p_v"] + values["shp_n_v"]) / 2),
+                     [f"threshold_{code}" for code in range(blocks.CODES)])
+    threshold = blocks.fit_comparator(blocks.table(folder / "comparator_transfer.txt",
+                                                   [name for name, _ in blocks.COMPARATOR_NODES]),
+                                      values["r_coupling"])
+    threshold["dac_a"] = [codes[f"threshold_{code}"] / values["r_coupling"] for code in range(blocks.CODES)]
+
     # Assemble the parameters
-    shaper = linear["shaper"]
-    for section in shaper:
-        if section["name"] in stage_maps:
-            section["map"] = stage_maps[section["name"]]
-    driver = dict(linear["driver"], map=driver_map)
     parameters = {
         "corner": corner,
         "mode": "anode",
         "detector": linear["detector"],
         "preamp": preamp,
         "swing": swing,
-        "shaper": shaper,
-        "driver": driver,
+        "shaper": linear["shaper"],
+        "driver": dict(linear["driver"], map=driver_map),
         "noise": noise_parameters(folder, linear["detector"], preamp),
         "threshold": threshold,
     }
@@ -352,12 +391,30 @@ def main():
                "compression_pct": channel.compression_pct(), "inl_pct": channel.inl_pct()}
 
     # Compare with an independent run of the whole channel
-    progress("whole channel at 100 and 300 fC, noise at 20 and 40 pF, for comparison only")
+    progress("whole channel: transfer, noise at 20 and 40 pF, 100 and 300 fC, for comparison only")
     transistor = simulate(folder, "channel", channel_deck(header, netlist),
                           ["transistor_peak_100_mv", "transistor_peak_300_mv", "transistor_enc_e",
                            "transistor_enc_40pf_e"])
+    transistor["transfer_err_pct"] = transfer_error_pct(
+        channel, blocks.table(folder / "channel_transfer.txt", ["out"]))
     for name, value in {**figures, **comparison(figures, transistor)}.items():
         print(f"{name} = {value:.4f}")
+
+
+def transfer_error_pct(channel, measured):
+    """Largest difference between the model's linear chain and the channel's transfer from the
+    detector, in % of the channel's, where that transfer is at least a tenth of its largest. The
+    deck's source draws its current out of the wire, the model's pushes it in."""
+    frequency = measured["frequency"]
+    band = np.abs(measured["out"]) >= TRANSFER_BAND * np.max(np.abs(measured["out"]))
+    if np.sum(band) < 3:
+        raise BenchFailure("the channel's transfer holds too few points in its band")
+    error = np.abs(-channel.to_output.at(frequency[band]) / measured["out"][band] - 1)
+    worst = int(np.argmax(error))
+    progress(f"model's linear chain against the channel's transfer from {frequency[band][0]:.3g} to "
+             f"{frequency[band][-1]:.3g} Hz: {100 * error[worst]:.2f}% at {frequency[band][worst] / 1e6:.3g} MHz, "
+             f"{100 * np.sqrt(np.mean(error ** 2)):.2f}% rms")
+    return float(100 * error[worst])
 
 
 def comparison(figures, transistor):
@@ -367,6 +424,7 @@ def comparison(figures, transistor):
         measured = transistor[f"transistor_peak_{charge}_mv"]
         result[f"transistor_peak{suffix}_mv"] = measured
         result[f"peak_err{suffix}_pct"] = 100 * abs(figures[f"model_peak{suffix}_mv"] / measured - 1)
+    result["transfer_err_pct"] = transistor["transfer_err_pct"]
     for name in ("enc_e", "enc_40pf_e"):
         result[f"transistor_{name}"] = transistor[f"transistor_{name}"]
         result[f"{name.replace('_e', '')}_err_pct"] = 100 * (figures[name] / transistor[f"transistor_{name}"] - 1)
