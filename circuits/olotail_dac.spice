@@ -16,11 +16,14 @@ XKL d1 z vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The feed is a copy of the reference current, so the bias block's supply dependence does not
 * reach Vgs. Fed from ib, the feed rose 7% over 1.08 to 1.32 V and moved the threshold by 2%.
 XPG d1 pu vdd vdd sg13_lv_pmos w=50u l=4u ng=100
-XM1 d1 g1 vss vss sg13_lv_nmos w=0.5u l=5u
+* The DAC's temperature share: at this density Vgs, and the threshold voltage with it, falls
+* 4.8% from -20 to 85 C, between the pulse per fC at the comparator on the shaper of ratios
+* (flat to 27 C, then 4.5% lower at 85 C). At 0.5u by 5u it held within 1%.
+XM1 d1 g1 vss vss sg13_lv_nmos w=0.5u l=3u
 * follower that holds Vgs across XRB
 XM2 pu d1 g1 vss sg13_lv_nmos w=4u l=1u
-* about 1.1 uA; same rppd as the coupling resistor
-XRB g1 vss vss rppd w=0.5u l=850u
+* about 1.15 uA; same rppd as the coupling resistor
+XRB g1 vss vss rppd w=0.5u l=760u
 
 * unit master
 * The reference current flows straight out of 100 fingers of the unit device, so every unit
