@@ -860,6 +860,19 @@ tuning seeds of this revision (``signoff sim signoff/olotail.toml trim --corner 
 (sigma) between samples, but their means are the shaper's: -0.2 fC at -20 C and 1.08 V,
 -0.7 fC at -20 C and 1.32 V, +1.0 fC at 85 C and 1.08 V, and +0.3 fC at 85 C and 1.32 V.
 
+DAC temperature share on the shaper of ratios
+---------------------------------------------
+
+With the shaper whose gains are set by ratios and the cascoded bias core merged, the same
+exploratory decks at tt give, for -20, 27 and 85 C at 1.2 V: shaper output 0.439, 0.437 and
+0.414 mV/fC, limiter gain 9.88, 9.98 and 10.10, and a pulse at the comparator of 4.742, 4.746
+and 4.531 mV/fC. The pulse per fC is flat to 27 C and 4.5% lower at 85 C. XM1 of the DAC is
+now 0.5 um by 3 um, where its Vgs, and the threshold voltage, falls 4.8% from -20 to 85 C
+(DAC alone, 0.260, 0.255 and 0.248 uA at code 14), which splits the difference at the two
+ends to about 2% each (0.1 fC). Over the supply at 27 C the shaper output still rises 10.8%
+(0.413, 0.437 and 0.458 mV/fC at 1.08, 1.2 and 1.32 V), the bias block's current 4.0%, the
+limiter's gain 1.9% and the DAC voltage 0.5%.
+
 Local references tried for the limiter
 --------------------------------------
 
