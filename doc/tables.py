@@ -40,6 +40,12 @@ README_ROWS = [
     ("function", "channel function, errors", "none", 0),
     ("dead_time_300", "dead time after 300 fC (ns)", "reported", 0),
     ("dead_time_10p", "dead time after 10 pC (ns)", "reported", 0),
+    ("wake_resets", "overload resets at wake", "none", 0),
+    ("overload_positive", "smallest positive charge that trips the overload sense (fC)", "reported", 0),
+    ("overload_negative", "smallest negative charge that trips the overload sense (fC)", "reported", 0),
+    ("overload_room", "preamp swing just below the positive trip (mV)", "reported", 0),
+    ("overload_wrong_sign", "wrong-sign output after two 20 pC charges (mV)", "reported", 0),
+    ("overload_preamp_low", "lowest preamp output during that reset (mV)", "reported", 0),
     ("margin_signal", "worst Vds - Vdsat, signal path, 300 fC (mV)", "at least 50, aim", 0),
     ("margin_preamp", "worst Vds - Vdsat, preamp, 300 fC (mV)", "at least 50, aim", 0),
     ("margin_bias", "worst Vds - Vdsat, bias outputs (mV)", "at least 50, aim", 0),
@@ -48,6 +54,7 @@ README_ROWS = [
     ("startup", "bias start-up (us)", "at most 1", 3),
     ("model", "model peak against transistors (%)", "at most 3", 2),
     ("model_gain", "model gain from the block fits (mV/fC)", "1.7 to 2.3", 3),
+    ("model_300", "model peak at 300 fC against transistors (%)", "at most 3", 2),
     ("inl", "INL over 0 to 300 fC, model (%)", "at most 1, stretch", 2),
 ]
 
@@ -80,6 +87,7 @@ DATASHEET_ROWS = [
     ("dead_time_10p", "Dead time", "after 10 pC in 1 ns", 0, EXTRACTED),
     ("model", "Model peak against transistors", "100 fC, same corner", 2, MODEL),
     ("model_gain", "Model gain", "linear chain of the block fits", 3, MODEL),
+    ("model_300", "Model peak against transistors", "300 fC, same corner", 2, MODEL),
 ]
 
 MODEL_FIGURES = [
