@@ -19,7 +19,7 @@ user guide to the macro.
  wire --470p-- in --+-- preamp A --+-- C1||Rz1 --+-- stage 1: ion-tail doublet  --+-- stage 2 -- stage 3 -- RC --+-- driver -- outp, outn
          inject ----+              |  (tau_f     |   R1 || (R2 + C2) between      |   (real poles, about 3 ns)    |   (2x mirrors, 500 ohm to vmid)
  cdummy 19.2p ------- preamp B --+-+   zero)     |   the sources, split tails     |                               +-- limiter -- 30 ns CR -- comparator -- hit
- bias (constant-gm, Vgs/R share, start-up, en) feeds every block; hold keeps the preamp inputs and outputs at their
+ bias (cascoded constant-gm, Vgs/R correction, start-up, en) feeds every block; hold keeps the preamp inputs and outputs at their
  operating level while en = 0; the DAC current on one coupling resistor sets the threshold
 ```
 

@@ -18,7 +18,7 @@ junction areas and estimated wire loads.
  wire --470p-- in --+-- preamp A --+-- C1||Rz1 --+-- stage 1: ion-tail doublet  --+-- stage 2 -- stage 3 -- RC --+-- driver -- outp, outn
          inject ----+              |  (tau_f     |   R1 || (R2 + C2) between      |   (real poles, about 3 ns)    |   (2x mirrors, 500 ohm to vmid)
  cdummy 19.2p ------- preamp B --+-+   zero)     |   the sources, split tails     |                               +-- limiter -- 30 ns CR -- comparator -- hit
- bias (constant-gm, Vgs/R share, start-up, en) feeds every block; hold keeps the preamp inputs and outputs at their
+ bias (cascoded constant-gm, Vgs/R correction, start-up, en) feeds every block; hold keeps the preamp inputs and outputs at their
  operating level while en = 0; the DAC current on one coupling resistor sets the threshold
 ```
 
@@ -29,6 +29,9 @@ disturbances arrive as common mode. The shaper's first pole-zero network cancels
 preamplifier's decay, and its first stage carries a second doublet as its degeneration,
 which cancels the ion tail. Two more stages and a passive RC pole set a peaking time of
 about 12 ns. A current-mirror driver sends the pulse into on-chip 500 ohm loads to vmid.
+Every gain after the preamplifier is a load over a degeneration plus 1/gm, and the pairs'
+gm follows 1/R of the same rppd through the constant-gm bias, so the gain is Q/Cf times
+resistor ratios. It moves with the cmim corner, and by about 16% over the supply range.
 The timing path taps the shaper output: a limiter, a 30 ns capacitive coupling and a
 hysteresis comparator, whose threshold is set by a 5-bit current DAC.
 
@@ -62,8 +65,9 @@ hysteresis comparator, whose threshold is set by a 5-bit current DAC.
 ## Electrical characteristics
 
 The table is taken from the sign-off run named in its first line, at tt (1.2 V, 27 C),
-ss_cold (slow MOS, 1.08 V, -20 C, passives at their worst-case corner) and ff_hot (fast
-MOS, 1.32 V, 85 C, passives at their best-case corner). Min and max are over these corners
+ss_cold and ss_hot (slow MOS, 1.08 V, -20 C and 85 C, passives at their worst-case corner)
+and ff_cold and ff_hot (fast MOS, 1.32 V, -20 C and 85 C, passives at their best-case
+corner). Min and max are over these corners
 or over the 20 mismatch samples at tt, and typ is the tt value (the median sample for the
 trim error). Every figure from transistors simulates the extracted dual preamplifier with
 the other blocks as schematics. The signoff tool labels these figures "schematic" because
@@ -241,9 +245,9 @@ shaper's. Code 14's threshold moves 0.60 fC from 1.08 to 1.32 V at 27 C (4.98, 4
 preamplifier with its open-loop gain, Rf and Cf, the shaper's pole-zero network, three
 stages and output pole, the driver, a static transfer after the preamplifier and at each
 stage, the noise of each block, and the threshold of each DAC code. `model/bench.py` takes
-every parameter from simulations of the blocks at each corner: the transfer at each block's
-ports in the front end, the preamplifier with its loop opened and alone, the shaper alone
-on a train of preamplifier pulses, the driver alone at DC, .noise of each block driven from
+every parameter from simulations of the blocks at each corner: the preamplifier alone with
+the detector and the shaper as its load, with its loop opened, and on a train of pulses,
+the shaper, the driver and the timing path each alone, driven from the block before it, .noise of each block driven from
 the impedance of the block before it, and the threshold voltage of every code. The model's
 gain, compression, integral nonlinearity and noise shares then follow from the blocks. A
 transistor run of the whole channel at the same corner is compared with the model and feeds
@@ -322,8 +326,8 @@ S-curves show the share of the 20 mismatch samples that fire at each charge.
 - No ESD protection is included or simulated. The pins are meant for on-chip use.
 - The channel holds no logic, so the logic checks (reset test, stock flow, timing slack)
   do not apply.
-- The saturation margins are printed for a 300 fC charge at the three sign-off corners
-  only. The shaper's last pair and the driver's input pair fall short of the 50 mV aim,
-  as the table above shows.
+- The saturation margins are printed for a 300 fC charge at the five sign-off corners
+  only. The signal path falls short of the 50 mV aim at every corner, as the table above
+  shows.
 - The overload charges (1, 3, 10 and 20 pC negative, 2 and 10 pC positive) are run as 1 ns
   charges only, not as avalanche currents with an ion tail.
