@@ -29,9 +29,9 @@ user guide to the macro.
 | dummy load | circuits/olotail_cdummy.spice | 19.2 pF of cap_cmim on the second preamp input |
 | shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole; every gain is load over degeneration with gm set by the bias, so it is a resistor ratio |
 | line driver | circuits/olotail_driver.spice | degenerated NMOS pair on the same bias as the shaper's pairs, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
-| limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9 |
+| limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9, on a reference of its own (a difference of Vgs with a Vgs/R share) that holds the gain within 2% over supply and temperature; cascoded first pair and second tail |
 | discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a hold-off of about 200 ns, an rppd-cmim time constant, follows each hit and restarts on any firing inside it |
-| threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step |
+| threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step, on a self-fed Vgs/R reference whose temperature share follows the shaper's pulse |
 | bias | circuits/olotail_bias.spice | cascoded constant-gm reference on rppd with start-up, power-down and a ready flag; the shaper and driver get 1.25 times its current less a quarter of a Vgs/R current, so their gm follows 1/R over temperature; cascode gates from a diode replica |
 | hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense for either sign on the input drains (a level for negative charge, a booster replica for positive), which on an overload resets both preamps through switches across their feedback networks until the flag falls, for at most about 250 ns; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
 | injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
