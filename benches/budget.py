@@ -7,14 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from margins import GROUPS, PREAMP, probes  # noqa: E402
-from ngspice_batch import LOADS, PINS, BenchFailure, simulate  # noqa: E402
-
-CHANNEL = ROOT / "circuits" / "olotail_channel.spice"
+from margins import GROUPS, PREAMP, charged_channel, probes  # noqa: E402
+from ngspice_batch import BenchFailure, simulate  # noqa: E402
 
 # A small charge, so that every block stays linear, and a window that holds each node's peak;
 # a larger charge given on the command line shows where the path compresses
-CHARGE_FC = float(sys.argv[1]) if len(sys.argv) > 1 else 10
+CHARGE_FC = 10
 START = 20e-9
 STOP = 170e-9
 
@@ -65,7 +63,7 @@ def channel_node(name):
     return name if name in ("outp", "outn") else f"xchannel.{name}"
 
 
-def deck(header, netlist, columns):
+def deck(header, netlist, columns, charge_fc=CHARGE_FC):
     """The operating point with each margin and load drop, then one charge through the path."""
     drops = "\n".join(f"let drop_{label} = v(vdd) - v({channel_node(plus)})" for label, plus in DROPS.items())
     vsat = "\n".join(f"let vsat_{index} = {column}" for index, column in enumerate(columns))
@@ -73,23 +71,8 @@ def deck(header, netlist, columns):
                       f"v({channel_node(plus)})[0] + v({channel_node(minus)})[0])\n"
                       f"meas tran peak_{label} max swing_{label} from={START * 1e9:g}n to={STOP * 1e9:g}n"
                       for label, (plus, minus) in NODES.items())
-    amps = CHARGE_FC * 1e-15 / 1e-9
-    start = START * 1e9
-    return f"""* olotail gain budget
-.include "{header}"
-.include "{netlist}"
-.include "{CHANNEL}"
-.option num_threads=1 method=gear
-
-* detector and a {CHARGE_FC} fC charge in 1 ns
-cwire wire 0 20p
-cblock wire in 470p
-rbias wire 0 1meg
-idet wire 0 pwl(0 0 {start:g}n 0 {start + 0.1:g}n {amps:g} {start + 1:g}n {amps:g} {start + 1.1:g}n 0)
-
-{PINS}xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
-{LOADS}
-.control
+    head = charged_channel("gain budget", header, netlist, charge_fc, START)
+    return f"""{head}.control
 set num_threads=1
 option numdgt=7
 op
@@ -115,16 +98,16 @@ def read(output, name):
     raise BenchFailure(f"the run does not print {name}")
 
 
-def figures(output, keys):
+def figures(output, keys, charge_fc=CHARGE_FC):
     """Every printed figure of the run: block gains, load drops and each group's worst margin."""
     peak = {label: read(output, f"peak_{label}") for label in NODES}
     if any(value <= 0 for value in peak.values()):
         raise BenchFailure("a node of the path carries no signal")
 
-    result = {"preamp_mv_fc": peak["pre"] / CHARGE_FC * 1e3}
+    result = {"preamp_mv_fc": peak["pre"] / charge_fc * 1e3}
     for name, source, load in BLOCKS:
         result[f"{name}_gain"] = peak[load] / peak[source]
-    result["channel_mv_fc"] = peak["driver"] / CHARGE_FC * 1e3
+    result["channel_mv_fc"] = peak["driver"] / charge_fc * 1e3
 
     for label in DROPS:
         result[f"{label}_drop_mv"] = read(output, f"drop_{label}") * 1e3
@@ -147,15 +130,16 @@ def main():
     except KeyError as missing:
         raise BenchFailure(f"environment incomplete: {missing}")
     folder.mkdir(parents=True, exist_ok=True)
+    charge = float(sys.argv[1]) if len(sys.argv) > 1 else CHARGE_FC
 
     # Find the devices of every group
     found, drawn = probes(netlist.read_text(errors="replace"), PREAMP.read_text(), {**GROUPS, **EXTRA_GROUPS})
     progress(f"{len(found)} devices, preamp {'extracted' if drawn else 'schematic'}")
     keys = list(found)
 
-    # Operating point and one ac frequency
-    output = simulate("budget", deck(header, netlist, [found[key] for key in keys]), folder)
-    for name, value in figures(output, keys).items():
+    # Operating point, then the charge
+    output = simulate("budget", deck(header, netlist, [found[key] for key in keys], charge), folder)
+    for name, value in figures(output, keys, charge).items():
         print(f"{name} = {value:.5g}")
 
 

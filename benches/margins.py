@@ -98,25 +98,30 @@ def probes(netlist_text, preamp_text, groups=GROUPS):
     return result, drawn
 
 
-def deck(header, netlist, columns):
-    amps = CHARGE_FC * 1e-15 / 1e-9
-    start = PULSE_START * 1e9
-    saves = " ".join(columns)
-    return f"""* olotail saturation margins at {CHARGE_FC} fC
+def charged_channel(title, header, netlist, charge_fc, start):
+    """A deck's head: the kit, the cells, the channel with its pins and loads, and one charge in 1 ns."""
+    amps = charge_fc * 1e-15 / 1e-9
+    start *= 1e9
+    return f"""* olotail {title}
 .include "{header}"
 .include "{netlist}"
 .include "{CHANNEL}"
 .option num_threads=1 method=gear
 
-* detector and a {CHARGE_FC} fC charge in 1 ns
+* detector and a {charge_fc:g} fC charge in 1 ns
 cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
 idet wire 0 pwl(0 0 {start:g}n 0 {start + 0.1:g}n {amps:g} {start + 1:g}n {amps:g} {start + 1.1:g}n 0)
 
 {PINS}xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 olotail_channel
-{LOADS}
-.control
+{LOADS}"""
+
+
+def deck(header, netlist, columns):
+    saves = " ".join(columns)
+    head = charged_channel(f"saturation margins at {CHARGE_FC} fC", header, netlist, CHARGE_FC, PULSE_START)
+    return f"""{head}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

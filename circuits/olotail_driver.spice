@@ -14,8 +14,8 @@ XTb sb ib vss vss sg13_lv_nmos w=80u l=1u ng=40
 * 200 um at 0.4 mA, so 2/gm, the part of the degeneration that bends, stays small
 XMa da inp sa vss sg13_lv_nmos w=200u l=0.2u ng=20
 XMb2 db inn sb vss sg13_lv_nmos w=200u l=0.2u ng=20
-* 0.82 kohm for a gain of 2.3 with the copies' output resistance; 300 fC steers about half of 0.4 mA
-XRdeg sa sb vss rppd w=1u l=2.97u
+* 0.81 kohm for a gain of 2.3 with the copies' output resistance; 300 fC steers about half of 0.4 mA
+XRdeg sa sb vss rppd w=1u l=2.92u
 
 * PMOS mirror masters
 * 0.7 um and wide: the copies keep both their output resistance and a Vdsat near 0.2 V, so an
