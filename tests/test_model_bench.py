@@ -139,6 +139,14 @@ def test_swing_map_cuts_a_wiggle_on_the_rail():
     assert np.all(np.diff(mapping["output_v"]) > 0)
 
 
+def test_swing_map_folding_on_the_falling_side_fails():
+    current = np.linspace(-5e-6, 5e-6, 201)
+    level = -97.6e3 * current
+    output = np.where(level < -0.25, -0.5 - level, level)
+    with pytest.raises(bench.BenchFailure, match="folds back"):
+        bench.swing_map(current, output)
+
+
 def test_swing_map_folding_inside_the_range_fails():
     current = np.linspace(-5e-6, 5e-6, 201)
     level = -97.6e3 * current
