@@ -1234,3 +1234,15 @@ corners with the constant-gm sink in the sign-off run of 6aa22ad, and is 324 to 
 the five. The channel testbench's transient grew from 10 to 14 us and took 224 to 254 s a corner on
 the shared machine, and the overload testbench took 107 to 141 s a corner (runs on revision
 056a231).
+
+Preamplifier swing check at the fast corners
+--------------------------------------------
+
+The first clean-clone run of the merged revision (afd929f) stopped the model testbench at
+ff_cold and ff_hot: the preamplifier's dc output folded back at -0.300 V and -0.318 V, inside
+the +-0.35 V that the testbench asked of both sides. The positive overload sense, a booster
+replica on the input drain, now ends the falling side near 0.3 V at the fast corners. The
+model drives that side only with the pulse train's -300 fC pulse, 0.29 V at 0.96 mV/fC, so
+the testbench asks 0.35 V of the rising side and 0.29 V of the falling side. The same run
+found that the planted stage 2 load fault no longer applied to the shaper, whose stage 2
+tail now takes its gate from ib3; the patch was written again against the present file.
