@@ -1007,10 +1007,11 @@ What is left is the supply, +16% from 1.08 to 1.32 V at tt. The bias core moved 
 the supply (see the next note), stage 1 moved 5% and the driver 4.5%. The driver's part did
 not come from its mirrors: copies of 1 um in place of 0.7 um left the same 4.7% and cost 6%
 of gain, so it was reverted. At the corners the supply term meets the process term, and
-the sign-off figures (``signoff sim signoff/olotail.toml ... --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`` on revision 2486387) are 1.978 (tt), 1.767 (ss_cold),
-1.733 (ss_hot), 2.263 (ff_cold) and 2.058 mV/fC (ff_hot). The margin to the limit is 1.9%
-at ss_hot and 1.6% at ff_cold, short of the 2% aim, which is listed in signoff/pending.
+the sign-off figures (the clean-clone ``.ci/run`` of revision 738f48c, after the limiter's
+new input and a driver degeneration of 0.81 kohm) are 1.972 (tt), 1.762 (ss_cold), 1.728
+(ss_hot), 2.254 (ff_cold) and 2.050 mV/fC (ff_hot). The margin to the limit is 1.6% at
+ss_hot and 2.0% at ff_cold, short of the 2% aim at ss_hot, which is listed in
+signoff/pending.
 
 The load drops now follow the constant-gm current, 0.21 V at ss_cold to 0.47 V at ff_hot
 for stage 3. The PMOS bleed beside each load, which would hold the drop flat while gm
