@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # Gain budget of the signal path
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from margins import GROUPS, PREAMP, charged_channel, probes  # noqa: E402
+from margins import GROUPS, PREAMP, charged_channel, environment, probes  # noqa: E402
 from ngspice_batch import BenchFailure, simulate  # noqa: E402
 
 # A small charge, so that every block stays linear, and a window that holds each node's peak;
@@ -123,13 +122,7 @@ def figures(output, keys, charge_fc=CHARGE_FC):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        raise BenchFailure(f"environment incomplete: {missing}")
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = environment()
     charge = float(sys.argv[1]) if len(sys.argv) > 1 else CHARGE_FC
 
     # Find the devices of every group

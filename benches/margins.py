@@ -154,7 +154,8 @@ def read_table(path, count):
     return data
 
 
-def main():
+def environment():
+    """The kit header, the cells and the run folder that signoff hands a command testbench."""
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -162,6 +163,11 @@ def main():
     except KeyError as missing:
         raise BenchFailure(f"environment incomplete: {missing}")
     folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def main():
+    header, netlist, folder = environment()
 
     # Find the devices
     found, drawn = probes(netlist.read_text(errors="replace"), PREAMP.read_text())
