@@ -2,9 +2,9 @@
 .subckt olotail_limiter vdd vss ib inp inn outp outn
 
 * start-up and power-down
-* ib only starts and stops the reference. A 0.6 uA copy of it lifts d0 out of the zero state
-* within the wake time (20 nA took past 2 us at ss_cold), and while ib is off, z rises and holds
-* d0 low, so the reference stops with the bias.
+* ib only starts and stops the reference. A 0.6 uA copy of it into d0 is part of the reference's
+* balance. While ib is off, z rises, holds d0 low and pulls pr to vdd, so the reference stops
+* with the bias and every node of it has a defined level.
 XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
 XQN qd ib vss vss sg13_lv_nmos w=0.5u l=4u
 XQD qd qd vdd vdd sg13_lv_pmos w=0.5u l=4u
@@ -12,8 +12,21 @@ XQP d0 qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XZP z vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 XZN z ib vss vss sg13_lv_nmos w=1u l=1u
 XKL d0 z vss vss sg13_lv_nmos w=0.5u l=0.13u
-* pull the mirror's cascode gate low too, so pr, pf and pl keep a path to vdd while powered down
+XZIP zb z vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XZIN zb z vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPR pr zb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* pull the mirror's cascode gate low too, so pf and pl keep a path to vdd while powered down
 XKP pk z vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* start-up kick
+* d0 carries the loop's 2 pF, which the 0.6 uA copy alone would take past the wake time to lift.
+* While g0 is low, XS draws on the mirror, and XPF charges d0 with its copy. XSN has eight
+* times XM0's W/L at a twentieth of its current, so it takes the copy of XQS and turns XS off
+* once g0 passes 0.1 to 0.3 V, below its settled 0.37 to 0.45 V.
+XQS s qd vdd vdd sg13_lv_pmos w=0.5u l=4u
+XSN s g0 vss vss sg13_lv_nmos w=4u l=0.5u
+XS pr s vss vss sg13_lv_nmos w=0.5u l=2u
+XKS s z vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * constant-gm reference, fed from its own output
 * The bias block's current rises 10% from 1.08 to 1.32 V, and the limiter's gain followed it by
@@ -31,6 +44,10 @@ XR0 g0 nm vss rppd w=0.5u l=24u
 XN0 nm nm vss vss sg13_lv_nmos w=16u l=2u ng=8
 XRP g0 vss vss rppd w=0.5u l=480u
 XC0 g0 vss cap_cmim w=10u l=10u
+* dominant pole of the loop
+* Without it the loop gain of 11 to 17 met the poles at g0 and pr near 7 MHz with 4 to 29 deg of
+* phase margin, and g0 still rang 2 us after enable.
+XCd d0 vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate 0.15 V below a diode of the cascodes' size, so both mirror halves keep their
 * drains at the same level and the feed does not follow the supply

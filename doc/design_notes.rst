@@ -1247,3 +1247,44 @@ model drives that side only with the pulse train's -300 fC pulse, 0.29 V at 0.96
 the testbench asks 0.35 V of the rising side and 0.29 V of the falling side. The same run
 found that the planted stage 2 load fault no longer applied to the shaper, whose stage 2
 tail now takes its gate from ib3; the patch was written again against the present file.
+
+Limiter reference loop without a dominant pole
+----------------------------------------------
+
+The limiter's reference is a loop closed by the follower XF0: d0 drives g0, g0 sets the
+current of XM0 against the mirror's copy in XPF, and the difference lands on d0. The loop
+gain is 11 to 17, and d0 carried nothing but XF0's gate, while g0 (the gates of XM0, XT1 and
+XT2) and pr (three 64 um2 PMOS gates) each put a pole near 10 MHz. The loop crossed near
+7 MHz with 3.9 to 28.7 deg of phase margin and 0.6 to 5.7 dB of gain margin
+(``signoff sim signoff/olotail.toml refloop`` at the five corners and at tt and ss with
+1.32 V at -20 C and 85 C, on the circuits of revision 154d496). After enable g0 still rang
+2 us later, and the limiter's tails followed it. The wake rows did not see it, because their
+100 fC test pulse is twenty times the threshold. At the discriminator's pair, 3 fC 2 us
+after enable set code 14's threshold 2.34 fC off at tt, 0.51 and 0.59 fC off at ff_cold and
+ff_hot, and 1.3 to 23.9 fC off at tt and ss with 1.32 V (``signoff sim
+signoff/olotail.toml wake_threshold``, same circuits).
+
+A 2 pF cmim from d0 to vss is now the loop's dominant pole. It lowers the crossover to 1.7 to
+3.0 MHz, where g0 and pr add little phase. Lifting 2 pF from ground with the 0.6 uA start-up
+copy alone would take past the wake time, so a kick was added. While g0 is low, XS draws on
+the mirror's diode and XPF charges d0 with its copy. XSN takes the kick's 0.6 uA once g0
+passes 0.1 to 0.3 V, below its settled 0.37 to 0.45 V, so the kick is off before the loop
+settles and adds nothing to the reference's balance. The 0.6 uA copy into d0 is kept, so the
+settled operating point, the limiter's gain and its tracking over supply and temperature
+are those of the previous revision (g0 0.40378 V at tt before and after).
+
+With the capacitor and the kick, the powered-down operating point failed again at ss_cold
+(gmin and source stepping failed, and the transient operating point stopped with a time step
+too small), although each of the two alone solved. While powered down, pr sat between XF0
+and XS, both off, and the diode XP0 with no current, so its level was set by leakage. XPR
+now pulls pr to vdd from an inverted copy of z, so every node of the reference has a defined
+level while powered down, and the powered-down current at ff_hot fell from 32.8 to 31.9 uA.
+
+The loop's phase margin is now 66 to 76 deg at the five corners and at every crossing of
+1.08 and 1.32 V with -20 and 85 C on typical, slow and fast transistors, and its gain margin
+14 to 19 dB (``signoff sim signoff/olotail.toml refloop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.08,1.32 --at temp=-20,85``). The DAC's
+reference, opened in the same way, has 73 to 78 deg. The threshold 2 us after enable is
+within 0.005 fC of a channel started enabled at the five corners and at tt and ss with
+1.32 V at -20 C and 85 C, and at ss_cold, where the reference starts slowest, g0 is within
+2 uV of its settled level by then.

@@ -462,6 +462,11 @@ Findings of the review of the repaired channel
      - low
      - The routine asks for a minimum pulse count unless the pulser declares itself noiseless.
      - tests/test_trim.py.
+   * - 51
+     - The limiter's reference loop has 4 to 29 deg of margin, so the threshold is up to 24 fC off 2 us after enable.
+     - high
+     - A 2 pF dominant pole on d0 and a start-up kick.
+     - The reference-loop and wake-threshold rows.
 
 Review of the plan for the five corners
 ---------------------------------------

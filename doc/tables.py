@@ -41,6 +41,12 @@ README_ROWS = [
     ("dead_time_300", "dead time after 300 fC (ns)", "reported", 0),
     ("dead_time_10p", "dead time after 10 pC (ns)", "reported", 0),
     ("wake_resets", "overload resets at wake", "none", 0),
+    ("wake_threshold", "code 14 threshold 2 us after enable, from settled (fC)", "at most 0.5", 3),
+    ("wake_threshold_high", "the same at tt and ss, 1.32 V, -20 and 85 C (fC)", "at most 0.5", 3),
+    ("limiter_reference_pm", "limiter reference loop phase margin (deg)", "at least 45", 1),
+    ("limiter_reference_pm_crossings", "the same at 1.08 and 1.32 V, -20 and 85 C (deg)", "at least 45", 1),
+    ("dac_reference_pm", "DAC reference loop phase margin (deg)", "at least 45", 1),
+    ("dac_reference_pm_crossings", "the same at 1.08 and 1.32 V, -20 and 85 C (deg)", "at least 45", 1),
     ("overload_positive", "smallest positive charge that trips the overload sense (fC)", "reported", 0),
     ("overload_negative", "smallest negative charge that trips the overload sense (fC)", "reported", 0),
     ("overload_room", "preamp swing just below the positive trip (mV)", "reported", 0),
@@ -81,8 +87,11 @@ DATASHEET_ROWS = [
     ("power_down", "Powered-down supply current", "en = 0", 1, EXTRACTED),
     ("wake_baseline", "Baseline 2 us after enable", "from settled", 3, EXTRACTED),
     ("wake_peak", "100 fC peak 2 us after enable", "from settled", 3, EXTRACTED),
+    ("wake_threshold", "Code 14 threshold 2 us after enable", "from a channel started enabled", 3, EXTRACTED),
     ("startup", "Bias start-up", "to 1% of the final current", 3, EXTRACTED),
     ("stability", "Preamp loop phase margin", "detector and dummy sides", 1, EXTRACTED),
+    ("limiter_reference_pm", "Limiter reference loop phase margin", "opened at the follower's gate", 1, EXTRACTED),
+    ("dac_reference_pm", "DAC reference loop phase margin", "opened at the follower's gate", 1, EXTRACTED),
     ("dead_time_300", "Dead time", "after 300 fC in 1 ns", 0, EXTRACTED),
     ("dead_time_10p", "Dead time", "after 10 pC in 1 ns", 0, EXTRACTED),
     ("model", "Model peak against transistors", "100 fC, same corner", 2, MODEL),
@@ -174,6 +183,13 @@ def sampled_text(entries, decimals):
     return f"{number(max(numbers), decimals)} (worst of {len(numbers)} samples)"
 
 
+def crossings_text(entries, limit, decimals):
+    """A row run at crossings of supply and temperature in words: the worst against its limit."""
+    numbers = [value for _, value in entries]
+    worst = min(numbers) if limit.startswith("at least") else max(numbers)
+    return f"{number(worst, decimals)} (worst of {len(numbers)} crossings)"
+
+
 def readme_table(values):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row, words, limit, decimals in README_ROWS:
@@ -184,7 +200,9 @@ def readme_table(values):
         cells = [number(per_corner(entries, corner)[0], decimals) if per_corner(entries, corner) else ""
                  for corner in CORNERS]
         sampled = [where for where, _ in entries if where not in CORNERS]
-        if sampled:
+        if any("=" in where for where in sampled):
+            cells = [crossings_text(entries, limit, decimals)] + [""] * (len(CORNERS) - 1)
+        elif sampled:
             cells = [sampled_text(entries, decimals)] + [""] * (len(CORNERS) - 1)
         lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
     return lines

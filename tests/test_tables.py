@@ -53,3 +53,13 @@ def test_figure_missing_at_a_corner_fails(tmp_path):
         (folder / "command.log").write_text("gain_mv_fc = 1.97\n" if corner != "ff_hot" else "\n")
     with pytest.raises(SystemExit, match="ff_hot"):
         tables.printed_table(tmp_path, "model", "command.log", [("gain_mv_fc", "gain", 2)])
+
+
+def test_crossing_rows_give_their_worst():
+    entries = [("tt temp=-20.0 vdd=1.08", 69.6), ("ss_cold temp=85.0 vdd=1.32", 71.9), ("ff_cold temp=85.0 vdd=1.32", 68.3)]
+    line = next(line for line in tables.readme_table({"limiter_reference_pm_crossings": entries})
+                if "1.08 and 1.32 V" in line and "deg" in line)
+    assert "| 68.3 (worst of 3 crossings) |" in line
+    entries = [("tt temp=-20.0 vdd=1.32", 0.0006), ("ss_cold temp=85.0 vdd=1.32", 0.0022)]
+    line = next(line for line in tables.readme_table({"wake_threshold_high": entries}) if "tt and ss" in line)
+    assert "| 0.002 (worst of 2 crossings) |" in line

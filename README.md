@@ -29,7 +29,7 @@ user guide to the macro.
 | dummy load | circuits/olotail_cdummy.spice | 19.2 pF of cap_cmim on the second preamp input |
 | shaper | circuits/olotail_shaper.spice | first pole-zero network on the gates; a first stage whose degeneration is the ion-tail doublet, so every stage carries the cancelled pulse; two degenerated stages and a passive RC pole; every gain is load over degeneration with gm set by the bias, so it is a resistor ratio |
 | line driver | circuits/olotail_driver.spice | degenerated NMOS pair on the same bias as the shaper's pairs, PMOS masters, 2x positive and negative copies of 0.7 um length, 500 ohm rppd loads to vmid |
-| limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9, on a reference of its own (a difference of Vgs with a Vgs/R share) that holds the gain within 2% over supply and temperature; cascoded first pair and second tail |
+| limiter | circuits/olotail_limiter.spice | 100 ns input coupling and two differential stages with a gain of about 9, on a reference of its own (a difference of Vgs with a Vgs/R share) that holds the gain within 2% over supply and temperature, with a 2 pF dominant pole in its loop and a start-up kick; cascoded first pair and second tail |
 | discriminator | circuits/olotail_disc.spice | 30 ns coupling, preamplifier, crossed-mirror hysteresis stage, output stage, release timer; an overload fires a hit, and a hold-off of about 200 ns, an rppd-cmim time constant, follows each hit and restarts on any firing inside it |
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step, on a self-fed Vgs/R reference whose temperature share follows the shaper's pulse |
 | bias | circuits/olotail_bias.spice | cascoded constant-gm reference on rppd with start-up, power-down and a ready flag; the shaper and driver get 1.25 times its current less a quarter of a Vgs/R current, so their gm follows 1/R over temperature; cascode gates from a diode replica |
@@ -157,6 +157,16 @@ devices over a 300 fC pulse, and of the bias block's and discriminator's bias de
 every corner. It finds the drawn preamplifier's devices by their nets in the extracted
 netlist. The aim is 50 mV, and the signal path misses it at every corner, which the design
 notes explain.
+
+The limiter and the DAC each run on a reference fed from its own output, which is a loop
+closed by a follower. The reference-loop testbench `benches/refloop.py` opens the follower's
+gate in a copy of each cell taken from the netlist under test, runs the cells as in the
+channel, and prints each loop's gain, crossover, phase margin and gain margin. Its rows hold
+45 deg at the five corners and at each crossing of 1.08 and 1.32 V with -20 and 85 C. The
+wake-threshold testbench `benches/wake_threshold.sp` puts 3 fC on the wire 2 us after enable
+and on a channel started enabled, and prints the threshold that the DAC's step and the
+limiter's pulse set at the comparator's pair in each case. Its row holds the difference to
+the trim row's 0.5 fC.
 
 ![Gain against charge](doc/gain_charge.png)
 

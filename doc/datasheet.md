@@ -120,9 +120,9 @@ Hold en low to power the channel down. The bias generator stops and the signal b
 only leakage. The hold block keeps both preamplifier inputs and
 outputs near their operating levels, so the detector's blocking capacitor keeps its
 charge. Its current and the leakage make up the 31 uA that remain at ff_hot. After en rises, the bias
-starts within 0.15 us and the channel is ready within 2 us: the baseline is within 3 mV of
-its settled value and a 100 fC pulse within 5% of its settled height, and the comparator
-does not fire in between.
+starts within 0.15 us and the channel is ready within 2 us. The baseline is then within 3 mV
+of its settled value, a 100 fC pulse within 5% of its settled height, and code 14's
+threshold within 0.5 fC of its settled value, and the comparator does not fire in between.
 
 For a 1 ns charge of Q fC, outp - outn rises to about 2 mV times Q at about 12 ns and
 returns to the baseline with an undershoot of about 12%, since the tail doublet removes an
