@@ -14,7 +14,7 @@ MODEL = "model"
 
 # Rows of the README table: row, words, limit, decimals
 README_ROWS = [
-    ("gain", "charge gain (mV/fC)", "1.7 to 2.3", 2),
+    ("gain", "charge gain, 100 fC in 1 ns on the wire (mV/fC)", "1.7 to 2.3", 2),
     ("peaking_min", "peaking time (ns)", "10 to 16", 1),
     ("enc", "ENC at 20 pF, from .noise (e rms)", "at most 3000", 0),
     ("tail", "ion-tail residue, 40 to 300 ns (%)", "at most 4", 2),
@@ -66,7 +66,7 @@ README_ROWS = [
 
 # Rows of the datasheet: row, parameter, conditions, decimals, source
 DATASHEET_ROWS = [
-    ("gain", "Charge gain", "100 fC in 1 ns, outp - outn", 2, EXTRACTED),
+    ("gain", "Charge gain", "100 fC in 1 ns on the wire, outp - outn", 2, EXTRACTED),
     ("peaking_min", "Peaking time", "100 fC in 1 ns", 1, EXTRACTED),
     ("enc", "Equivalent noise charge", "20 pF wire, from .noise", 0, EXTRACTED),
     ("tail", "Ion-tail residue", "40 to 300 ns after the peak", 2, EXTRACTED),

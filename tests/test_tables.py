@@ -24,7 +24,7 @@ def test_three_sigma_row_gives_its_range():
 def test_corner_rows_land_in_their_columns():
     values = {"gain": [("ff_hot", 1.86), ("tt", 1.95), ("ss_hot", 1.75), ("ff_cold", 2.26), ("ss_cold", 2.01)]}
     line = next(line for line in tables.readme_table(values) if line.startswith("| charge gain"))
-    assert line == "| charge gain (mV/fC) | 1.7 to 2.3 | 1.95 | 2.01 | 1.75 | 2.26 | 1.86 |"
+    assert line == "| charge gain, 100 fC in 1 ns on the wire (mV/fC) | 1.7 to 2.3 | 1.95 | 2.01 | 1.75 | 2.26 | 1.86 |"
 
 
 def test_datasheet_row_spans_the_corners():

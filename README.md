@@ -34,7 +34,7 @@ user guide to the macro.
 | threshold DAC | circuits/olotail_dac.spice | 5-bit binary current DAC on a pedestal, 0.2 fC a step, on a self-fed Vgs/R reference whose temperature share follows the shaper's pulse |
 | bias | circuits/olotail_bias.spice | cascoded constant-gm reference on rppd with start-up, power-down and a ready flag; the shaper and driver get 1.25 times its current less a quarter of a Vgs/R current, so their gm follows 1/R over temperature; cascode gates from a diode replica |
 | hold | circuits/olotail_hold.spice | replica of the input device, switched onto both preamp inputs and outputs while powered down; range sense for either sign on the input drains (a level for negative charge, a booster replica for positive), which on an overload resets both preamps through switches across their feedback networks until the flag falls, for at most about 250 ns; 480 kohm from each input to vss, so each preamp output rests 21% above its input |
-| injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en |
+| injector | circuits/olotail_inject.spice | 50 fF of cap_cmim from tp to the input, enabled by inj_en; its charge lands on the input pin, so a gain measured with it reads 490/470 times the gain per fC on the wire that the tables give |
 | channel | circuits/olotail_channel.spice | the blocks wired together with the pins below |
 
 ## Pins

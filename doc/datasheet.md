@@ -108,7 +108,8 @@ parameters are taken from block simulations at the same corner.
 | Model peak against transistors | 300 fC, same corner | 0.20 | 0.79 | 1.35 | % | at most 3 | model |
 <!-- end characteristics -->
 
-Every limit of the specification is met. The compression at 300 fC and the model's INL
+Every limit of the specification is met except the threshold error after trim, which misses
+at the supply ends and is open. The compression at 300 fC and the model's INL
 miss their 1% stretch goals, because a resistively loaded stage carries only about 75 mV a
 side linearly at 1.08 V. The design notes give the five arrangements that were tried. The
 output offset comes from mismatch in the shaper stages behind the doublet. It is about a
@@ -184,7 +185,9 @@ To inject, set inj_en high and give tp a falling step. Two cmim plates in series
 the step to the input, 50.7 fF at typical, so each 20 mV of step puts about 1 fC on the
 input pin. Charge on the wire reaches the preamplifier through the 470 pF blocking
 capacitor, against the 20 pF of the wire, so 1 fC on the wire matches 0.959 fC from the
-injector. The slow control therefore steps tp by Q x 0.959 / C for a detector charge Q,
+injector. Every gain per fC in this datasheet is per fC on the wire. Charge from the
+injector lands on the input pin, so a gain measured with it reads 490/470 (1.043) times
+that figure. The slow control therefore steps tp by Q x 0.959 / C for a detector charge Q,
 where C is the injector's value. Bring tp back up slowly (100 ns or more), so the return
 injects no pulse that can reach the threshold. Space the pulses at least 320 ns apart, so
 the baseline, the limiter's coupling and the comparator's hold-off have recovered.
@@ -220,28 +223,20 @@ trim at both capacitor corners, `doc/trim_cmim.md`, shows what remains.
 ### Threshold over supply and temperature
 
 The DAC's reference and the limiter's reference are fed from their own output, so neither
-the DAC voltage nor the limiter's gain follows the supply. With code 14 at 27 C the DAC
-voltage moves 0.5% from 1.08 to 1.32 V and the limiter's gain 0.5%. The DAC voltage holds
-within 1% from -20 to 85 C, and the limiter's gain within 2%, so the threshold holds for a
-pulse at the limiter's input that is flat over temperature and supply. The shaper's pulse
-per fC still rises 12% from 1.08 to 1.32 V and falls 19% from -20 to 85 C, and the trimmed
-threshold follows it. In the run of revision 0cd2ae6 over the 20 mismatch samples at tt
-(`signoff sim signoff/olotail.toml trim offset threshold --corner tt -j 3`), every sample
-trimmed to within 0.125 fC of 5 fC on the wire at 27 C and 1.2 V, and the kept code's
-threshold moved as follows:
+the DAC voltage nor the limiter's gain follows the bias block's current. A kept code's
+threshold then moves with the shaper's pulse per fC and with the DAC's temperature share.
+The DAC's threshold voltage falls about 5% from -20 to 85 C, which splits the shaper's own
+drift over temperature (flat to 27 C, 4.5% lower at 85 C). From 1.08 to 1.32 V the shaper's
+pulse per fC still rises about 11%, against 2% for the limiter's gain and 0.5% for the DAC
+voltage, so the trimmed threshold falls as the supply rises. These figures come from the
+exploratory decks at tt that the design notes give in "DAC temperature share on the shaper
+of ratios".
 
-| end | mean error (fC) | 3 sigma about the mean (fC) |
-|---|---|---|
-| -20 C, 1.08 V | -0.10 | -0.36 to +0.17 |
-| -20 C, 1.32 V | -0.71 | -0.89 to -0.52 |
-| 85 C, 1.08 V | +1.08 | +0.79 to +1.36 |
-| 85 C, 1.32 V | +0.31 | +0.04 to +0.58 |
-
-The error after trim reaches 0.93 to 1.23 fC, against the specification's 0.5 fC, so the
-trim row is not met in this revision. The spread between samples is 0.06 to 0.10 fC
-(sigma) at each end, half that of the previous revision at 85 C, and the means are the
-shaper's. Code 14's threshold moves 0.60 fC from 1.08 to 1.32 V at 27 C (4.98, 4.68 and
-4.38 fC). The limiter's input offset is -3.1 to +2.9 mV at 3 sigma over the same samples.
+The characteristics table gives the result over the 20 mismatch samples at tt: the
+threshold error after trim, the signed error at each of the four ends of supply and
+temperature (3 sigma about the mean), the movement of code 14 from 1.08 to 1.32 V at 27 C,
+and the limiter's input offset. The error after trim misses the specification's 0.5 fC at
+the supply ends, and the row is open in `signoff/pending`.
 
 ## Model
 
