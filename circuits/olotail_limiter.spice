@@ -15,12 +15,12 @@ XKL d0 z vss vss sg13_lv_nmos w=0.5u l=0.13u
 XZIP zb z vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XZIN zb z vss vss sg13_lv_nmos w=0.5u l=0.13u
 XPR pr zb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* pull the mirror's cascode gate low too, so pf and pl keep a path to vdd while powered down
+* pull the mirror's cascode gate low too, so pa, pf and pl follow pr, d0 and vcg while powered down
 XKP pk z vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * start-up kick
-* d0 carries the loop's 2 pF, which the 0.6 uA copy alone would take past the wake time to lift.
-* While g0 is low, XS draws on the mirror, and XPF charges d0 with its copy. XSN has eight
+* d0 carries the loop's 2 pF, which the 0.6 uA copy alone would need about 2 us to lift.
+* While g0 is low, XS draws on the mirror, and XPF charges d0 with its copy. XSN has four
 * times XM0's W/L at a twentieth of its current, so it takes the copy of XQS and turns XS off
 * once g0 passes 0.1 to 0.3 V, below its settled 0.37 to 0.45 V.
 XQS s qd vdd vdd sg13_lv_pmos w=0.5u l=4u

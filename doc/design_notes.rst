@@ -1266,7 +1266,7 @@ signoff/olotail.toml wake_threshold``, same circuits).
 
 A 2 pF cmim from d0 to vss is now the loop's dominant pole. It lowers the crossover to 1.7 to
 3.0 MHz, where g0 and pr add little phase. Lifting 2 pF from ground with the 0.6 uA start-up
-copy alone would take past the wake time, so a kick was added. While g0 is low, XS draws on
+copy alone would take about 2 us, the whole wake time, so a kick was added. While g0 is low, XS draws on
 the mirror's diode and XPF charges d0 with its copy. XSN takes the kick's 0.6 uA once g0
 passes 0.1 to 0.3 V, below its settled 0.37 to 0.45 V, so the kick is off before the loop
 settles and adds nothing to the reference's balance. The 0.6 uA copy into d0 is kept, so the
@@ -1284,7 +1284,9 @@ The loop's phase margin is now 66 to 76 deg at the five corners and at every cro
 1.08 and 1.32 V with -20 and 85 C on typical, slow and fast transistors, and its gain margin
 14 to 19 dB (``signoff sim signoff/olotail.toml refloop --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.08,1.32 --at temp=-20,85``). The DAC's
-reference, opened in the same way, has 73 to 78 deg. The threshold 2 us after enable is
-within 0.005 fC of a channel started enabled at the five corners and at tt and ss with
-1.32 V at -20 C and 85 C, and at ss_cold, where the reference starts slowest, g0 is within
-2 uV of its settled level by then.
+reference, opened in the same way, has 73 to 78 deg. At ss_cold, where the reference starts
+slowest, g0 is within 2 uV of its settled level 2 us after enable (same wake_threshold
+testbench, exploratory run). In the clean-clone ``.ci/run`` of revision e87b4de the
+threshold 2 us after enable is within 0.009 fC of a channel started enabled at the five
+corners and within 0.002 fC at tt and ss with 1.32 V at -20 C and 85 C, and the phase
+margins are those above.
