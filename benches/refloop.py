@@ -114,7 +114,7 @@ xpre vdd 0 ib_pre en gate_a gate_b in in_b pre_a pre_b da db olotail_dualpre
 xdummy in_b 0 olotail_cdummy
 xshaper vdd 0 ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
 xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver
-xlimiter vdd 0 ib_lim shp_p shp_n lim_p lim_n lim_out lim_in olotail_limiter_opened
+xlimiter vdd 0 ib_lim en shp_p shp_n lim_p lim_n lim_out lim_in olotail_limiter_opened
 xdisc vdd 0 ib_disc en lim_p lim_n ithr over hit olotail_disc
 xdac vdd 0 ib_dac thr4 thr3 thr2 thr1 thr0 ithr dac_out dac_in olotail_dac_opened
 xw1 shp_p 0 cparasitic c=20f

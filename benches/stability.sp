@@ -28,7 +28,7 @@ xpre vdd 0 ib_pre en gate_a gate_b fb_a fb_b pre_a pre_b da db olotail_dualpre
 xdummy in_b 0 olotail_cdummy
 xshaper vdd 0 ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
 xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver
-xlimiter vdd 0 ib_lim shp_p shp_n lim_p lim_n olotail_limiter
+xlimiter vdd 0 ib_lim en shp_p shp_n lim_p lim_n olotail_limiter
 cload_p outp 0 3p
 cload_n outn 0 3p
 rdac ib_dac 0 50k

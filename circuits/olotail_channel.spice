@@ -22,7 +22,7 @@ xshaper vdd vss ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
 xdriver vdd vss ib_drv en shp_p shp_n outp outn vmid olotail_driver
 
 * timing path
-xlimiter vdd vss ib_lim shp_p shp_n lim_p lim_n olotail_limiter
+xlimiter vdd vss ib_lim en shp_p shp_n lim_p lim_n olotail_limiter
 xdisc vdd vss ib_disc en lim_p lim_n ithr over hit olotail_disc
 xdac vdd vss ib_dac thr4 thr3 thr2 thr1 thr0 ithr olotail_dac
 

@@ -1,10 +1,10 @@
 * olotail limiter
-.subckt olotail_limiter vdd vss ib inp inn outp outn
+.subckt olotail_limiter vdd vss ib en inp inn outp outn
 
 * start-up and power-down
-* ib only starts and stops the reference. A 0.6 uA copy of it into d0 is part of the reference's
-* balance. While ib is off, z rises, holds d0 low and pulls pr to vdd, so the reference stops
-* with the bias and every node of it has a defined level.
+* ib starts and stops the reference. A 0.6 uA copy of it into d0 is part of the reference's
+* balance. While ib is off, z rises and holds d0 low, so the reference stops with the bias.
+* While en is low, XPR holds pr at vdd, so every node of the reference has a defined level.
 XMB ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2
 XQN qd ib vss vss sg13_lv_nmos w=0.5u l=4u
 XQD qd qd vdd vdd sg13_lv_pmos w=0.5u l=4u
@@ -12,9 +12,7 @@ XQP d0 qd vdd vdd sg13_lv_pmos w=0.5u l=4u
 XZP z vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 XZN z ib vss vss sg13_lv_nmos w=1u l=1u
 XKL d0 z vss vss sg13_lv_nmos w=0.5u l=0.13u
-XZIP zb z vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XZIN zb z vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPR pr zb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPR pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * pull the mirror's cascode gate low too, so pa, pf and pl follow pr, d0 and vcg while powered down
 XKP pk z vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -1277,8 +1277,17 @@ With the capacitor and the kick, the powered-down operating point failed again a
 (gmin and source stepping failed, and the transient operating point stopped with a time step
 too small), although each of the two alone solved. While powered down, pr sat between XF0
 and XS, both off, and the diode XP0 with no current, so its level was set by leakage. XPR
-now pulls pr to vdd from an inverted copy of z, so every node of the reference has a defined
-level while powered down, and the powered-down current at ff_hot fell from 32.8 to 31.9 uA.
+now pulls pr to vdd while en is low, so every node of the reference has a defined level
+while powered down, and the powered-down current at ff_hot fell from 32.8 to 31.9 uA.
+
+XPR's gate first came from an inverter on z. z is pulled up by a 0.15 um by 10 um PMOS, and
+with that weak node driving a CMOS inverter, the powered-down operating point of one ff_hot
+sample in the wake-mismatch record (``make wake-mismatch``, with its gmin of 1e-13) failed
+gmin and source stepping and was found by ngspice's transient operating point. That left
+244 mV on the wire's 470 pF, which the 1 Mohm then drains over 490 us, and the baseline
+2 us after enable read 4.35 mV against the 3 mV row. The same sample with the new devices
+replaced by unconnected ones solved directly and read 0.81 mV, as did the same sample with
+XPR on en. The limiter now takes en as a port, XPR's gate is en, and the inverter is gone.
 
 The loop's phase margin is now 66 to 76 deg at the five corners and at every crossing of
 1.08 and 1.32 V with -20 and 85 C on typical, slow and fast transistors, and its gain margin

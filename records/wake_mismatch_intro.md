@@ -1,7 +1,7 @@
 # Wake over mismatch
 
-The wake bench runs outside CI over 20 mismatch samples at each locked corner (tt, ss_cold
-and ff_hot). The seeds are signoff's fixed defaults, so a rerun draws the same samples. CI
+The wake bench runs outside CI over 20 mismatch samples at three of the locked corners (tt,
+ss_cold and ff_hot). The seeds are signoff's fixed defaults, so a rerun draws the same samples. CI
 judges the same rows at the same corners without mismatch.
 
 The bench starts with the channel powered down, enables it at 200 ns, and injects 100 fC at 2.2 us and
