@@ -1295,7 +1295,10 @@ The loop's phase margin is now 66 to 76 deg at the five corners and at every cro
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.08,1.32 --at temp=-20,85``). The DAC's
 reference, opened in the same way, has 73 to 78 deg. At ss_cold, where the reference starts
 slowest, g0 is within 2 uV of its settled level 2 us after enable (same wake_threshold
-testbench, exploratory run). In the clean-clone ``.ci/run`` of revision e87b4de the
-threshold 2 us after enable is within 0.009 fC of a channel started enabled at the five
+testbench, exploratory run). In the clean-clone ``.ci/run`` of revision 208cdd9 the
+threshold 2 us after enable is within 0.005 fC of a channel started enabled at the five
 corners and within 0.002 fC at tt and ss with 1.32 V at -20 C and 85 C, and the phase
-margins are those above.
+margins are those above. The limiter's new devices move the mismatch draws of the blocks that
+follow it in the netlist, so the trim row's 20 samples in that run are other draws than in
+earlier runs. Its worst sample is 0.625 fC (0.575 fC in the run of e87b4de), and the mean
+signed error at each of the four ends is within 0.04 fC of that run's.
