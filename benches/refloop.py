@@ -9,14 +9,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from margins import environment, subcircuit  # noqa: E402
-from ngspice_batch import BenchFailure, simulate  # noqa: E402
+from margins import CHANNEL, environment, subcircuit  # noqa: E402
+from ngspice_batch import LOADS, PINS, BenchFailure, simulate  # noqa: E402
 
 # Each self-fed reference closes through a follower whose gate sits where the mirror's copy and
-# the sink meet: cell, follower, and the node on its gate
+# the sink meet: the channel's instance, its cell, the follower, and the node on its gate
 LOOPS = {
-    "lim": ("olotail_limiter", "XF0", "d0"),
-    "dac": ("olotail_dac", "XM2", "d1"),
+    "lim": ("xlimiter", "olotail_limiter", "XF0", "d0"),
+    "dac": ("xdac", "olotail_dac", "XM2", "d1"),
 }
 START_HZ, STOP_HZ = 1e3, 1e9
 
@@ -57,16 +57,29 @@ def opened(body, cell, device, node):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, cells):
-    """The front end, limiter, discriminator and DAC as in the channel, with Tian's probes at each opened gate."""
+def opened_channel(body):
+    """The channel as a new subcircuit whose opened cells bring each loop's ends out as ports."""
+    lines = body.splitlines()
+    ends = []
+    for name, (instance, cell, _, _) in LOOPS.items():
+        places = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(places) != 1 or lines[places[0]].split()[-1] != cell:
+            raise BenchFailure(f"the channel holds no single {instance} of {cell}")
+        fields = lines[places[0]].split()
+        lines[places[0]] = " ".join(fields[:-1] + [f"{name}_out", f"{name}_in", f"{cell}_opened"])
+        ends += [f"{name}_out", f"{name}_in"]
+    lines[0] = lines[0].replace("olotail_channel", "olotail_channel_opened", 1) + " " + " ".join(ends)
+    lines[-1] = ".ends"
+    return "\n".join(lines) + "\n", ends
+
+
+def deck(header, netlist, cells, ends):
+    """The channel with its cells opened, and Tian's probes at each opened gate."""
     probes = []
     analyses = []
-    for name in LOOPS:
+    for index, name in enumerate(LOOPS):
+        first, second = 2 * index + 1, 2 * index + 2
         probes.append(f"vprobe_{name} {name}_out {name}_in dc 0 ac 0\niprobe_{name} 0 {name}_out dc 0 ac 0")
-    number = 0
-    for name in LOOPS:
-        first, second = number + 1, number + 2
-        number += 2
         analyses.append(f"""alter vprobe_{name} ac = 1
 ac dec 40 {START_HZ:g} {STOP_HZ:g}
 alter vprobe_{name} ac = 0
@@ -89,43 +102,13 @@ wrdata refloop_{name}.txt re_{name} im_{name}""")
 {cells}
 .option num_threads=1
 
-* supplies, enabled
-vdd vdd 0 {{vdd}}
-vmid vmid 0 {{vdd/2}}
-ven en 0 {{vdd}}
-
-* detector on the input, code 14
+* detector on the input
 cwire wire 0 20p
 cblock wire in 470p
 rbias wire 0 1meg
-vthr4 thr4 0 0
-vthr3 thr3 0 {{vdd}}
-vthr2 thr2 0 {{vdd}}
-vthr1 thr1 0 {{vdd}}
-vthr0 thr0 0 0
 
-* front end, limiter, discriminator and DAC as in the channel
-xbias vdd 0 en rdy ib_pre ib_shp ib_drv ib_lim ib_disc ib_dac ib_sh3 olotail_bias
-xhold vdd 0 en rdy ib_pre in in_b pre_a pre_b da db over olotail_hold
-xinject vdd 0 0 0 in olotail_inject
-xrga in gate_a 0 rsil w=20u l=3.32u
-xrgb in_b gate_b 0 rsil w=20u l=3.32u
-xpre vdd 0 ib_pre en gate_a gate_b in in_b pre_a pre_b da db olotail_dualpre
-xdummy in_b 0 olotail_cdummy
-xshaper vdd 0 ib_shp ib_sh3 en pre_a pre_b shp_p shp_n olotail_shaper
-xdriver vdd 0 ib_drv en shp_p shp_n outp outn vmid olotail_driver
-xlimiter vdd 0 ib_lim en shp_p shp_n lim_p lim_n lim_out lim_in olotail_limiter_opened
-xdisc vdd 0 ib_disc en lim_p lim_n ithr over hit olotail_disc
-xdac vdd 0 ib_dac thr4 thr3 thr2 thr1 thr0 ithr dac_out dac_in olotail_dac_opened
-xw1 shp_p 0 cparasitic c=20f
-xw2 shp_n 0 cparasitic c=20f
-xw3 lim_p 0 cparasitic c=10f
-xw4 lim_n 0 cparasitic c=10f
-xw5 in 0 cparasitic c=30f
-cload_p outp 0 3p
-cload_n outn 0 3p
-cload_hit hit 0 50f
-
+{PINS}xchannel in tp inj_en thr4 thr3 thr2 thr1 thr0 en outp outn vmid hit vdd 0 {" ".join(ends)} olotail_channel_opened
+{LOADS}
 * loop probes, voltage and current injection at each follower's gate
 {probes}
 
@@ -135,7 +118,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-print v(lim_out) v(dac_out) v(xlimiter.g0) v(xdac.g1)
+print v(lim_out) v(dac_out) v(xchannel.xlimiter.g0) v(xchannel.xdac.g1)
 {analyses}
 .endc
 .end
@@ -183,11 +166,12 @@ def main():
 
     # Open each follower's gate
     text = netlist.read_text(errors="replace")
-    cells = "".join(opened(subcircuit(text, cell), cell, device, node) for cell, device, node in LOOPS.values())
-    progress("opening " + ", ".join(f"{device} of {cell} at {node}" for cell, device, node in LOOPS.values()))
+    cells = "".join(opened(subcircuit(text, cell), cell, device, node) for _, cell, device, node in LOOPS.values())
+    channel, ends = opened_channel(subcircuit(CHANNEL.read_text(), "olotail_channel"))
+    progress("opening " + ", ".join(f"{device} of {cell} at {node}" for _, cell, device, node in LOOPS.values()))
 
     # Run both loops and read their margins
-    simulate("refloop", deck(header, netlist, cells), folder)
+    simulate("refloop", deck(header, netlist, cells + channel, ends), folder)
     for name in LOOPS:
         path = folder / f"refloop_{name}.txt"
         if not path.exists():

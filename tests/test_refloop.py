@@ -24,7 +24,7 @@ def three_poles(frequency, gain, poles):
 
 def test_each_cell_opens_at_one_gate():
     print("refloop: opening the schematic cells")
-    for cell, device, node in refloop.LOOPS.values():
+    for _, cell, device, node in refloop.LOOPS.values():
         text = refloop.opened(margins.subcircuit(CELLS, cell), cell, device, node)
         head = text.splitlines()[0].split()
         assert head[1] == f"{cell}_opened" and head[-2:] == [node, f"{node}_gate"]
@@ -34,13 +34,27 @@ def test_each_cell_opens_at_one_gate():
 
 def test_missing_or_shared_gate_fails():
     print("refloop: a renamed follower and a second gate on the node")
-    cell, device, node = refloop.LOOPS["lim"]
+    _, cell, device, node = refloop.LOOPS["lim"]
     body = margins.subcircuit(CELLS, cell)
     with pytest.raises(BenchFailure):
         refloop.opened(body.replace(f"\n{device} ", "\nXOTHER "), cell, device, node)
     with pytest.raises(BenchFailure):
         refloop.opened(body.replace("\n.ends", f"\nXEXTRA vdd {node} vss vss sg13_lv_nmos w=1u l=1u\n.ends"),
                        cell, device, node)
+
+
+def test_channel_brings_each_loop_out():
+    print("refloop: the channel with its opened cells")
+    body = margins.subcircuit((ROOT / "circuits" / "olotail_channel.spice").read_text(), "olotail_channel")
+    text, ends = refloop.opened_channel(body)
+    assert ends == ["lim_out", "lim_in", "dac_out", "dac_in"]
+    assert text.splitlines()[0].split()[1] == "olotail_channel_opened"
+    assert text.splitlines()[0].split()[-4:] == ends
+    for name, (instance, cell, _, _) in refloop.LOOPS.items():
+        line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
+        assert line.split()[-3:] == [f"{name}_out", f"{name}_in", f"{cell}_opened"]
+    with pytest.raises(BenchFailure):
+        refloop.opened_channel(body.replace("olotail_limiter", "olotail_other"))
 
 
 def test_margins_of_a_known_loop():
